@@ -1,0 +1,285 @@
+"""Layout primitives: each function draws one cell from its parameters."""
+
+import math
+
+import klayout.db as db
+
+from . import tech
+from .geometry import Canvas, Part, Pin, box, snap
+
+END_DIFFUSION = tech.ACTIV_ENCLOSE_CONT + tech.CONT_SIZE + tech.CONT_SPACE_POLY
+INNER_DIFFUSION = 2 * tech.CONT_SPACE_POLY + tech.CONT_SIZE
+CONT_PITCH = tech.CONT_SIZE + tech.CONT_SPACE
+STRIP_WIDTH = tech.VIA_SIZE + 2 * tech.METAL1_ENCLOSE_VIA1
+MIN_FINGER_WIDTH = tech.CONT_SIZE + 2 * tech.ACTIV_ENCLOSE_CONT
+GATE_PAD = tech.CONT_SIZE + 2 * tech.POLY_ENCLOSE_CONT
+GATE_GAP = tech.POLY_ENDCAP
+GATE_STRIP_HEIGHT = STRIP_WIDTH
+RING_WIDTH = MIN_FINGER_WIDTH
+BAR_REACH = tech.POLY_ENDCAP + GATE_PAD
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def contact_row(start, stop, pitch=CONT_PITCH):
+    """Centres of as many contacts as fit between start and stop, centred."""
+    room = stop - start
+    count = max(1, int(math.floor((room - tech.CONT_SIZE) / pitch + 1e-9)) + 1)
+    span = (count - 1) * pitch
+    first = snap((start + stop) / 2 - span / 2)
+    return [snap(first + i * pitch) for i in range(count)]
+
+
+def contact(canvas, x, y):
+    half = tech.CONT_SIZE / 2
+    canvas.rect(tech.CONT, x - half, y - half, x + half, y + half)
+
+
+def strip_area_fix(y1, y2, width, grow_down):
+    """Lengthens a Metal1 strip to the minimum area, away from the gate side."""
+    need = tech.METAL1_AREA / width
+    if y2 - y1 >= need:
+        return y1, y2
+    if grow_down:
+        return snap(y2 - need - tech.GRID), y2
+    return y1, snap(y1 + need + tech.GRID)
+
+
+def mos(layout, name, kind, w, l, ng=1, gate="top", dummies=0, groups=None):
+    """Transistor fingers on one active, origin at the active centre bottom.
+
+    Fingers run in y. Every source and drain gets a contacted Metal1 strip
+    that holds a Via1 anywhere along it. Consecutive fingers form gate groups
+    (one group by default), and each group is strapped by its own poly bar and
+    contacted Metal1 strip on the gate side. Dummy fingers at each end have
+    gate, outer diffusion and the end diffusion joined in Metal1 on the far
+    side, so each dummy is shorted onto the end diffusion's net.
+    """
+    if kind not in ("nmos", "pmos"):
+        raise LayoutError(f"{name}: unknown device kind {kind!r}")
+    if gate not in ("top", "bottom"):
+        raise LayoutError(f"{name}: gate side must be top or bottom, not {gate!r}")
+    if ng < 1 or dummies < 0:
+        raise LayoutError(f"{name}: bad finger count ng={ng} dummies={dummies}")
+    groups = list(groups or [ng])
+    if sum(groups) != ng or min(groups) < 1:
+        raise LayoutError(f"{name}: gate groups {groups} do not add up to {ng} fingers")
+    finger_width = snap(w / ng)
+    if abs(finger_width * ng - w) > 1e-6:
+        raise LayoutError(f"{name}: w={w} does not split into {ng} fingers on the {tech.GRID} um grid")
+    if finger_width < MIN_FINGER_WIDTH - 1e-9:
+        raise LayoutError(f"{name}: finger width {finger_width} um is below the contacted minimum {MIN_FINGER_WIDTH} um")
+    if l < tech.POLY_WIDTH - 1e-9:
+        raise LayoutError(f"{name}: l={l} um is below the minimum gate length")
+
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    fingers = ng + 2 * dummies
+    length = 2 * END_DIFFUSION + fingers * l + (fingers - 1) * INNER_DIFFUSION
+    x0 = -length / 2
+    if abs(snap(x0) - x0) > 1e-9:
+        raise LayoutError(f"{name}: active length {length:.3f} um cannot be centred on the grid")
+    top = finger_width
+    canvas.rect(tech.ACTIV, x0, 0, -x0, top)
+
+    gate_x = [snap(x0 + END_DIFFUSION + j * (l + INNER_DIFFUSION)) for j in range(fingers)]
+    edges = [x0] + [e for g in gate_x for e in (g, g + l)] + [-x0]
+    regions = [(edges[2 * i], edges[2 * i + 1]) for i in range(fingers + 1)]
+
+    # source and drain strips
+    ys = contact_row(tech.ACTIV_ENCLOSE_CONT, top - tech.ACTIV_ENCLOSE_CONT)
+    strip_y1 = ys[0] - tech.CONT_SIZE / 2 - tech.METAL1_ENDCAP_CONT
+    strip_y2 = ys[-1] + tech.CONT_SIZE / 2 + tech.METAL1_ENDCAP_CONT
+    strip_y1, strip_y2 = strip_area_fix(strip_y1, strip_y2, STRIP_WIDTH, grow_down=(gate == "top"))
+    strips = []
+    for i, (left, right) in enumerate(regions):
+        if i == 0:
+            cx = left + tech.ACTIV_ENCLOSE_CONT + tech.CONT_SIZE / 2
+        elif i == fingers:
+            cx = right - tech.ACTIV_ENCLOSE_CONT - tech.CONT_SIZE / 2
+        else:
+            cx = (left + right) / 2
+        cx = snap(cx)
+        for y in ys:
+            contact(canvas, cx, y)
+        shape = canvas.rect(tech.METAL1, cx - STRIP_WIDTH / 2, strip_y1, cx + STRIP_WIDTH / 2, strip_y2)
+        strips.append(Pin(tech.METAL1, shape))
+
+    # gate fingers, one poly bar and Metal1 strip per group
+    sign = 1 if gate == "top" else -1
+    bar_near = top + GATE_GAP if gate == "top" else -GATE_GAP
+    bar_far = bar_near + sign * GATE_PAD
+    bar_y = (bar_near + bar_far) / 2
+    for j, gx in enumerate(gate_x):
+        dummy = j < dummies or j >= dummies + ng
+        if dummy:
+            canvas.rect(tech.GATPOLY, gx, -tech.POLY_ENDCAP, gx + l, top + tech.POLY_ENDCAP)
+        elif gate == "top":
+            canvas.rect(tech.GATPOLY, gx, -tech.POLY_ENDCAP, gx + l, bar_near)
+        else:
+            canvas.rect(tech.GATPOLY, gx, bar_near, gx + l, top + tech.POLY_ENDCAP)
+    gate_pins = []
+    first = dummies
+    for count in groups:
+        members = gate_x[first:first + count]
+        first += count
+        bar_x1, bar_x2 = members[0], members[-1] + l
+        if bar_x2 - bar_x1 < GATE_PAD:
+            middle = (bar_x1 + bar_x2) / 2
+            bar_x1, bar_x2 = middle - GATE_PAD / 2, middle + GATE_PAD / 2
+        canvas.rect(tech.GATPOLY, bar_x1, bar_near, bar_x2, bar_far)
+        xs = contact_row(bar_x1 + tech.POLY_ENCLOSE_CONT, bar_x2 - tech.POLY_ENCLOSE_CONT)
+        for x in xs:
+            contact(canvas, x, bar_y)
+        gx1 = xs[0] - tech.CONT_SIZE / 2 - tech.METAL1_ENDCAP_CONT
+        gx2 = xs[-1] + tech.CONT_SIZE / 2 + tech.METAL1_ENDCAP_CONT
+        gy1 = bar_y - GATE_STRIP_HEIGHT / 2
+        gy2 = bar_y + GATE_STRIP_HEIGHT / 2
+        if (gx2 - gx1) * (gy2 - gy1) < tech.METAL1_AREA:
+            # a narrow group grows its strip away from the active
+            gx1, gx2 = snap((gx1 + gx2) / 2 - STRIP_WIDTH / 2), snap((gx1 + gx2) / 2 + STRIP_WIDTH / 2)
+            need = snap(tech.METAL1_AREA / STRIP_WIDTH + tech.GRID)
+            # the strip is now long in y, so its end near the active needs the endcap enclosure
+            end = tech.CONT_SIZE / 2 + tech.METAL1_ENDCAP_CONT
+            if gate == "top":
+                gy1 = snap(bar_y - end)
+                gy2 = gy1 + need
+            else:
+                gy2 = snap(bar_y + end)
+                gy1 = gy2 - need
+        gate_pins.append(Pin(tech.METAL1, canvas.rect(tech.METAL1, gx1, gy1, gx2, gy2)))
+
+    # dummy ties on the far side
+    ties = []
+    if dummies:
+        far = -sign
+        pad_near = -tech.POLY_ENDCAP if gate == "top" else top + tech.POLY_ENDCAP
+        pad_far = pad_near + far * GATE_PAD
+        pad_y = (pad_near + pad_far) / 2
+        for side in ("left", "right"):
+            fingers_here = range(dummies) if side == "left" else range(dummies + ng, fingers)
+            for j in fingers_here:
+                cx = gate_x[j] + l / 2
+                half = max(GATE_PAD, l) / 2
+                canvas.rect(tech.GATPOLY, cx - half, pad_near, cx + half, pad_far)
+                contact(canvas, snap(cx), snap(pad_y))
+            outer = strips[0] if side == "left" else strips[-1]
+            inner = strips[dummies] if side == "left" else strips[fingers - dummies]
+            x1 = min(outer.box.left, inner.box.left)
+            x2 = max(outer.box.right, inner.box.right)
+            y1 = pad_y - GATE_STRIP_HEIGHT / 2
+            y2 = pad_y + GATE_STRIP_HEIGHT / 2
+            tie = canvas.rect(tech.METAL1, x1, y1, x2, y2)
+            ties.append(Pin(tech.METAL1, tie))
+            for j in range(dummies + 1):
+                strip = strips[j] if side == "left" else strips[fingers - j]
+                sx1, sx2 = strip.box.left, strip.box.right
+                if gate == "top":
+                    canvas.rect(tech.METAL1, sx1, y1, sx2, strip.box.bottom + tech.GRID)
+                else:
+                    canvas.rect(tech.METAL1, sx1, strip.box.top - tech.GRID, sx2, y2)
+
+    # implant
+    if kind == "pmos":
+        grow_x = tech.PSD_ENCLOSE_PACTIV_NWELL
+        grow_y = tech.PSD_ENCLOSE_PGATE
+        canvas.rect(tech.PSD, x0 - grow_x, -grow_y, -x0 + grow_x, top + grow_y)
+
+    real_strips = strips[dummies:fingers - dummies + 1]
+    outline = db.DBox()
+    for layer_index in layout.layer_indexes():
+        outline += cell.dbbox_per_layer(layer_index)
+    return Part(cell, {"sd": real_strips, "gate": gate_pins, "tie": ties}, outline)
+
+
+def matched_pair(layout, name, w, l, ng, gap=None):
+    """Two NMOS devices A and B as a cross-quad of two-finger units.
+
+    The lower row holds B then A, the upper row A then B, so both devices
+    share one centroid and a mirror about the cell axis swaps A and B. Each
+    row has one dummy at each end. The rows face each other across a Metal1
+    rail for the common sources; the lower row has its gates at the bottom and
+    the upper row at the top.
+    """
+    if ng % 4:
+        raise LayoutError(f"{name}: the cross-quad needs ng as a multiple of 4, not {ng}")
+    if ng != 4:
+        raise LayoutError(f"{name}: only two fingers per unit are drawn, so ng must be 4 (got {ng})")
+    # each row holds two fingers of each device, so a row is as wide as one device
+    low = mos(layout, f"{name}_low", "nmos", w, l, ng=4, gate="bottom", dummies=1, groups=[2, 2])
+    high = mos(layout, f"{name}_high", "nmos", w, l, ng=4, gate="top", dummies=1, groups=[2, 2])
+    finger = snap(w / 4)
+    pad_reach = tech.POLY_ENDCAP + GATE_PAD
+    spacing = snap(2 * pad_reach + tech.POLY_SPACE)
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    low_placed = canvas.place(low, 0, 0)
+    high_y = snap(finger + spacing)
+    high_placed = canvas.place(high, 0, high_y)
+
+    # common source rail over both rows of dummy ties
+    rail_y1 = snap(finger + tech.POLY_ENDCAP + tech.POLY_ENCLOSE_CONT - 0.045)
+    rail_y2 = snap(high_y - (tech.POLY_ENDCAP + tech.POLY_ENCLOSE_CONT - 0.045))
+    x1 = min(p.box.left for p in low_placed.pins["sd"])
+    x2 = max(p.box.right for p in low_placed.pins["sd"])
+    rail = canvas.rect(tech.METAL1, x1, rail_y1, x2, rail_y2)
+    for index in (0, 2, 4):
+        strip = low_placed.pins["sd"][index].box
+        canvas.rect(tech.METAL1, strip.left, strip.top - tech.GRID, strip.right, rail_y1 + tech.GRID)
+        strip = high_placed.pins["sd"][index].box
+        canvas.rect(tech.METAL1, strip.left, rail_y2 - tech.GRID, strip.right, strip.bottom + tech.GRID)
+    pins = {
+        "low_sd": low_placed.pins["sd"],
+        "high_sd": high_placed.pins["sd"],
+        "low_gate": low_placed.pins["gate"],
+        "high_gate": high_placed.pins["gate"],
+        "rail": [Pin(tech.METAL1, rail)],
+    }
+    outline = low_placed.bbox + high_placed.bbox
+    return Part(cell, pins, outline)
+
+
+def guard_ring(layout, name, kind, inner):
+    """A closed ring of contacted ties around the box inner (um).
+
+    kind "ptap" is a substrate ring (P+ Activ in pSD). kind "ntap" is an
+    n-well tie ring (N+ Activ), with the NWell drawn over the ring and its
+    inside at the rule enclosure.
+    """
+    if kind not in ("ptap", "ntap"):
+        raise LayoutError(f"{name}: ring kind must be ptap or ntap, not {kind!r}")
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    width = RING_WIDTH
+    x1, y1, x2, y2 = inner.left, inner.bottom, inner.right, inner.top
+    sides = [
+        (x1 - width, y1 - width, x2 + width, y1),
+        (x1 - width, y2, x2 + width, y2 + width),
+        (x1 - width, y1, x1, y2),
+        (x2, y1, x2 + width, y2),
+    ]
+    for sx1, sy1, sx2, sy2 in sides:
+        canvas.rect(tech.ACTIV, sx1, sy1, sx2, sy2)
+        canvas.rect(tech.METAL1, sx1, sy1, sx2, sy2)
+        horizontal = (sx2 - sx1) > (sy2 - sy1)
+        if horizontal:
+            for x in contact_row(sx1 + tech.ACTIV_ENCLOSE_CONT, sx2 - tech.ACTIV_ENCLOSE_CONT,
+                                 CONT_PITCH + tech.CONT_SPACE):
+                contact(canvas, x, snap((sy1 + sy2) / 2))
+        else:
+            for y in contact_row(sy1 + tech.ACTIV_ENCLOSE_CONT + width, sy2 - tech.ACTIV_ENCLOSE_CONT - width,
+                                 CONT_PITCH + tech.CONT_SPACE):
+                contact(canvas, snap((sx1 + sx2) / 2), y)
+    if kind == "ptap":
+        grow = tech.PSD_ENCLOSE_PACTIV_PWELL
+        outer = box(x1 - width - grow, y1 - width - grow, x2 + width + grow, y2 + width + grow)
+        hole = box(x1 + grow, y1 + grow, x2 - grow, y2 - grow)
+        region = db.Region(outer.to_itype(layout.dbu)) - db.Region(hole.to_itype(layout.dbu))
+        cell.shapes(layout.layer(*tech.PSD)).insert(region)
+    else:
+        grow = tech.NWELL_ENCLOSE_NTAP
+        canvas.rect(tech.NWELL, x1 - width - grow, y1 - width - grow, x2 + width + grow, y2 + width + grow)
+    outline = box(x1 - width, y1 - width, x2 + width, y2 + width)
+    return Part(cell, {"ring": [Pin(tech.METAL1, outline)]}, outline)

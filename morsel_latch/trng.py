@@ -1,0 +1,470 @@
+"""The trng cell: latch core, output buffer, guard rings and labels.
+
+Everything left of the axis x = 0 is drawn once into the cell trng_half, which
+the top cell places as it is and mirrored. Devices that straddle the axis (the
+tail and the input pair) and the guard rings are symmetric parts of their own.
+Nets that change sides run in crossovers, the only drawn shapes the mirror test
+leaves out.
+
+Metal2 runs vertically and Metal3 horizontally. Rows from the bottom: tail,
+input pair (two rows), cross-coupled NMOS, latch PMOS, n-well tie, buffer PMOS,
+buffer NMOS.
+"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import tech
+from .geometry import Canvas, Part, box, snap
+from .primitives import (BAR_REACH, CONT_PITCH, RING_WIDTH, LayoutError, contact, contact_row, guard_ring,
+                         matched_pair, mos)
+from .routing import WIRE, Router
+
+PITCH_M2 = snap(WIRE[tech.METAL2] + tech.METALN_SPACE)
+PITCH_M3 = snap(WIRE[tech.METAL3] + tech.METALN_SPACE)
+SITE = 0.70
+PORTS = ("clk", "inp", "inn", "out", "outb", "vdd", "vss")
+PROBED = ("p", "q", "outp", "outn")
+
+
+@dataclass
+class Crossover:
+    """A pair of nets that change sides, drawn in the top cell."""
+
+    nets: tuple
+    shapes: list = field(default_factory=list)
+
+
+@dataclass
+class Cell:
+    layout: db.Layout
+    top: db.Cell
+    half: db.Cell
+    crossovers: list
+    latch_window: db.DBox
+    labels: dict
+
+
+class Drawing:
+    """One cell with the router's helpers."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.canvas = Canvas(layout, self.cell)
+        self.route = Router(self.canvas)
+
+    def place(self, part, x=0.0, y=0.0, mirror=False):
+        return self.canvas.place(part, x, y, mirror)
+
+    def m1(self, x1, y1, x2, y2):
+        return self.canvas.rect(tech.METAL1, x1, y1, x2, y2)
+
+    def m1h(self, y, x1, x2):
+        return self.route.hline(tech.METAL1, y, x1, x2)
+
+    def m2(self, x, y1, y2):
+        return self.route.vline(tech.METAL2, x, y1, y2)
+
+    def m3(self, y, x1, x2, group=None):
+        return self.route.hline(tech.METAL3, y, x1, x2, group=group)
+
+    def via1(self, x, y, lower="v"):
+        self.route.via1(x, y, lower=lower)
+
+    def via2(self, x, y, group=None):
+        self.route.via2(x, y, group)
+
+    def stack(self, x, y):
+        self.route.stack(x, y)
+
+    def extend(self, pin, y):
+        """Lengthens a Metal1 strip in y to reach y."""
+        b = pin.box
+        return self.m1(b.left, min(b.bottom, y), b.right, max(b.top, y))
+
+
+def device(sizes, cell, name, kind, fingers=None):
+    entry = sizes[(cell, name)]
+    if entry.kind != kind:
+        raise LayoutError(f"{cell}.{name} is a {entry.kind} in the schematic; the layout draws a {kind}")
+    if fingers is not None and entry.ng not in fingers:
+        raise LayoutError(f"{cell}.{name}: the layout draws ng in {fingers}, the schematic has ng={entry.ng}")
+    return entry
+
+
+def alike(cell, entries):
+    first = entries[0]
+    for other in entries[1:]:
+        if (other.w, other.l, other.ng) != (first.w, first.l, first.ng):
+            raise LayoutError(f"{cell}.{first.name} and {cell}.{other.name} must have equal sizes "
+                              f"to be drawn from one cell")
+    return first
+
+
+def centre(pin):
+    return snap(pin.box.center().y)
+
+
+class Builder:
+    def __init__(self, sizes, name="trng"):
+        self.sizes = sizes
+        self.name = name
+        self.layout = db.Layout()
+        self.layout.dbu = tech.DBU
+        self.top = Drawing(self.layout, name)
+        self.half = Drawing(self.layout, f"{name}_half")
+        self.crossovers = []
+        self.labels = {}
+
+    def crossover(self, nets, far, near, heights):
+        """Metal3 runs in the top cell for two nets that change sides.
+
+        nets[0] runs at heights[0] from its far end at x = far (left of the
+        axis) to its near end at x = near (right of the axis), and its mirror
+        image nets[1] at heights[1]. The Metal2 legs at both ends are drawn in
+        the half cell by the caller, spanning both heights.
+        """
+        group = f"crossover:{nets[0]}:{nets[1]}"
+        for sign, height in ((1, heights[0]), (-1, heights[1])):
+            self.top.m3(height, sign * far, sign * near, group=group)
+            self.top.via2(sign * far, height, group)
+            self.top.via2(sign * near, height, group)
+        self.crossovers.append(Crossover(tuple(nets), list(self.top.canvas.groups[group])))
+
+    def label(self, net, layer, x, y):
+        self.labels.setdefault(net, []).append((layer, snap(x), snap(y)))
+
+    def build(self):
+        self.latch()
+        self.buffer()
+        self.rings()
+        half = Part(self.half.cell, {}, self.half.cell.dbbox())
+        self.top.place(half, 0, 0)
+        self.top.place(half, 0, 0, mirror=True)
+        self.write_labels()
+        window = box(-self.ring_outer.right, self.ring_outer.bottom, self.ring_outer.right, self.y_latch_top)
+        return Cell(self.layout, self.top.cell, self.half.cell, self.crossovers, window, self.labels)
+
+    # latch
+    def latch(self):
+        s = self.sizes
+        tail = device(s, "latch", "Mtail", "nmos", (2,))
+        pair = alike("latch", [device(s, "latch", n, "nmos") for n in ("Min_p", "Min_q")])
+        cross_n = alike("latch", [device(s, "latch", n, "nmos", (2,)) for n in ("Mn_left", "Mn_right")])
+        cross_p = alike("latch", [device(s, "latch", n, "pmos", (2,)) for n in ("Mp_left", "Mp_right")])
+        pre = alike("latch", [device(s, "latch", n, "pmos", (1,))
+                              for n in ("Mpre_p", "Mpre_q", "Mpre_outn", "Mpre_outp")])
+
+        ly, top, half = self.layout, self.top, self.half
+        tail_part = mos(ly, "tail", "nmos", tail.w, tail.l, 2, gate="top")
+        pair_part = matched_pair(ly, "input_pair", pair.w, pair.l, pair.ng)
+        n_part = mos(ly, "cross_n", "nmos", cross_n.w, cross_n.l, 2, gate="top", dummies=1)
+        p_part = mos(ly, "cross_p", "pmos", cross_p.w, cross_p.l, 2, gate="bottom", dummies=1)
+        pre_part = mos(ly, "precharge", "pmos", pre.w, pre.l, 1, gate="bottom")
+
+        # rows
+        t = top.place(tail_part, 0, 0)
+        y_clk = centre(t.pins["gate"][0])
+        y_low = snap(tail.w / 2 + 2 * BAR_REACH + tech.POLY_SPACE + 0.06)
+        q = top.place(pair_part, 0, y_low)
+        high_top = q.pins["high_sd"][0].box.top
+        y_n = snap(q.bbox.top + tech.POLY_SPACE + BAR_REACH + 0.06)
+        y_p = snap(y_n + cross_n.w / 2 + 1.86)
+        self.y_p = y_p
+        self.ring_top = -0.33
+
+        # cross-coupled pair, left half
+        pair_pitch = pair.l + 0.38
+        x_cross = snap(-pair_pitch - (cross_n.l + 0.38))
+        n = half.place(n_part, x_cross, y_n)
+        p = half.place(p_part, x_cross, y_p)
+        self.x_cross = x_cross
+
+        # precharges beside the cross-coupled pmos
+        pre_length = pre_part.bbox.width() - 2 * tech.PSD_ENCLOSE_PACTIV_NWELL
+        gap = tech.ACTIV_SPACE + 2 * tech.PSD_ENCLOSE_PACTIV_NWELL
+        p_active_left = p.bbox.left + tech.PSD_ENCLOSE_PACTIV_NWELL
+        x_pre_out = snap(p_active_left - gap - pre_length / 2)
+        pre_out = half.place(pre_part, x_pre_out, y_p)
+        x_pre = snap(x_pre_out - pre_length - gap)
+        pre_p = half.place(pre_part, x_pre, y_p)
+
+        # side lines
+        x_p_side = pre_p.pins["sd"][1].x
+        if x_p_side > q.bbox.left - PITCH_M2:
+            raise LayoutError("latch: the p side line would run over the input pair")
+        x_inp_side = snap(x_p_side - PITCH_M2)
+        x_clk_side = snap(x_inp_side - PITCH_M2)
+        self.x_clk_side = x_clk_side
+
+        # tail sources to the substrate ring, drain up to the common source rail
+        for index in (0, 2):
+            top.extend(t.pins["sd"][index], self.ring_top)
+        drain = t.pins["sd"][1]
+        rail = q.pins["rail"][0].box
+        top.via1(drain.x, centre(drain))
+        top.m2(drain.x, centre(drain), rail.center().y)
+        top.via1(drain.x, rail.center().y)
+
+        # clk from the tail gate to both sides
+        top.m1h(y_clk, x_clk_side, -x_clk_side)
+        half.via1(x_clk_side, y_clk, lower="h")
+
+        # input pair: lower row ends in crossovers under the row
+        low_gate = q.pins["low_gate"][0].box
+        low_gate_y = low_gate.center().y
+        low_drain = q.pins["low_sd"][1]
+        x_drain = low_drain.x
+        x_gate = snap(low_gate.left + 0.105)
+        levels = [snap(y_clk - 0.05 - i * PITCH_M3) for i in range(4)]
+        y_bottom_leg = min(levels) - 0.2
+        self.crossover(("p", "q"), x_p_side, -x_drain, (levels[0], levels[1]))
+        self.crossover(("inp", "inn"), x_inp_side, -x_gate, (levels[2], levels[3]))
+        half.via1(x_drain, centre(low_drain))
+        half.m2(x_drain, y_bottom_leg, centre(low_drain))
+        half.via1(x_gate, low_gate_y)
+        half.m2(x_gate, y_bottom_leg, low_gate_y)
+
+        # upper row: gates out to the gate side line, drains up to the cross-coupled sources
+        high_gate = q.pins["high_gate"][0].box
+        high_gate_y = high_gate.center().y
+        half.m1h(high_gate_y, x_inp_side, high_gate.left + 0.105)
+        half.via1(x_inp_side, high_gate_y, lower="h")
+        self.inp_line = (x_inp_side, y_bottom_leg, high_gate_y)
+        high_drain = q.pins["high_sd"][1]
+        ties = n.pins["tie"]
+        source_bar_y = centre(ties[0])
+        half.m1(ties[0].box.left, ties[0].box.bottom, ties[1].box.right, ties[1].box.top)
+        half.via1(high_drain.x, centre(high_drain))
+        half.m2(high_drain.x, centre(high_drain), source_bar_y)
+        half.via1(high_drain.x, source_bar_y)
+
+        # p side line: crossover, cross-coupled sources, precharge drain
+        pre_drain = pre_p.pins["sd"][1]
+        p_join_y = snap(source_bar_y - 0.45)
+        half.m2(x_p_side, y_bottom_leg, centre(pre_drain))
+        half.via2(x_p_side, p_join_y)
+        half.m3(p_join_y, x_p_side, high_drain.x)
+        half.via2(high_drain.x, p_join_y)
+        half.via1(x_p_side, centre(pre_drain))
+        self.label("p", tech.METAL2, x_p_side, snap((high_top + source_bar_y) / 2))
+
+        # cross-coupled gates: one Metal2 link, then the crossover to the far drain
+        n_gate = n.pins["gate"][0].box
+        p_gate = p.pins["gate"][0].box
+        x_link = -0.30
+        half.m1h(n_gate.center().y, n_gate.left + 0.105, x_link)
+        half.m1h(p_gate.center().y, p_gate.left + 0.105, x_link)
+        half.via1(x_link, n_gate.center().y, lower="h")
+        half.via1(x_link, p_gate.center().y, lower="h")
+        half.m2(x_link, n_gate.center().y, p_gate.center().y)
+        n_drain = n.pins["sd"][1]
+        p_drain = p.pins["sd"][1]
+        half.via1(x_cross, centre(n_drain))
+        half.via1(x_cross, centre(p_drain))
+        y_mid = snap((n_gate.top + p_gate.bottom) / 2)
+        self.crossover(("outn", "outp"), x_cross, -x_link, (snap(y_mid - PITCH_M3 / 2), snap(y_mid + PITCH_M3 / 2)))
+
+        # precharge of outn: drain over to the outn line on Metal3
+        pre_out_drain = pre_out.pins["sd"][1]
+        jog_y = centre(pre_out_drain)
+        half.stack(pre_out_drain.x, jog_y)
+        half.m3(jog_y, pre_out_drain.x, x_cross)
+        half.via2(x_cross, jog_y)
+
+        # precharge gates to clk
+        clk_y = snap(y_p - BAR_REACH + tech.CONT_SIZE / 2 + tech.POLY_ENCLOSE_CONT)
+        half.m1h(clk_y, x_clk_side, pre_out.pins["gate"][0].x)
+        half.via1(x_clk_side, clk_y, lower="h")
+        self.clk_line = (x_clk_side, y_clk, clk_y)
+
+        self.n, self.p, self.pre_out, self.pre_p, self.q, self.t = n, p, pre_out, pre_p, q, t
+        self.merge_implant([p, pre_out, pre_p])
+        self.latch_pmos_ties = p.pins["tie"]
+        self.outn_bottom = centre(n_drain)
+        self.pmos_sources = [p.pins["sd"][0], p.pins["sd"][2], pre_out.pins["sd"][0], pre_p.pins["sd"][0]]
+        self.y_latch_top = p.bbox.top
+        self.pmos_row_top = y_p + cross_p.w / 2
+        self.label("outn", tech.METAL2, x_cross, y_mid)
+
+    def merge_implant(self, placed):
+        """One pSD rectangle over a row of pmos devices, out to the axis, to avoid pSD notches."""
+        outline = db.DBox()
+        for item in placed:
+            outline += item.bbox
+        self.half.canvas.rect(tech.PSD, outline.left, outline.bottom, 0, outline.top)
+
+    # buffer
+    def buffer(self):
+        s = self.sizes
+        set_n = alike("buffer", [device(s, "buffer", n, "nmos", (1,)) for n in ("Mset_n", "Mreset_n")])
+        set_p = alike("buffer", [device(s, "buffer", n, "pmos", (1,)) for n in ("Mset_p", "Mreset_p")])
+        nor_n = alike("buffer", [device(s, "buffer", n, "nmos", (1,))
+                                 for n in ("Mhold_n_a", "Mhold_n_b", "Mhold_p_a", "Mhold_p_b")])
+        nor_p = alike("buffer", [device(s, "buffer", n, "pmos", (1,))
+                                 for n in ("Mhold_n_top", "Mhold_n_bot", "Mhold_p_top", "Mhold_p_bot")])
+        out_n = alike("buffer", [device(s, "buffer", n, "nmos", (1,)) for n in ("Mout_n", "Moutb_n")])
+        out_p = alike("buffer", [device(s, "buffer", n, "pmos", (1,)) for n in ("Mout_p", "Moutb_p")])
+        for entry in (set_n, set_p, nor_n, nor_p, out_n, out_p):
+            if abs(entry.l - set_n.l) > 1e-9:
+                raise LayoutError("buffer: every buffer device must have the same length to share the column pitch")
+
+        ly, half = self.layout, self.half
+        parts = {
+            "set_p": mos(ly, "set_p", "pmos", set_p.w, set_p.l, 1, gate="top"),
+            "set_n": mos(ly, "set_n", "nmos", set_n.w, set_n.l, 1, gate="bottom"),
+            "nor_p": mos(ly, "nor_p", "pmos", 2 * nor_p.w, nor_p.l, 2, gate="top", groups=[1, 1]),
+            "nor_n": mos(ly, "nor_n", "nmos", 2 * nor_n.w, nor_n.l, 2, gate="bottom", groups=[1, 1]),
+            "out_p": mos(ly, "out_p", "pmos", out_p.w, out_p.l, 1, gate="top"),
+            "out_n": mos(ly, "out_n", "nmos", out_n.w, out_n.l, 1, gate="bottom"),
+        }
+        wf_p = max(set_p.w, nor_p.w, out_p.w)
+        wf_n = max(set_n.w, nor_n.w, out_n.w)
+
+        # rows
+        self.ntap_y1 = snap(self.pmos_row_top + BAR_REACH + tech.POLY_SPACE_ACTIV)
+        self.ntap_y2 = snap(self.ntap_y1 + RING_WIDTH)
+        y_f = snap(self.ntap_y2 + 0.5)
+        gate_reach = 0.66
+        self.ntap_top_y1 = snap(y_f + wf_p + gate_reach + 0.18)
+        self.ntap_top_y2 = snap(self.ntap_top_y1 + RING_WIDTH)
+        y_g = snap(self.ntap_top_y2 + 0.18 + gate_reach)
+        self.ring_top_y = snap(y_g + wf_n + 0.33)
+
+        # columns from the axis outward: set inverter, nor, output inverter
+        finger = set_n.l / 2 + 0.19
+        x_set = snap(self.x_cross - SITE)
+        x_b = snap(x_set - 2 * SITE)
+        x_a = snap(x_b - (set_n.l + 0.38))
+        x_out = snap(x_a - 2 * SITE)
+        site_set = snap(x_set - SITE)
+        site_hold = snap(x_a - SITE)
+        site_out = snap(x_out - SITE)
+        nor_x = snap((x_a + x_b) / 2)
+
+        sp = half.place(parts["set_p"], x_set, y_f)
+        sn = half.place(parts["set_n"], x_set, y_g)
+        np_ = half.place(parts["nor_p"], nor_x, y_f)
+        nn = half.place(parts["nor_n"], nor_x, y_g)
+        op = half.place(parts["out_p"], x_out, y_f)
+        on = half.place(parts["out_n"], x_out, y_g)
+        self.buffer_left = min(on.bbox.left, op.bbox.left, site_out - 0.15)
+        self.merge_implant([sp, np_, op])
+        for tie in self.latch_pmos_ties:
+            half.m1(tie.box.left, tie.box.bottom, tie.box.right, self.ntap_y1 + 0.05)
+
+        # supplies: pmos sources down to the n-well rail, nmos sources up to the ring
+        self.pmos_sources += [sp.pins["sd"][1], np_.pins["sd"][2], op.pins["sd"][1]]
+        self.buffer_pmos_sources = [sp.pins["sd"][1], np_.pins["sd"][2], op.pins["sd"][1]]
+        for pin in (sn.pins["sd"][1], nn.pins["sd"][0], nn.pins["sd"][2], on.pins["sd"][1]):
+            half.extend(pin, self.ring_top_y)
+
+        # gate links across the n-well tie
+        links = [(x_set, sp, sn, 0, 0), (x_a, np_, nn, 0, 0), (x_b, np_, nn, 1, 1), (x_out, op, on, 0, 0)]
+        for x, upper, lower, i, j in links:
+            y1 = centre(upper.pins["gate"][i])
+            y2 = centre(lower.pins["gate"][j])
+            half.via1(x, y1)
+            half.via1(x, y2)
+            half.m2(x, y1, y2)
+        channel = snap((self.ntap_top_y1 + self.ntap_top_y2) / 2)
+
+        # drains over to their sites on Metal1 inside the rows
+        def to_site(pin, site):
+            y = centre(pin)
+            half.m1h(y, site, pin.x)
+            half.via1(site, y, lower="h")
+
+        to_site(sp.pins["sd"][0], site_set)
+        to_site(sn.pins["sd"][0], site_set)
+        half.m2(site_set, centre(sp.pins["sd"][0]), centre(sn.pins["sd"][0]))
+        to_site(np_.pins["sd"][0], site_hold)
+        to_site(op.pins["sd"][0], site_out)
+        to_site(on.pins["sd"][0], site_out)
+
+        # nor nmos drain sits between the gates: up, then over on Metal3
+        hold = nn.pins["sd"][1]
+        hold_y = snap(hold.box.top + 0.25)
+        half.extend(hold, hold_y + 0.145)
+        half.stack(hold.x, hold_y)
+        half.m3(hold_y, site_hold, hold.x)
+        half.via2(site_hold, hold_y)
+        half.m2(site_hold, centre(np_.pins["sd"][0]), hold_y)
+
+        # branches on Metal3 in the channel
+        branch = channel
+        half.m2(self.x_cross, self.outn_bottom, branch)
+        half.via2(self.x_cross, branch)
+        half.m3(branch, x_set, self.x_cross)
+        half.via2(x_set, branch)
+        half.via2(site_set, branch)
+        half.m3(branch, x_a, site_set)
+        half.via2(x_a, branch)
+        half.via2(site_hold, branch)
+        half.m3(branch, x_out, site_hold)
+        half.via2(x_out, branch)
+
+        # hold pair crossover: hold_n from its site to the far nor's feedback gate
+        self.crossover(("hold_n", "hold_p"), site_hold, -x_b,
+                       (snap(branch - PITCH_M3), snap(branch + PITCH_M3)))
+
+        # output to the top edge
+        self.out_line = (site_out, centre(sp.pins["sd"][0]))
+        self.site_out = site_out
+
+    # rings, supplies and ports
+    def rings(self):
+        ly, top, half = self.layout, self.top, self.half
+        left = snap(min(self.buffer_left, self.x_clk_side - 0.3, self.pre_p.bbox.left) - 0.3)
+        # n-well tie ring around both pmos rows, with a bar between them
+        n_inner = box(left, self.y_p - 0.86, -left, self.ntap_top_y1)
+        n_ring = guard_ring(ly, "ntap_ring", "ntap", n_inner)
+        top.place(n_ring, 0, 0)
+        bar = box(n_inner.left, self.ntap_y1, n_inner.right, self.ntap_y2)
+        top.canvas.rect(tech.ACTIV, bar.left, bar.bottom, bar.right, bar.top)
+        top.canvas.rect(tech.METAL1, bar.left, bar.bottom, bar.right, bar.top)
+        for x in contact_row(bar.left + 0.07, bar.right - 0.07, CONT_PITCH + tech.CONT_SPACE):
+            contact(top.canvas, x, snap(bar.center().y))
+        for pin in self.pmos_sources:
+            half.extend(pin, self.ntap_y1 + 0.1 if pin.box.center().y < self.ntap_y1 else self.ntap_y2 - 0.1)
+        self.label("vdd", tech.METAL1, bar.left + 0.3, bar.center().y)
+
+        # substrate ring around the whole cell
+        p_inner = box(n_ring.bbox.left - 0.24 - 0.24 - 0.05, self.ring_top, -(n_ring.bbox.left - 0.24 - 0.24 - 0.05),
+                      self.ring_top_y)
+        p_ring = guard_ring(ly, "ptap_ring", "ptap", p_inner)
+        top.place(p_ring, 0, 0)
+        self.ring_outer = p_ring.bbox
+        self.label("vss", tech.METAL1, p_inner.left - RING_WIDTH / 2, p_inner.center().y)
+
+        # port lines to the edges
+        bottom = p_ring.bbox.bottom
+        x_inp, y1, y2 = self.inp_line
+        half.m2(x_inp, bottom, y2)
+        x_clk, y1, y2 = self.clk_line
+        half.m2(x_clk, bottom, y2)
+        x_out, y1 = self.out_line
+        half.m2(x_out, y1, p_ring.bbox.top)
+        self.label("inp", tech.METAL2, x_inp, bottom + 0.3)
+        self.label("inn", tech.METAL2, -x_inp, bottom + 0.3)
+        self.label("clk", tech.METAL2, x_clk, bottom + 0.3)
+        self.label("out", tech.METAL2, x_out, p_ring.bbox.top - 0.3)
+        self.label("outb", tech.METAL2, -x_out, p_ring.bbox.top - 0.3)
+        self.label("q", tech.METAL2, -self.labels["p"][0][1], self.labels["p"][0][2])
+        self.label("outp", tech.METAL2, -self.labels["outn"][0][1], self.labels["outn"][0][2])
+
+    def write_labels(self):
+        canvas = self.top.canvas
+        for net, places in self.labels.items():
+            for layer, x, y in places:
+                pin_layer, text_layer = tech.PIN_LAYERS[layer]
+                half = 0.1
+                if net in PORTS:
+                    canvas.rect(pin_layer, x - half, y - half, x + half, y + half)
+                canvas.label(text_layer, net, x, y)
+
+
+def build(sizes, name="trng"):
+    return Builder(sizes, name).build()
