@@ -1,0 +1,37 @@
+"""The run folder and supply that signoff hands to a post script."""
+
+import os
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+from .waveforms import WaveformError
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run_settings(environ=os.environ):
+    try:
+        folder = Path(environ["SIGNOFF_DIR"])
+        vdd = float(environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set; post scripts run under signoff") from None
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD={environ['SIGNOFF_VDD']!r} is not a number") from None
+    if not folder.is_dir():
+        raise BenchError(f"SIGNOFF_DIR {folder} is not a folder")
+    if not 0.5 < vdd < 2.0:
+        raise BenchError(f"SIGNOFF_VDD={vdd} V is outside any supply of this kit")
+    return folder, vdd
+
+
+@contextmanager
+def bench_run():
+    """Yields the run folder and vdd; any error ends the script with status 1 and no figure."""
+    try:
+        yield run_settings()
+    except (BenchError, WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,109 @@
+"""Figures from the waveforms that the benches write with wrdata."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read_wrdata(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames, as named columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"no waveform file {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: too few lines for a waveform")
+    names = lines[0]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise WaveformError(f"{path}: the first line must name the columns, starting with time")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: cannot read {' '.join(words)!r}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: the waveform holds nan or inf")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def column(waves, name):
+    try:
+        return waves[name]
+    except KeyError:
+        raise WaveformError(f"no column {name}; found {', '.join(waves)}") from None
+
+
+def crossing(time, value, level, rising=True, after=-math.inf):
+    """First time after `after` that value passes level in the given sense, or None."""
+    if rising:
+        hit = (value[:-1] < level) & (value[1:] >= level)
+    else:
+        hit = (value[:-1] > level) & (value[1:] <= level)
+    hit &= time[1:] > after
+    indexes = np.nonzero(hit)[0]
+    if not len(indexes):
+        return None
+    i = indexes[0]
+    t0, t1, v0, v1 = time[i], time[i + 1], value[i], value[i + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def level_at(time, value, when):
+    if not time[0] <= when <= time[-1]:
+        raise WaveformError(f"{when:.4g} s lies outside the waveform ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(when, time, value))
+
+
+def clock_edge(waves, vdd, after):
+    time, clk = column(waves, "time"), column(waves, "v(clk)")
+    edge = crossing(time, clk, vdd / 2, True, after)
+    if edge is None:
+        raise WaveformError(f"no rising clock edge after {after:.4g} s")
+    return edge
+
+
+def resolve_time(waves, rising, other, vdd, after, period, valid_after):
+    """Delay in seconds from the clock edge to `rising` at 90% of vdd.
+
+    A decision that is wrong, missing, later than half a period, or whose
+    other output is not below 10% of vdd from valid_after past the edge to the
+    falling clock edge, reads as the half period.
+    """
+    time = column(waves, "time")
+    up, down = column(waves, rising), column(waves, other)
+    edge = clock_edge(waves, vdd, after)
+    half = period / 2
+    arrival = crossing(time, up, 0.9 * vdd, True, edge)
+    if arrival is None or arrival - edge > half:
+        return half
+    fall = crossing(time, column(waves, "v(clk)"), vdd / 2, False, edge)
+    if fall is None:
+        raise WaveformError("the waveform ends before the falling clock edge")
+    start, stop = edge + valid_after, fall
+    window = (time >= start) & (time <= stop)
+    worst = max(float(np.max(down[window])) if window.any() else -math.inf,
+                level_at(time, down, start), level_at(time, down, stop))
+    if worst >= 0.1 * vdd:
+        return half
+    return arrival - edge
+
+
+def held_percent(waves, high, low, vdd, after, hold):
+    """The held levels `hold` seconds after the clock edge, as the worse percent of the swing."""
+    time = column(waves, "time")
+    edge = clock_edge(waves, vdd, after)
+    when = edge + hold
+    top = level_at(time, column(waves, high), when) / vdd
+    bottom = 1 - level_at(time, column(waves, low), when) / vdd
+    return 100 * min(top, bottom)
