@@ -73,12 +73,13 @@ def clock_edge(waves, vdd, after):
     return edge
 
 
-def resolve_time(waves, rising, other, vdd, after, period, valid_after):
+def resolve_time(waves, rising, other, vdd, after, period, settle):
     """Delay in seconds from the clock edge to `rising` at 90% of vdd.
 
-    A decision that is wrong, missing, later than half a period, or whose
-    other output is not below 10% of vdd from valid_after past the edge to the
-    falling clock edge, reads as the half period.
+    The decision must then hold: from `settle` after that crossing to the
+    falling clock edge, `rising` stays above 90% and `other` below 10% of
+    vdd. A decision that is wrong, missing, later than half a period or not
+    held reads as the half period.
     """
     time = column(waves, "time")
     up, down = column(waves, rising), column(waves, other)
@@ -90,13 +91,20 @@ def resolve_time(waves, rising, other, vdd, after, period, valid_after):
     fall = crossing(time, column(waves, "v(clk)"), vdd / 2, False, edge)
     if fall is None:
         raise WaveformError("the waveform ends before the falling clock edge")
-    start, stop = edge + valid_after, fall
-    window = (time >= start) & (time <= stop)
-    worst = max(float(np.max(down[window])) if window.any() else -math.inf,
-                level_at(time, down, start), level_at(time, down, stop))
-    if worst >= 0.1 * vdd:
+    start = min(arrival + settle, fall)
+    if lowest(time, up, start, fall) < 0.9 * vdd or highest(time, down, start, fall) > 0.1 * vdd:
         return half
     return arrival - edge
+
+
+def highest(time, value, start, stop):
+    inside = value[(time >= start) & (time <= stop)]
+    ends = [level_at(time, value, start), level_at(time, value, stop)]
+    return max([*ends, *inside])
+
+
+def lowest(time, value, start, stop):
+    return -highest(time, -value, start, stop)
 
 
 def held_percent(waves, high, low, vdd, after, hold):

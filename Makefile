@@ -1,0 +1,47 @@
+# morsel-latch build: schematic netlists, layouts and bench decks, all into build/
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+
+# xschem wants a .xschem folder in HOME, so give it one under build/ when HOME is empty
+XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
+XSCHEM = mkdir -p $(XSCHEM_HOME)/.xschem && HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
+	--rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+SYMBOLS = $(wildcard xschem/*.sym)
+CELL_SCHEMATICS = xschem/trng.sch xschem/latch.sch xschem/buffer.sch
+BENCHES = resolve history
+PACKAGE = $(wildcard morsel_latch/*.py)
+
+.PHONY: all netlist layout bench test signoff clean
+
+all: netlist layout bench
+
+netlist: build/netlist/trng.spice
+
+layout: build/gds/trng.gds
+
+bench: $(BENCHES:%=build/bench/%.spice)
+
+build/netlist/trng.spice: $(CELL_SCHEMATICS) $(SYMBOLS) xschem/xschemrc
+	mkdir -p $(@D)
+	$(XSCHEM) --tcl 'set top_subckt 1' -o $(@D) -N $(@F) xschem/trng.sch
+	grep -q '^\.subckt trng ' $@
+
+build/gds/trng.gds: build/netlist/trng.spice $(PACKAGE)
+	$(PYTHON) -m morsel_latch.build $< $@
+
+build/bench/%.spice: xschem/tb_%.sch $(SYMBOLS) $(CELL_SCHEMATICS) xschem/xschemrc
+	mkdir -p $(@D)
+	$(XSCHEM) -o $(@D) -N $(@F) $<
+	! grep -q 'IS MISSING' $@
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/trng.toml
+
+clean:
+	rm -rf build
