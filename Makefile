@@ -6,8 +6,8 @@ PYTHON ?= python3
 
 # xschem wants a .xschem folder in HOME, so give it one under build/ when HOME is empty
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
-XSCHEM = mkdir -p $(XSCHEM_HOME)/.xschem && HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
-	--rcfile xschem/xschemrc --tcl 'set undo_type memory'
+# one --tcl only, because a second one replaces the first
+XSCHEM = mkdir -p $(XSCHEM_HOME)/.xschem && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc
 
 SYMBOLS = $(wildcard xschem/*.sym)
 CELL_SCHEMATICS = xschem/trng.sch xschem/latch.sch xschem/buffer.sch
@@ -26,7 +26,7 @@ bench: $(BENCHES:%=build/bench/%.spice)
 
 build/netlist/trng.spice: $(CELL_SCHEMATICS) $(SYMBOLS) xschem/xschemrc
 	mkdir -p $(@D)
-	$(XSCHEM) --tcl 'set top_subckt 1' -o $(@D) -N $(@F) xschem/trng.sch
+	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) xschem/trng.sch
 	grep -q '^\.subckt trng ' $@
 
 build/gds/trng.gds: build/netlist/trng.spice $(PACKAGE)
@@ -34,7 +34,7 @@ build/gds/trng.gds: build/netlist/trng.spice $(PACKAGE)
 
 build/bench/%.spice: xschem/tb_%.sch $(SYMBOLS) $(CELL_SCHEMATICS) xschem/xschemrc
 	mkdir -p $(@D)
-	$(XSCHEM) -o $(@D) -N $(@F) $<
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	! grep -q 'IS MISSING' $@
 
 test:

@@ -30,10 +30,15 @@ PROBED = ("p", "q", "outp", "outn")
 
 @dataclass
 class Crossover:
-    """A pair of nets that change sides, drawn in the top cell."""
+    """A pair of nets that change sides, drawn in the top cell.
+
+    shapes maps each net to its (layer, box) list; the two lists are mirror
+    images of each other apart from the height of the run.
+    """
 
     nets: tuple
-    shapes: list = field(default_factory=list)
+    heights: tuple
+    shapes: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -126,12 +131,16 @@ class Builder:
         image nets[1] at heights[1]. The Metal2 legs at both ends are drawn in
         the half cell by the caller, spanning both heights.
         """
-        group = f"crossover:{nets[0]}:{nets[1]}"
-        for sign, height in ((1, heights[0]), (-1, heights[1])):
+        record = Crossover(tuple(nets), tuple(heights))
+        for net, sign, height in ((nets[0], 1, heights[0]), (nets[1], -1, heights[1])):
+            group = f"crossover:{net}"
             self.top.m3(height, sign * far, sign * near, group=group)
             self.top.via2(sign * far, height, group)
             self.top.via2(sign * near, height, group)
-        self.crossovers.append(Crossover(tuple(nets), list(self.top.canvas.groups[group])))
+            # the Metal2 landings lie inside the symmetric legs, so only Metal3 and Via2 are set apart
+            record.shapes[net] = [item for item in self.top.canvas.groups[group]
+                                  if item[0] in (tech.METAL3, tech.VIA2)]
+        self.crossovers.append(record)
 
     def label(self, net, layer, x, y):
         self.labels.setdefault(net, []).append((layer, snap(x), snap(y)))
@@ -220,8 +229,9 @@ class Builder:
         x_gate = snap(low_gate.left + 0.105)
         levels = [snap(y_clk - 0.05 - i * PITCH_M3) for i in range(4)]
         y_bottom_leg = min(levels) - 0.2
-        self.crossover(("p", "q"), x_p_side, -x_drain, (levels[0], levels[1]))
-        self.crossover(("inp", "inn"), x_inp_side, -x_gate, (levels[2], levels[3]))
+        # inp, p, q, inn from the top, so that p and q see mirror-image neighbours
+        self.crossover(("p", "q"), x_p_side, -x_drain, (levels[1], levels[2]))
+        self.crossover(("inp", "inn"), x_inp_side, -x_gate, (levels[0], levels[3]))
         half.via1(x_drain, centre(low_drain))
         half.m2(x_drain, y_bottom_leg, centre(low_drain))
         half.via1(x_gate, low_gate_y)

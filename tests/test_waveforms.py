@@ -1,0 +1,136 @@
+import os
+
+import numpy as np
+import pytest
+
+from morsel_latch.benchenv import BenchError, run_settings
+from morsel_latch.waveforms import WaveformError, crossing, held_percent, read_wrdata, resolve_time
+
+VDD = 1.2
+EDGE = 15.01e-9
+FALL = 20.01e-9
+
+
+def write(path, time, columns):
+    names = ["time", *columns]
+    rows = np.column_stack([time, *columns.values()])
+    lines = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def clock(time):
+    return np.where((time >= 5e-9) & (time < 10e-9) | (time >= EDGE) & (time < FALL), VDD, 0.0)
+
+
+def decision(time, start, level_low=0.0):
+    """A ramp from level_low to vdd over 100 ps starting at `start`."""
+    return np.clip(level_low + (time - start) / 100e-12 * (VDD - level_low), level_low, VDD)
+
+
+def waves(tmp_path, out, outb):
+    time = np.linspace(0, 21e-9, 21001)
+    path = write(tmp_path / "w.txt", time, {"v(clk)": clock(time), "v(out)": out(time), "v(outb)": outb(time)})
+    return read_wrdata(path)
+
+
+def falling(time, start):
+    return VDD - decision(time, start)
+
+
+def resolve(w):
+    return resolve_time(w, "v(out)", "v(outb)", VDD, 14e-9, 10e-9, 0.5e-9)
+
+
+def test_right_decision_is_timed_at_ninety_percent(tmp_path):
+    w = waves(tmp_path, lambda t: decision(t, EDGE + 400e-12), lambda t: falling(t, EDGE + 450e-12))
+    assert resolve(w) == pytest.approx(490e-12, abs=2e-12)
+
+
+def test_wrong_decision_reads_half_period(tmp_path):
+    w = waves(tmp_path, lambda t: falling(t, EDGE + 450e-12), lambda t: decision(t, EDGE + 400e-12))
+    assert resolve(w) == 5e-9
+
+
+def test_rise_just_inside_and_just_past_half_period(tmp_path):
+    inside = waves(tmp_path, lambda t: decision(t, FALL - 300e-12 - 90e-12),
+                   lambda t: falling(t, FALL - 380e-12))
+    assert resolve(inside) < 5e-9
+    late = waves(tmp_path, lambda t: decision(t, EDGE + 4.95e-9), lambda t: falling(t, EDGE + 4.96e-9))
+    assert resolve(late) == 5e-9
+
+
+def test_other_output_just_below_and_just_above_ten_percent(tmp_path):
+    below = waves(tmp_path, lambda t: decision(t, EDGE + 400e-12),
+                  lambda t: np.maximum(falling(t, EDGE + 450e-12), 0.099 * VDD))
+    assert resolve(below) < 5e-9
+    above = waves(tmp_path, lambda t: decision(t, EDGE + 400e-12),
+                  lambda t: np.maximum(falling(t, EDGE + 450e-12), 0.101 * VDD))
+    assert resolve(above) == 5e-9
+
+
+def test_decision_that_falls_back_reads_half_period(tmp_path):
+    glitch = waves(tmp_path, lambda t: np.where(t > EDGE + 2e-9, 0.85 * VDD, decision(t, EDGE + 400e-12)),
+                   lambda t: falling(t, EDGE + 450e-12))
+    assert resolve(glitch) == 5e-9
+
+
+def test_held_level_takes_the_worse_output_in_either_order(tmp_path):
+    time = np.linspace(0, 25e-9, 2501)
+    sag_high = write(tmp_path / "a.txt", time, {"v(clk)": clock(time), "v(out)": np.full_like(time, 0.95 * VDD),
+                                                "v(outb)": np.full_like(time, 0.01 * VDD)})
+    sag_low = write(tmp_path / "b.txt", time, {"v(clk)": clock(time), "v(out)": np.full_like(time, 0.99 * VDD),
+                                               "v(outb)": np.full_like(time, 0.05 * VDD)})
+    assert held_percent(read_wrdata(sag_high), "v(out)", "v(outb)", VDD, 14e-9, 9.9e-9) == pytest.approx(95)
+    assert held_percent(read_wrdata(sag_low), "v(out)", "v(outb)", VDD, 14e-9, 9.9e-9) == pytest.approx(95)
+
+
+def test_held_level_past_the_waveform_fails(tmp_path):
+    time = np.linspace(0, 20e-9, 2001)
+    short = write(tmp_path / "c.txt", time, {"v(clk)": clock(time), "v(out)": np.full_like(time, VDD),
+                                             "v(outb)": np.zeros_like(time)})
+    with pytest.raises(WaveformError, match="outside the waveform"):
+        held_percent(read_wrdata(short), "v(out)", "v(outb)", VDD, 14e-9, 9.9e-9)
+
+
+def test_crossing_sense():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert crossing(time, value, 0.5, True) == pytest.approx(0.5)
+    assert crossing(time, value, 0.5, False) == pytest.approx(1.5)
+    assert crossing(time, value, 0.5, True, after=1.0) == pytest.approx(2.5)
+    assert crossing(time, value, 2.0, True) is None
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "too few lines"),
+    ("time v(out)\n0 0\n1e-9 nan\n2e-9 1\n", "nan or inf"),
+    ("time v(out)\n0 0\n1e-9 x\n2e-9 1\n", "cannot read"),
+    ("time v(out)\n0 0\n1e-9\n2e-9 1\n", "1 values for 2 columns"),
+    ("v(out) time\n0 0\n1e-9 1\n2e-9 1\n", "starting with time"),
+    ("time v(out)\n0 0\n0 1\n2e-9 1\n", "does not increase"),
+])
+def test_garbled_waveforms_fail(tmp_path, text, message):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(WaveformError, match=message):
+        read_wrdata(path)
+
+
+def test_missing_waveform_and_column_fail(tmp_path):
+    with pytest.raises(WaveformError, match="no waveform file"):
+        read_wrdata(tmp_path / "absent.txt")
+    time = np.linspace(0, 21e-9, 101)
+    w = read_wrdata(write(tmp_path / "d.txt", time, {"v(clk)": clock(time), "v(out)": time * 0}))
+    with pytest.raises(WaveformError, match="no column v\\(outb\\)"):
+        resolve(w)
+
+
+def test_run_settings(tmp_path):
+    assert run_settings({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.08"}) == (tmp_path, 1.08)
+    with pytest.raises(BenchError, match="SIGNOFF_VDD is not set"):
+        run_settings({"SIGNOFF_DIR": str(tmp_path)})
+    with pytest.raises(BenchError, match="not a number"):
+        run_settings({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2V"})
+    with pytest.raises(BenchError, match="not a folder"):
+        run_settings({"SIGNOFF_DIR": str(tmp_path / "none"), "SIGNOFF_VDD": "1.2"})
