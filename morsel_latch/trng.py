@@ -186,8 +186,12 @@ class Builder:
 
         # cross-coupled pair, left half
         pair_pitch = pair.l + 0.38
-        x_cross = snap(-pair_pitch - (cross_n.l + 0.38))
+        # under the input pair's drain if the pair leaves room at the axis, else as close as the actives allow
+        half_length = max(n_part.bbox.width(), p_part.bbox.width()) / 2
+        x_cross = snap(min(-pair_pitch - (cross_n.l + 0.38), -half_length - tech.ACTIV_SPACE / 2 - 0.005))
         n = half.place(n_part, x_cross, y_n)
+        if not n.pins["tie"][0].box.left < -pair_pitch < n.pins["tie"][1].box.right:
+            raise LayoutError("latch: the input pair drain misses the cross-coupled source bar")
         p = half.place(p_part, x_cross, y_p)
         self.x_cross = x_cross
 
@@ -410,14 +414,15 @@ class Builder:
         half.m3(branch, x_set, self.x_cross)
         half.via2(x_set, branch)
         half.via2(site_set, branch)
-        half.m3(branch, x_a, site_set)
-        half.via2(x_a, branch)
+        half.m3(branch, x_b, site_set)
+        half.via2(x_b, branch)
         half.via2(site_hold, branch)
         half.m3(branch, x_out, site_hold)
         half.via2(x_out, branch)
 
-        # hold pair crossover: hold_n from its site to the far nor's feedback gate
-        self.crossover(("hold_n", "hold_p"), site_hold, -x_b,
+        # hold pair crossover: hold_n from its site to the far nor's feedback gate, which is the
+        # pmos next to the output so that the held bit never changes the load on set
+        self.crossover(("hold_n", "hold_p"), site_hold, -x_a,
                        (snap(branch - PITCH_M3), snap(branch + PITCH_M3)))
 
         # output to the top edge
@@ -435,7 +440,7 @@ class Builder:
         bar = box(n_inner.left, self.ntap_y1, n_inner.right, self.ntap_y2)
         top.canvas.rect(tech.ACTIV, bar.left, bar.bottom, bar.right, bar.top)
         top.canvas.rect(tech.METAL1, bar.left, bar.bottom, bar.right, bar.top)
-        for x in contact_row(bar.left + 0.07, bar.right - 0.07, CONT_PITCH + tech.CONT_SPACE):
+        for x in contact_row(bar.left + 0.3, bar.right - 0.3, CONT_PITCH + tech.CONT_SPACE):
             contact(top.canvas, x, snap(bar.center().y))
         for pin in self.pmos_sources:
             half.extend(pin, self.ntap_y1 + 0.1 if pin.box.center().y < self.ntap_y1 else self.ntap_y2 - 0.1)

@@ -76,7 +76,7 @@ N 520 0 540 0 {lab=vdd}
 C {devices/lab_pin.sym} 540 0 2 0 {name=l22 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 0 0 {name=Mhold_n_a
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -92,7 +92,7 @@ N -280 200 -260 200 {lab=vss}
 C {devices/lab_pin.sym} -260 200 2 0 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=Mhold_n_b
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -108,7 +108,7 @@ N -180 200 -160 200 {lab=vss}
 C {devices/lab_pin.sym} -160 200 2 0 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -250 -150 0 0 {name=Mhold_n_top
 l=0.13u
-w=1.2u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -118,13 +118,13 @@ N -230 -180 -230 -200 {lab=vdd}
 C {devices/lab_pin.sym} -230 -200 3 0 {name=l31 sig_type=std_logic lab=vdd}
 N -230 -120 -230 -100 {lab=hold_n_mid}
 C {devices/lab_pin.sym} -230 -100 1 0 {name=l32 sig_type=std_logic lab=hold_n_mid}
-N -270 -150 -290 -150 {lab=hold_p}
-C {devices/lab_pin.sym} -290 -150 0 0 {name=l33 sig_type=std_logic lab=hold_p}
+N -270 -150 -290 -150 {lab=set}
+C {devices/lab_pin.sym} -290 -150 0 0 {name=l33 sig_type=std_logic lab=set}
 N -230 -150 -210 -150 {lab=vdd}
 C {devices/lab_pin.sym} -210 -150 2 0 {name=l34 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -250 0 0 0 {name=Mhold_n_bot
 l=0.13u
-w=1.2u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -134,13 +134,13 @@ N -230 -30 -230 -50 {lab=hold_n_mid}
 C {devices/lab_pin.sym} -230 -50 3 0 {name=l35 sig_type=std_logic lab=hold_n_mid}
 N -230 30 -230 50 {lab=hold_n}
 C {devices/lab_pin.sym} -230 50 1 0 {name=l36 sig_type=std_logic lab=hold_n}
-N -270 0 -290 0 {lab=set}
-C {devices/lab_pin.sym} -290 0 0 0 {name=l37 sig_type=std_logic lab=set}
+N -270 0 -290 0 {lab=hold_p}
+C {devices/lab_pin.sym} -290 0 0 0 {name=l37 sig_type=std_logic lab=hold_p}
 N -230 0 -210 0 {lab=vdd}
 C {devices/lab_pin.sym} -210 0 2 0 {name=l38 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mhold_p_a
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -156,7 +156,7 @@ N 320 200 340 200 {lab=vss}
 C {devices/lab_pin.sym} 340 200 2 0 {name=l42 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=Mhold_p_b
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -172,7 +172,7 @@ N 220 200 240 200 {lab=vss}
 C {devices/lab_pin.sym} 240 200 2 0 {name=l46 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -150 0 0 {name=Mhold_p_top
 l=0.13u
-w=1.2u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -182,13 +182,13 @@ N 270 -180 270 -200 {lab=vdd}
 C {devices/lab_pin.sym} 270 -200 3 0 {name=l47 sig_type=std_logic lab=vdd}
 N 270 -120 270 -100 {lab=hold_p_mid}
 C {devices/lab_pin.sym} 270 -100 1 0 {name=l48 sig_type=std_logic lab=hold_p_mid}
-N 230 -150 210 -150 {lab=hold_n}
-C {devices/lab_pin.sym} 210 -150 0 0 {name=l49 sig_type=std_logic lab=hold_n}
+N 230 -150 210 -150 {lab=reset}
+C {devices/lab_pin.sym} 210 -150 0 0 {name=l49 sig_type=std_logic lab=reset}
 N 270 -150 290 -150 {lab=vdd}
 C {devices/lab_pin.sym} 290 -150 2 0 {name=l50 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=Mhold_p_bot
 l=0.13u
-w=1.2u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -198,8 +198,8 @@ N 270 -30 270 -50 {lab=hold_p_mid}
 C {devices/lab_pin.sym} 270 -50 3 0 {name=l51 sig_type=std_logic lab=hold_p_mid}
 N 270 30 270 50 {lab=hold_p}
 C {devices/lab_pin.sym} 270 50 1 0 {name=l52 sig_type=std_logic lab=hold_p}
-N 230 0 210 0 {lab=reset}
-C {devices/lab_pin.sym} 210 0 0 0 {name=l53 sig_type=std_logic lab=reset}
+N 230 0 210 0 {lab=hold_n}
+C {devices/lab_pin.sym} 210 0 0 0 {name=l53 sig_type=std_logic lab=hold_n}
 N 270 0 290 0 {lab=vdd}
 C {devices/lab_pin.sym} 290 0 2 0 {name=l54 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -50 200 0 0 {name=Mout_n

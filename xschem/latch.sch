@@ -15,7 +15,7 @@ C {devices/iopin.sym} -600 -190 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -600 -160 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=Min_p
 l=0.5u
-w=8u
+w=16u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -31,7 +31,7 @@ N -180 300 -160 300 {lab=vss}
 C {devices/lab_pin.sym} -160 300 2 0 {name=l13 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=Min_q
 l=0.5u
-w=8u
+w=16u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -62,8 +62,8 @@ C {devices/lab_pin.sym} -40 450 0 0 {name=l20 sig_type=std_logic lab=clk}
 N 20 450 40 450 {lab=vss}
 C {devices/lab_pin.sym} 40 450 2 0 {name=l21 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 150 0 0 {name=Mn_left
-l=0.2u
-w=2u
+l=0.25u
+w=6u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -78,8 +78,8 @@ C {devices/lab_pin.sym} -240 150 0 0 {name=l24 sig_type=std_logic lab=outp}
 N -180 150 -160 150 {lab=vss}
 C {devices/lab_pin.sym} -160 150 2 0 {name=l25 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=Mn_right
-l=0.2u
-w=2u
+l=0.25u
+w=6u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -95,7 +95,7 @@ N 220 150 240 150 {lab=vss}
 C {devices/lab_pin.sym} 240 150 2 0 {name=l29 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 0 0 0 {name=Mp_left
 l=0.2u
-w=2u
+w=6u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -111,7 +111,7 @@ N -180 0 -160 0 {lab=vdd}
 C {devices/lab_pin.sym} -160 0 2 0 {name=l33 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mp_right
 l=0.2u
-w=2u
+w=6u
 ng=2
 m=1
 model=sg13_lv_pmos

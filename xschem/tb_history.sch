@@ -62,20 +62,23 @@ C {devices/code_shown.sym} -600 -400 0 0 {name=control only_toplevel=true value=
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+let steps = 16
+let window = 0.15
+let maxstep = 5e-12
 let preset = 1
 
 * every vector lives in the const plot, because each tran opens a plot of its own
 * flip point after a preset cycle: preset is the side (+1 after a one, -1 after a zero)
-let lo = -0.15
-let hi = 0.15
+let lo = -window
+let hi = window
 let step = 0
-while step < 16
+while step < steps
   let mid = (lo + hi) / 2
   let pre = mid + preset * 0.04
   alterparam dtest = $&mid
   alterparam dpre = $&pre
   reset
-  tran 5p 20n 0 5p
+  tran 5p 20n 0 $&maxstep
   meas tran decision find v(out) at=19.9n
   set decision = $&decision
   setplot const
@@ -93,16 +96,16 @@ let preset = -1
 
 * every vector lives in the const plot, because each tran opens a plot of its own
 * flip point after a preset cycle: preset is the side (+1 after a one, -1 after a zero)
-let lo = -0.15
-let hi = 0.15
+let lo = -window
+let hi = window
 let step = 0
-while step < 16
+while step < steps
   let mid = (lo + hi) / 2
   let pre = mid + preset * 0.04
   alterparam dtest = $&mid
   alterparam dpre = $&pre
   reset
-  tran 5p 20n 0 5p
+  tran 5p 20n 0 $&maxstep
   meas tran decision find v(out) at=19.9n
   set decision = $&decision
   setplot const
@@ -116,9 +119,11 @@ end
 let flip = (lo + hi) / 2
 
 let after_zero = flip
-let memory = (after_one - after_zero) * 1000
+let memory = abs(after_one - after_zero) * 1000
 let after_one_mv = after_one * 1000
+let after_zero_mv = after_zero * 1000
 echo flip_after_one_mv = $&after_one_mv
+echo flip_after_zero_mv = $&after_zero_mv
 echo memory_mv = $&memory
 * held levels through the reset that follows each decision
 let high = after_zero + 0.04

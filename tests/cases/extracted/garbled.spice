@@ -1,0 +1,3 @@
+.subckt cell p q vss
+C0 p vss one
+.ends

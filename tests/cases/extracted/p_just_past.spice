@@ -1,0 +1,6 @@
+* hand-written extraction for the balance tests
+.subckt cell p q vss
+C0 p vss 1.101f
+C1 q vss 1.000f
+C2 p q 0.2f
+.ends cell

@@ -1,0 +1,79 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from morsel_latch.extracted import ExtractionError, imbalance, net_capacitance
+from tests.layout_helpers import ROOT
+
+CASES = Path(__file__).parent / "cases" / "extracted"
+LIMIT = 100e-18
+EXTRACTED = ROOT / "build" / "extracted" / "trng.spice"
+
+
+def test_balance_just_inside_the_limit():
+    totals = net_capacitance(CASES / "q_just_inside.spice")
+    assert imbalance(totals, "p", "q", LIMIT) == pytest.approx(-99e-18)
+
+
+@pytest.mark.parametrize("case", ["p_just_past", "q_just_past"])
+def test_balance_just_past_the_limit_either_way(case):
+    totals = net_capacitance(CASES / f"{case}.spice")
+    with pytest.raises(ExtractionError, match="more than 100 aF"):
+        imbalance(totals, "p", "q", LIMIT)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled", "cannot read the capacitance"),
+    ("no_caps", "no capacitor found"),
+    ("absent", "no extracted netlist"),
+])
+def test_bad_extractions_fail(case, message):
+    with pytest.raises(ExtractionError, match=message):
+        net_capacitance(CASES / f"{case}.spice")
+
+
+def test_missing_net_fails():
+    totals = net_capacitance(CASES / "q_just_inside.spice")
+    with pytest.raises(ExtractionError, match="net outp has no capacitance"):
+        imbalance(totals, "outp", "outn", LIMIT)
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    subprocess.run(["signoff", "extract", "signoff/trng.toml", "trng"], cwd=ROOT, check=True,
+                   stdout=subprocess.DEVNULL)
+    return net_capacitance(EXTRACTED)
+
+
+@pytest.mark.parametrize("first, second", [("p", "q"), ("outp", "outn")])
+def test_mirrored_latch_nodes_carry_equal_capacitance(extracted, first, second):
+    imbalance(extracted, first, second, LIMIT)
+
+
+def resolve_figures(config, out):
+    result = subprocess.run(["signoff", "sim", config, "resolve", "--corner", "tt", "--out", out],
+                            cwd=ROOT, capture_output=True, text=True)
+    line = next((l for l in result.stdout.splitlines() if l.startswith("resolve tt:")), None)
+    assert line, result.stdout + result.stderr
+    offset = float(re.search(r"offset_mv=(-?[\d.e+-]+)", line).group(1))
+    times = [float(v) for v in re.search(r"t_resolve_ns=([\d.e+-]+(?:\.\.[\d.e+-]+)?)", line).group(1).split("..")]
+    return offset, times
+
+
+@pytest.mark.slow
+def test_thirty_attofarads_on_p_moves_the_balance_and_keeps_the_row(extracted):
+    """Design review finding 4: the bench trims its +-1 mV to the balance point."""
+    copy = ROOT / "build" / "finding4" / "trng.spice"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    text = EXTRACTED.read_text()
+    assert "\n.ends" in text
+    copy.write_text(text.replace("\n.ends", "\nCfinding4 p vss 30a\n.ends", 1))
+    base, base_times = resolve_figures("signoff/trng.toml", "build/finding4/base")
+    moved, times = resolve_figures("tests/cases/finding4/trng.toml", "build/finding4/sim")
+    assert max(times) <= 1.0 and max(base_times) <= 1.0
+    # hand estimate: 30 aF more on p slows its discharge by dC/C, which the pair cancels
+    # with dC/C / (gm/Id) at the input, 1.3 mV for 7.8 fF and gm/Id of 3
+    shift = moved - base
+    assert 0 < shift < 2 * 1.3

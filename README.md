@@ -1,0 +1,38 @@
+# morsel-latch
+
+An on-chip entropy source for IHP SG13G2 at 1.2 V. A clocked StrongARM latch with both inputs tied to vdd decides
+once per clock on device noise, and a static output buffer holds the bit until the next rising edge. A digital offset
+trim and an 8T register-file column follow in later work. The datasheet, design notes and the design review table are
+in `doc/`.
+
+## Set-up on a fresh machine
+
+Build every layout and netlist from source and run the main sign-off:
+
+    make signoff
+
+Run the tests:
+
+    make test
+
+`.ci/run` does both on a clean clone, installs the Python packages it needs and then runs `signoff run` on every
+configuration in `signoff/`.
+
+## Tools
+
+The flow needs these tools on PATH, with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`):
+
+| Tool | Use |
+|---|---|
+| xschem | schematics and testbenches, netlisted with the kit's xschemrc |
+| ngspice | every simulation, with the kit's OSDI models |
+| KLayout (Python module `klayout`) | the layout generators in `morsel_latch` and the kit's DRC deck |
+| Magic and Netgen | extraction and LVS, run by signoff |
+| signoff | the project's sign-off command |
+
+`signoff run signoff/trng.toml` judges DRC, LVS, extraction and every row of the specification on the extracted
+cell. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed, with its reason, in `signoff/pending`.
+
+The locked specification is `signoff/*.limits.toml`, copied unchanged from the project's lock and included by the
+configurations.
