@@ -115,3 +115,31 @@ def held_percent(waves, high, low, vdd, after, hold):
     top = level_at(time, column(waves, high), when) / vdd
     bottom = 1 - level_at(time, column(waves, low), when) / vdd
     return 100 * min(top, bottom)
+
+
+def sampled_bits(waves, vdd, first_edge_after, hold, count):
+    """out sampled `hold` after each of `count` rising clock edges, with the input each bit saw."""
+    time = column(waves, "time")
+    clk, out = column(waves, "v(clk)"), column(waves, "v(out)")
+    noise = column(waves, "v(noise)")
+    bits, inputs = [], []
+    edge = crossing(time, clk, vdd / 2, True, first_edge_after)
+    while edge is not None and len(bits) < count and edge + hold <= time[-1]:
+        level = level_at(time, out, edge + hold)
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise WaveformError(f"out is at {level:.3f} V {hold:.3g} s after the edge at {edge:.4g} s")
+        bits.append(1 if level > vdd / 2 else 0)
+        inputs.append(level_at(time, noise, edge))
+        edge = crossing(time, clk, vdd / 2, True, edge + hold / 2)
+    if len(bits) < count:
+        raise WaveformError(f"only {len(bits)} decisions in the waveform, {count} expected")
+    return np.array(bits), np.array(inputs)
+
+
+def lag1_error(bits):
+    """abs(R(1) - p^2), with R(1) the mean of b(k) b(k+1)."""
+    bits = np.asarray(bits, dtype=float)
+    if len(bits) < 2:
+        raise WaveformError("lag-1 needs at least two bits")
+    p = bits.mean()
+    return abs(float(np.mean(bits[:-1] * bits[1:])) - p * p)

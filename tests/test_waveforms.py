@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from morsel_latch.benchenv import BenchError, run_settings
-from morsel_latch.waveforms import WaveformError, crossing, held_percent, read_wrdata, resolve_time
+from morsel_latch.waveforms import (WaveformError, crossing, held_percent, lag1_error, read_wrdata, resolve_time,
+                                    sampled_bits)
 
 VDD = 1.2
 EDGE = 15.01e-9
@@ -134,3 +135,26 @@ def test_run_settings(tmp_path):
         run_settings({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2V"})
     with pytest.raises(BenchError, match="not a folder"):
         run_settings({"SIGNOFF_DIR": str(tmp_path / "none"), "SIGNOFF_VDD": "1.2"})
+
+
+def test_sampled_bits_and_lag1(tmp_path):
+    time = np.linspace(0, 45e-9, 4501)
+    edges = [5e-9, 15e-9, 25e-9, 35e-9]
+    pattern = [1, 0, 0, 1]
+    out = np.zeros_like(time)
+    noise = np.zeros_like(time)
+    for edge, bit in zip(edges, pattern):
+        out[(time >= edge + 0.5e-9) & (time < edge + 10.5e-9)] = bit * VDD
+        noise[(time >= edge - 2.5e-9) & (time < edge + 7.5e-9)] = 1e-3 if bit else -1e-3
+    clk = np.where(((time - 5e-9) % 10e-9 < 5e-9) & (time >= 5e-9), VDD, 0.0)
+    path = write(tmp_path / "bits.txt", time, {"v(clk)": clk, "v(out)": out, "v(noise)": noise})
+    bits, inputs = sampled_bits(read_wrdata(path), VDD, 4e-9, 9.9e-9, 3)
+    assert list(bits) == [1, 0, 0]
+    assert list(np.sign(inputs)) == [1, -1, -1]
+    with pytest.raises(WaveformError, match="only 4 decisions"):
+        sampled_bits(read_wrdata(path), VDD, 4e-9, 9.9e-9, 5)
+    # p = 0.5 and R(1) = 0 for 1 0 1 0, so the error is 0.25; for 1 1 0 0 it is 1/3 - 1/4
+    assert lag1_error([1, 0, 1, 0]) == pytest.approx(0.25)
+    assert lag1_error([1, 1, 0, 0]) == pytest.approx(1 / 3 - 0.25)
+    with pytest.raises(WaveformError, match="at least two bits"):
+        lag1_error([1])

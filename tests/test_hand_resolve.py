@@ -1,0 +1,50 @@
+"""Hand check of the resolve time at tt on the schematic (doc/hand_checks.rst)."""
+
+import math
+import os
+import re
+import subprocess
+
+import pytest
+
+from tests.layout_helpers import NETLIST, ROOT
+
+CASE = ROOT / "tests" / "cases" / "hand_resolve"
+# set inverter gate and precharge drain on each latch output, from the device sizes
+OTHER_LOAD = 1.0e-15
+
+
+def ngspice(deck):
+    if not NETLIST.is_file():
+        raise FileNotFoundError(f"{NETLIST} is missing; make netlist builds it")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=CASE, env=env, capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
+def hand_time_constant():
+    words = next(l for l in ngspice("op.sp").splitlines() if l.startswith("device ")).split()[1:]
+    n_gm, p_gm, n_gds, p_gds, n_cgate, p_cgate, n_cjd, p_cjd, n_cdg, p_cdg = map(float, words)
+    # each output carries the gates of the far inverter, its own drain junctions, and twice the
+    # gate-drain coupling of all four devices, because the two outputs move in opposite senses
+    coupling = 2 * (n_cdg + p_cdg)
+    capacitance = n_cgate + p_cgate + n_cjd + p_cjd + 2 * coupling + OTHER_LOAD
+    return capacitance / (n_gm + p_gm - n_gds - p_gds)
+
+
+@pytest.mark.slow
+def test_resolve_time_follows_the_regeneration_time_constant():
+    times = {}
+    for line in ngspice("tau.sp").splitlines():
+        match = re.match(r"resolve (\S+) (\S+)", line)
+        if match:
+            times[float(match.group(1))] = float(match.group(2))
+    assert set(times) == {1e-3, 1e-2, 1e-1}
+    assert times[1e-3] > times[1e-2] > times[1e-1]
+    simulated = (times[1e-3] - times[1e-1]) / math.log(100)
+    hand = hand_time_constant()
+    assert 0.5 < simulated / hand < 2.0, f"tau {simulated * 1e12:.1f} ps simulated, {hand * 1e12:.1f} ps by hand"
+    # the decade steps must be equal to within a third, or the latch is not regenerating exponentially
+    steps = (times[1e-3] - times[1e-2], times[1e-2] - times[1e-1])
+    assert abs(steps[0] - steps[1]) < max(steps) / 3
