@@ -73,7 +73,8 @@ def test_thirty_attofarads_on_p_moves_the_balance_and_keeps_the_row(extracted):
     base, base_times = resolve_figures("signoff/trng.toml", "build/finding4/base")
     moved, times = resolve_figures("tests/cases/finding4/trng.toml", "build/finding4/sim")
     assert max(times) <= 1.0 and max(base_times) <= 1.0
-    # hand estimate: 30 aF more on p slows its discharge by dC/C, which the pair cancels
-    # with dC/C / (gm/Id) at the input, 1.3 mV for 7.8 fF and gm/Id of 3
+    # hand bound: 30 aF more on p slows its discharge by dC/C, which the pair cancels with
+    # dC/C / (gm/Id) at the input; gm/Id is about 3 with the gates at vdd (doc/hand_checks.rst)
+    bound = 1e3 * 30e-18 / extracted["p"] / 3
     shift = moved - base
-    assert 0 < shift < 2 * 1.3
+    assert 0 < shift < 2 * bound

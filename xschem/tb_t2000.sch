@@ -61,14 +61,16 @@ N 240 230 240 250 {lab=vss}
 C {devices/lab_pin.sym} 240 250 1 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/code_shown.sym} -600 -400 0 0 {name=control only_toplevel=true value="
 * one held value per cycle, changing in the middle of every reset phase
+* In the sizing study a 50 ps maximum step gave the same bits as a reltol 1e-5, 5 ps run,
+* while reltol 1e-4 without a maximum step got many bits wrong.
 .param cload=10f sigma=1m
-.option reltol=1e-4
+.option reltol=1e-3 method=trap
 .save v(clk) v(out) v(outb) v(noise)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 20010n
+tran 10p 20010n 0 50p
 wrdata t2000.txt v(clk) v(out) v(outb) v(noise)
 rusage cputime
 .endc
