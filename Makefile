@@ -37,7 +37,7 @@ build/bench/%.spice: xschem/tb_%.sch $(SYMBOLS) $(CELL_SCHEMATICS) xschem/xschem
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	! grep -q 'IS MISSING' $@
 
-test:
+test: all
 	$(PYTHON) -m pytest -q
 
 signoff: all

@@ -47,7 +47,7 @@ First review
      - A noiseless bisection finds the balance input, the bench applies ±1 mV around it and prints ``offset_mv``,
        and the mirror test covers the whole cell except the pins and the named crossovers.
      - ``tests/test_mirror.py`` and ``tests/test_extracted.py``. With 30 aF added on ``p`` of the extracted netlist
-       both polarities still resolve (0.563 ns at tt) and ``offset_mv`` moves by +0.49 mV.
+       both polarities still resolve (0.555 ns at tt) and ``offset_mv`` moves by +0.21 mV (``doc/hand_checks.rst``).
    * - 5
      - A noiseless search leaves up to a whole trim step, and a static residual fails runs.
      - high
@@ -108,10 +108,10 @@ Second review
      - Nets that change sides run in named crossovers: two Metal3 runs at two heights, mirror images of each other,
        landing on Metal2 legs that are themselves symmetric. Only these Metal3 and Via2 shapes are left out of the
        mirror test, and a test checks that each pair is an exact mirror image shifted in height. The extracted
-       capacitances of ``p`` against ``q`` and ``outp`` against ``outn`` must agree within 100 aF (57 and 14 aF now).
-       The first order of the crossover runs put ``q`` beside ``inp`` but not ``p`` beside ``inn``, which gave
-       560 aF of asymmetry and -11.8 mV of systematic offset at tt. Ordering the runs ``inp, p, q, inn`` brought
-       that to -2.4 mV.
+       capacitances of ``p`` against ``q`` and ``outp`` against ``outn`` must agree within 100 aF (2.6 and
+       -11.1 aF now). On the first sizes the crossover runs were stacked so that ``q`` ran beside ``inp`` but ``p``
+       not beside ``inn``, which gave 560 aF of asymmetry and -11.8 mV of systematic offset at tt. Ordering the runs
+       ``inp, p, q, inn`` brought that to -2.4 mV on those sizes. The chosen sizes read -3.4 mV.
    * - 4
      - No output load is defined, so the 1 ns row can pass with out and outb open.
      - fixed

@@ -1,0 +1,185 @@
+trng datasheet
+==============
+
+The ``trng`` cell is a clocked StrongARM latch whose two inputs are tied to vdd in entropy mode, followed by a
+static output buffer. When clk is low the tail is off and PMOS devices precharge the integration nodes ``p``, ``q``
+and the latch outputs ``outp``, ``outn`` to vdd. When clk rises the tail turns on, the input pair discharges ``p``
+and ``q``, and the cross-coupled inverters regenerate until one latch output falls. With equal inputs the decision
+is set by device noise and the residual offset, which the offset trim of a later issue cancels.
+
+Each latch output drives one minimum inverter (``set`` = !outn, ``reset`` = !outp). Both inverters return low at
+every reset, so the latch sees the same load whatever the previous bit was. A static NOR SR pair holds the bit
+through reset, and two output inverters drive ``out`` and ``outb``. The NOR input driven by ``set`` (or ``reset``)
+is the PMOS next to vdd. With the other order the charge under that PMOS gate depended on the held bit and moved the
+next flip point by 0.5 mV at tt.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 100 MHz clock. High evaluates, low resets.
+   * - inp, inn
+     - input
+     - Latch inputs, both tied to vdd in entropy mode. ``out`` is 1 when inp is above inn.
+   * - out, outb
+     - output
+     - Decision, valid within 1 ns of the rising clock and held until the next rising clock. The maximum load is
+       10 fF on each output, which covers one trim controller input, the column's write driver and about 50 um of
+       wiring. Every bench puts this load on both outputs.
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal, 1.08 to 1.32 V.
+
+The trim ports come with the trim array.
+
+Devices
+-------
+
+Sizes live in ``xschem/latch.sch`` and ``xschem/buffer.sch``, and the layout generator reads them from the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Type
+     - W / L (um)
+     - Fingers
+   * - Mtail
+     - nmos
+     - 8 / 0.13
+     - 2
+   * - Min_p, Min_q
+     - nmos
+     - 16 / 0.5
+     - 4, as a cross-quad of two-finger units
+   * - Mn_left, Mn_right
+     - nmos
+     - 6 / 0.25
+     - 2
+   * - Mp_left, Mp_right
+     - pmos
+     - 6 / 0.2
+     - 2
+   * - Mpre_p, Mpre_q, Mpre_outp, Mpre_outn
+     - pmos
+     - 0.5 / 0.13
+     - 1
+   * - Mset, Mreset (n and p)
+     - nmos, pmos
+     - 0.3 / 0.13
+     - 1
+   * - NOR SR pair
+     - nmos, pmos
+     - 1.2 / 0.13 and 2.4 / 0.13
+     - 1
+   * - Mout, Moutb (n and p)
+     - nmos, pmos
+     - 1.5 / 0.13 and 3 / 0.13
+     - 1
+
+Results
+-------
+
+Every figure below comes from the commit that set these sizes (message "m2 sizes with the NOR stack swapped ...").
+The extracted figures are from ``signoff run signoff/trng.toml`` (``build/signoff/trng``), the schematic figures
+from ``signoff sim signoff/trng.toml BENCH --schematic --corner C --out build/sch_BENCH_C``, and the Monte Carlo
+figures at ss_cold and ff_hot from ``signoff sim signoff/trng.toml offset --corner C --samples 40 --out
+build/mc_C``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 mV decision, extracted (ns)
+     - at most 1
+     - 0.555
+     - 0.953
+     - 0.434
+   * - 1 mV decision, schematic (ns)
+     - at most 1
+     - 0.533
+     - 0.914
+     - 0.421
+   * - Balance input without mismatch, extracted (mV)
+     -
+     - -3.41
+     - -2.77
+     - -4.11
+   * - Flip point after a 1 against after a 0, extracted (mV)
+     - at most 0.06
+     - 0.005
+     - 0.018
+     - 0.014
+   * - Flip point after a 1 against after a 0, schematic (mV)
+     - at most 0.06
+     - 0.005
+     - 0.014
+     - 0.032
+   * - Held level 9.9 ns after the decision, extracted (% of swing)
+     - at least 90
+     - 100
+     - 100
+     - 99.999
+   * - Offset sigma, 40 samples, extracted (mV)
+     - budget 7
+     - 12.4
+     - 14.0
+     - 12.8
+   * - Largest offset sample, extracted (mV)
+     -
+     - 32.5
+     - 37.2
+     - 30.7
+   * - Area of the cell (um2)
+     - at most 600
+     - 517.8
+     -
+     -
+
+On the schematic the offset sigma at tt is 17.2 mV (largest sample 47.4 mV, ``build/mc_sch_tt``). The kit varies
+W and L of every instance by an absolute amount, so the extracted netlist, where each finger group is its own
+instance, averages that part of the mismatch and reads lower. We take the schematic figure as the one to design the
+trim range for.
+
+The 1 ns row holds at every corner with 5% margin at ss_cold. The plan's 0.6 ns budget for the decision is missed
+at ss_cold, and the 7 mV budget for the offset is missed everywhere. ``doc/sizing.rst`` explains both, and both stand
+in ``signoff/pending``.
+
+Layout
+------
+
+The layout is drawn by ``morsel_latch`` on klayout.db. Everything left of the cell axis is one cell, placed as it
+is and mirrored. The tail and the input pair straddle the axis and are symmetric by construction. Nets that change
+sides (``p``/``q``, ``inp``/``inn``, ``outp``/``outn`` and the hold pair) run in crossovers, two Metal3 runs at two
+heights that are mirror images of each other. The rows from the bottom are the tail, the two rows of the input
+pair's cross-quad with the common-source rail between them, the cross-coupled NMOS, the latch PMOS, an n-well tie
+bar, the buffer PMOS and the buffer NMOS. A substrate-tie ring surrounds the cell and an n-well tie ring the two PMOS
+rows. Metal2 runs vertically and Metal3 horizontally, and the ports are labelled on Metal2 at the cell edges
+(``clk``, ``inp``, ``inn`` at the bottom, ``out``, ``outb`` at the top) and on the rings (``vdd``, ``vss``).
+
+The cell is 15.84 um wide and 32.69 um tall (517.8 um2). The tall, narrow shape leaves room beside the input pair and the tail,
+which is where we expect the trim array to go.
+
+Simulation time
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Run
+   * - T_2000, extracted cell at tt, reltol 1e-3, 50 ps maximum step
+     - see the closing note of this issue
+     - ``signoff sim signoff/trng.toml t2000 --corner tt``
