@@ -283,3 +283,15 @@ def guard_ring(layout, name, kind, inner):
         canvas.rect(tech.NWELL, x1 - width - grow, y1 - width - grow, x2 + width + grow, y2 + width + grow)
     outline = box(x1 - width, y1 - width, x2 + width, y2 + width)
     return Part(cell, {"ring": [Pin(tech.METAL1, outline)]}, outline)
+
+
+def latch(layout, name, half):
+    """A cell of the left half `half` and its exact mirror image about x = 0."""
+    if half.dbbox().right > 1e-9:
+        raise LayoutError(f"{name}: the half cell {half.name} reaches right of the axis")
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    part = Part(half, {}, half.dbbox())
+    canvas.place(part, 0, 0)
+    canvas.place(part, 0, 0, mirror=True)
+    return Part(cell, {}, cell.dbbox())

@@ -16,8 +16,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import tech
-from .geometry import Canvas, Part, box, snap
-from .primitives import (BAR_REACH, CONT_PITCH, RING_WIDTH, LayoutError, contact, contact_row, guard_ring,
+from .geometry import Canvas, box, snap
+from .primitives import (BAR_REACH, CONT_PITCH, RING_WIDTH, LayoutError, contact, contact_row, guard_ring, latch,
                          matched_pair, mos)
 from .routing import WIRE, Router
 
@@ -149,9 +149,7 @@ class Builder:
         self.latch()
         self.buffer()
         self.rings()
-        half = Part(self.half.cell, {}, self.half.cell.dbbox())
-        self.top.place(half, 0, 0)
-        self.top.place(half, 0, 0, mirror=True)
+        self.top.place(latch(self.layout, f"{self.name}_core", self.half.cell), 0, 0)
         self.write_labels()
         window = box(-self.ring_outer.right, self.ring_outer.bottom, self.ring_outer.right, self.y_latch_top)
         return Cell(self.layout, self.top.cell, self.half.cell, self.crossovers, window, self.labels)
@@ -348,7 +346,6 @@ class Builder:
         self.ring_top_y = snap(y_g + wf_n + 0.33)
 
         # columns from the axis outward: set inverter, nor, output inverter
-        finger = set_n.l / 2 + 0.19
         x_set = snap(self.x_cross - SITE)
         x_b = snap(x_set - 2 * SITE)
         x_a = snap(x_b - (set_n.l + 0.38))

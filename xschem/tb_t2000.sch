@@ -34,7 +34,7 @@ N -360 170 -360 150 {lab=clk}
 C {devices/lab_pin.sym} -360 150 3 0 {name=l12 sig_type=std_logic lab=clk}
 N -360 230 -360 250 {lab=0}
 C {devices/lab_pin.sym} -360 250 1 0 {name=l13 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -240 200 0 0 {name=Vinp value="\{vdd\}" savecurrent=false}
+C {devices/vsource.sym} -240 200 0 0 {name=Vinp value="\{vdd+balance\}" savecurrent=false}
 N -240 170 -240 150 {lab=inp}
 C {devices/lab_pin.sym} -240 150 3 0 {name=l14 sig_type=std_logic lab=inp}
 N -240 230 -240 250 {lab=noise}
@@ -63,7 +63,7 @@ C {devices/code_shown.sym} -600 -400 0 0 {name=control only_toplevel=true value=
 * one held value per cycle, changing in the middle of every reset phase
 * In the sizing study a 50 ps maximum step gave the same bits as a reltol 1e-5, 5 ps run,
 * while reltol 1e-4 without a maximum step got many bits wrong.
-.param cload=10f sigma=1m
+.param cload=10f sigma=1m balance=0
 .option reltol=1e-3 method=trap
 .save v(clk) v(out) v(outb) v(noise)
 .control
