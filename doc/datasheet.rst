@@ -174,12 +174,51 @@ which is where we expect the trim array to go.
 Simulation time
 ---------------
 
+The probability rows of later issues will run the cell for 2000 cycles per sample, 123 times in CI. We measured
+T_2000, the time of one such run without the trim array, on the extracted cell at tt with one trrandom source of
+1 mV sigma at ``inp``, held for a whole cycle and changed in the middle of each reset phase, and with ``inp`` centred
+on the balance input that the resolve bench found (-3.41 mV). There is no ``.option interp``.
+
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
-     - Value
+   * - Settings
+     - One core (s)
+     - Result
      - Run
-   * - T_2000, extracted cell at tt, reltol 1e-3, 50 ps maximum step
-     - see the closing note of this issue
-     - ``signoff sim signoff/trng.toml t2000 --corner tt``
+   * - reltol 1e-3, trap, 50 ps maximum step
+     - 289
+     - 966 ones of 2000, 42 bits opposite to the sign of their input, lag-1 error 0.005
+     - ``signoff sim signoff/trng.toml t2000 --corner tt --at balance=-0.00341 --out build/t2000c_tt``
+   * - the same without the balance input
+     - 284
+     - 1999 ones, because the -3.4 mV systematic offset is more than three times the noise
+     - ``--out build/t2000b_tt``
+   * - reltol 1e-4, no maximum step
+     - more than 1045
+     - stopped by signoff after 20 minutes
+     - ``--out build/t2000_tt``, deck of the previous commit
+
+The plan's budget for one prob run is 15 s of one core, and T_2000 is already 19 times that without the trim
+array. The sizing study found on the schematic that looser settings get bits wrong (a 100 ps maximum step gave 833
+of 2000 bits different from a reltol 1e-5, 5 ps reference), so the step cannot simply be relaxed. The CI budget of
+the probability rows therefore has to be solved in the trim and noise issues, for example with fewer samples in CI
+or a reduced model of the cell that is checked against the transistor-level run.
+
+.. list-table:: CI time
+   :header-rows: 1
+
+   * - Quantity
+     - 8 cores
+     - 2 cores (``taskset -c 0,1``)
+   * - ``signoff run signoff/trng.toml``
+     - 3 min 38 s wall, 20.8 core-minutes
+     - 10 min 46 s wall, 20.1 core-minutes
+   * - ``.ci/run`` on a clean clone
+     - 7 min 28 s wall
+     - not run
+
+The signoff runs are of the commit "latch primitive places the half cell ...", with no other simulation on the
+machine. The ``.ci/run`` figure is of the commit "Datasheet, sizing and hand-check notes ...", with two T_2000 runs
+on the machine at the same time. In the budget of the plan, F is about 11 minutes on 2 cores (the signoff run plus
+about 3 minutes of tests), and T is not known until the prob bench exists; T_2000 above is its lower bound.

@@ -39,7 +39,7 @@ The hand value takes the small-signal parameters of the cross-coupled devices at
 Each output carries the gates of the far inverter (13.75 fF), its own drain junctions (2.07 fF), about 1 fF of set
 inverter gate and precharge drain, and the gate-drain coupling of all four devices to the other output (9.7 fF). The
 two outputs move in opposite senses, so that coupling counts twice, and the node carries 36.2 fF. With
-gm - gds of both devices (1.52 mS) this gives tau = 23.8 ps by hand, 0.77 of the simulated value. The test requires
+gm - gds of both devices (1.52 mS) the hand value of tau is 23.8 ps, 0.77 of the simulated value. The test requires
 the ratio to lie between 0.5 and 2 and the two decade steps to agree within a third.
 
 The same deck is also a second simulation of the resolve bench. Its 1 mV delay at tt (0.533 ns) equals the bench's

@@ -368,7 +368,6 @@ class Builder:
 
         # supplies: pmos sources down to the n-well rail, nmos sources up to the ring
         self.pmos_sources += [sp.pins["sd"][1], np_.pins["sd"][2], op.pins["sd"][1]]
-        self.buffer_pmos_sources = [sp.pins["sd"][1], np_.pins["sd"][2], op.pins["sd"][1]]
         for pin in (sn.pins["sd"][1], nn.pins["sd"][0], nn.pins["sd"][2], on.pins["sd"][1]):
             half.extend(pin, self.ring_top_y)
 

@@ -44,7 +44,7 @@ def test_resolve_time_follows_the_regeneration_time_constant():
     assert times[1e-3] > times[1e-2] > times[1e-1]
     simulated = (times[1e-3] - times[1e-1]) / math.log(100)
     hand = hand_time_constant()
-    assert 0.5 < simulated / hand < 2.0, f"tau {simulated * 1e12:.1f} ps simulated, {hand * 1e12:.1f} ps by hand"
+    assert 0.5 < simulated / hand < 2.0, f"tau {simulated * 1e12:.1f} ps simulated, {hand * 1e12:.1f} ps from the hand formula"
     # the decade steps must be equal to within a third, or the latch is not regenerating exponentially
     steps = (times[1e-3] - times[1e-2], times[1e-2] - times[1e-1])
     assert abs(steps[0] - steps[1]) < max(steps) / 3
