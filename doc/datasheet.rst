@@ -31,7 +31,7 @@ Ports
    * - out, outb
      - output
      - Decision, valid within 1 ns of the rising clock and held until the next rising clock. The maximum load is
-       10 fF on each output, which covers one trim controller input, the column's write driver and about 50 um of
+       10 fF on each output, set for one input of the trim controller, the column's write driver and about 50 um of
        wiring. Every bench puts this load on both outputs.
    * - vdd, vss
      - supply
