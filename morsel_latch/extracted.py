@@ -3,7 +3,7 @@
 from collections import defaultdict
 from pathlib import Path
 
-from .sizes import NUMBER
+from .sizes import spice_value
 
 
 class ExtractionError(ValueError):
@@ -11,17 +11,7 @@ class ExtractionError(ValueError):
 
 
 def farads(text, where):
-    match = NUMBER.match(text)
-    if not match:
-        raise ExtractionError(f"{where}: cannot read the capacitance {text!r}")
-    number, unit = match.groups()
-    scale = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-    unit = unit.lower()
-    if len(unit) == 2 and unit.endswith("f"):
-        unit = unit[0]
-    if unit not in scale:
-        raise ExtractionError(f"{where}: unknown unit in {text!r}")
-    return float(number) * scale[unit]
+    return spice_value(text, where, ExtractionError)
 
 
 def net_capacitance(path):

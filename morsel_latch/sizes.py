@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 DEVICE_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6, "f": 1e-9}
+SCALE = {"": 1.0, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)$")
 
 
@@ -24,16 +24,26 @@ class Device:
     ng: int
 
 
-def length_um(text, where):
-    """A SPICE length such as 4u, 0.5e-6 or 130n, in micrometres."""
+def spice_value(text, where, error=None):
+    """A SPICE number with its scale letter (4u, 0.5e-6, 30a, 1.2fF), in base units.
+
+    As in SPICE, the scale is read from the start of the suffix and any unit name after it is ignored.
+    """
+    error = error or SizeError
     match = NUMBER.match(text.strip())
     if not match:
-        raise SizeError(f"{where}: cannot read the value {text!r}")
-    number, unit = match.groups()
-    unit = unit.lower()
-    if unit not in SCALE:
-        raise SizeError(f"{where}: unknown unit {unit!r} in {text!r}")
-    return round(float(number) * SCALE[unit], 6)
+        raise error(f"{where}: cannot read the value {text!r}")
+    number, suffix = match.groups()
+    suffix = suffix.lower()
+    scale = "meg" if suffix.startswith("meg") else suffix[:1]
+    if scale not in SCALE:
+        raise error(f"{where}: unknown unit {suffix!r} in {text!r}")
+    return float(number) * SCALE[scale]
+
+
+def length_um(text, where):
+    """A SPICE length such as 4u, 0.5e-6 or 130n, in micrometres."""
+    return round(spice_value(text, where) * 1e6, 6)
 
 
 def logical_lines(text):

@@ -443,8 +443,8 @@ class Builder:
         self.label("vdd", tech.METAL1, bar.left + 0.3, bar.center().y)
 
         # substrate ring around the whole cell
-        p_inner = box(n_ring.bbox.left - 0.24 - 0.24 - 0.05, self.ring_top, -(n_ring.bbox.left - 0.24 - 0.24 - 0.05),
-                      self.ring_top_y)
+        clearance = tech.NWELL_ENCLOSE_NTAP + tech.NWELL_SPACE_PTAP + 0.05
+        p_inner = box(n_ring.bbox.left - clearance, self.ring_top, -(n_ring.bbox.left - clearance), self.ring_top_y)
         p_ring = guard_ring(ly, "ptap_ring", "ptap", p_inner)
         top.place(p_ring, 0, 0)
         self.ring_outer = p_ring.bbox

@@ -25,7 +25,7 @@ def test_balance_just_past_the_limit_either_way(case):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("garbled", "cannot read the capacitance"),
+    ("garbled", "cannot read the value 'one'"),
     ("no_caps", "no capacitor found"),
     ("absent", "no extracted netlist"),
 ])
@@ -78,3 +78,15 @@ def test_thirty_attofarads_on_p_moves_the_balance_and_keeps_the_row(extracted):
     bound = 1e3 * 30e-18 / extracted["p"] / 3
     shift = moved - base
     assert 0 < shift < 2 * bound
+
+
+@pytest.mark.parametrize("text, value", [("30a", 30e-18), ("1.2fF", 1.2e-15), ("2.5e-15", 2.5e-15), ("0.1p", 1e-13)])
+def test_capacitance_units(text, value):
+    from morsel_latch.extracted import farads
+    assert farads(text, "here") == pytest.approx(value)
+
+
+def test_capacitance_unknown_unit_fails():
+    from morsel_latch.extracted import farads
+    with pytest.raises(ExtractionError, match="unknown unit 'q'"):
+        farads("3q", "here")
