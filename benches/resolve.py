@@ -7,16 +7,14 @@ from morsel_latch.waveforms import read_wrdata, resolve_time
 
 PERIOD = 10e-9
 SECOND_EDGE_AFTER = 14e-9
-# the complement follows one gate later, so it is judged from 0.5 ns after the crossing
-SETTLE = 0.5e-9
 RUNS = (("resolve_rise_out.txt", "v(out)", "v(outb)"), ("resolve_rise_outb.txt", "v(outb)", "v(out)"))
 
 
 def main():
     with bench_run() as (folder, vdd):
-        for name, rising, other in RUNS:
+        for name, rising, falling in RUNS:
             waves = read_wrdata(folder / name)
-            delay = resolve_time(waves, rising, other, vdd, SECOND_EDGE_AFTER, PERIOD, SETTLE)
+            delay = resolve_time(waves, rising, falling, vdd, SECOND_EDGE_AFTER, PERIOD)
             print(f"t_resolve_ns = {delay * 1e9:.4f}")
 
 

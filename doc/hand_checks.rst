@@ -63,3 +63,100 @@ and the worse of the two outputs is printed. The NOR pair is static, so a held o
 transistor. The 99.999% at ff_hot is 13 uV below vdd, the drop that the leakage of the off device causes across the
 on device. A hand check of this figure is the synthetic case of ``tests/test_waveforms.py`` (95% for a high output at
 0.95 vdd or a low output at 0.05 vdd).
+
+Energy per bit
+--------------
+
+The energy bench charges each bit with what it draws from vdd plus what a CMOS driver would spend on the clock pin.
+An ideal clock source gets most of its charge back on the falling edge, so we count only the current that flows into
+``clk`` and multiply its charge by vdd. Both are averaged over 200 cycles after 20 warm-up cycles, with the balance
+input found by a noiseless bisection and 0.6 mV of held noise on ``inp``. The bench integrates with Gear, because
+the trapezoidal rule rings on the current of a source that drives a capacitance directly. With it the positive part
+of the clock current read 0.104 pJ at tt instead of 0.041 pJ. At tt, reltol 1e-4 with a 50 ps maximum step gives
+1.5% less than a run with a 10 ps maximum step.
+
+The hand value is the switched capacitance of the extracted cell times vdd squared. Each net carries its extracted
+wiring capacitance, the junctions of the diffusions on it and the gates it drives. Gates use the oxide capacitance
+of the kit's tt model cards (``toxo`` of 2.24 nm for NMOS and 1.97 nm for PMOS, so 15.4 and 17.5 fF/um2), and
+junctions use the zero-bias ``cjorbot``, ``cjorsti`` and ``cjorgat`` with the area and perimeter written for each
+device (recomputed as the kit does where Magic writes ``as=0``). The input pair's gates stay at vdd, but its channel
+charges from ``p``, ``q`` and the tail, so its gate area counts as a net that falls every cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Capacitance (fF)
+     - Rises per cycle
+     - Energy (fJ)
+   * - ``clk`` (gates 20.6, wiring 12.9)
+     - 33.4
+     - 1
+     - 48.2
+   * - ``p`` and ``q``
+     - 50.0
+     - 1
+     - 72.0
+   * - tail
+     - 42.0
+     - 1
+     - 60.4
+   * - channel of the input pair
+     - 246.6
+     - 1
+     - 355.1
+   * - ``outp`` and ``outn`` (one falls)
+     - 108.9
+     - 0.5
+     - 78.4
+   * - ``set`` and ``reset`` (one rises)
+     - 21.2
+     - 0.5
+     - 15.2
+   * - hold pair and its inner nodes
+     - 52.2
+     - 0.5
+     - 37.6
+   * - ``out`` and ``outb`` with 10 fF each
+     - 26.9
+     - 0.25
+     - 9.7
+   * - total
+     -
+     -
+     - 676.7
+
+Each net in this count is an upper bound. The oxide capacitance ignores poly depletion and the inversion layer, the
+channel is charged over the full vdd rather than vdd less the threshold, the junctions are taken at zero bias, and
+every net of the hold pair is counted as rising on half the cycles although it rises on a quarter of them. We expect
+what the count leaves out (the crowbar current of the buffer and the dip of the latch output that stays high) to be
+smaller than these, so the simulated figure should come out below the hand value. The ratio was 0.75, and ``tests/test_energy.py`` requires it
+between 0.5 and 1.1, which catches a factor of two either way. The clock alone is held to the same bounds.
+
+The numbers below belong to the cell with the NOR hold stage and come from these commands:
+
+.. code-block:: sh
+
+   signoff extract signoff/trng.toml trng
+   signoff sim signoff/trng.toml energy --corner tt --out build/helper_energy/tt
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Simulated
+     - Hand
+     - Ratio
+   * - ``e_bit_pj``
+     - 0.5079
+     - 0.677
+     - 0.75
+   * - ``e_clk_pj``
+     - 0.0418
+     - 0.048
+     - 0.87
+
+``e_vdd_pj`` was 0.4661 and ``ones`` was 102 of 200. The channel of the 16 / 0.5 um input pair is about half
+of the hand value, so the size of that pair sets most of the energy. The test counts every net whose name starts
+with ``xbuffer_`` as rising on half the cycles, so it keeps working when the output stage changes, and it fails on
+any other net that it has no activity for.

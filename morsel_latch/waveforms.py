@@ -73,28 +73,41 @@ def clock_edge(waves, vdd, after):
     return edge
 
 
-def resolve_time(waves, rising, other, vdd, after, period, settle):
-    """Delay in seconds from the clock edge to `rising` at 90% of vdd.
+def resolve_time(waves, rising, falling, vdd, after, period):
+    """Delay in seconds from the clock edge until both outputs are valid.
 
-    The decision must then hold: from `settle` after that crossing to the
-    falling clock edge, `rising` stays above 90% and `other` below 10% of
-    vdd. A decision that is wrong, missing, later than half a period or not
-    held reads as the half period.
+    The later of `rising` through 90% and `falling` through 10% of vdd is
+    timed, and from there to the falling clock edge `rising` must stay at or
+    above 90% and `falling` at or below 10%. A decision that is wrong,
+    missing, later than half a period or not held reads as the half period.
     """
-    time = column(waves, "time")
-    up, down = column(waves, rising), column(waves, other)
+    time, clk = column(waves, "time"), column(waves, "v(clk)")
+    up, down = column(waves, rising), column(waves, falling)
     edge = clock_edge(waves, vdd, after)
-    half = period / 2
-    arrival = crossing(time, up, 0.9 * vdd, True, edge)
-    if arrival is None or arrival - edge > half:
-        return half
-    fall = crossing(time, column(waves, "v(clk)"), vdd / 2, False, edge)
+    fall = crossing(time, clk, vdd / 2, False, edge)
     if fall is None:
         raise WaveformError("the waveform ends before the falling clock edge")
-    start = min(arrival + settle, fall)
-    if lowest(time, up, start, fall) < 0.9 * vdd or highest(time, down, start, fall) > 0.1 * vdd:
+    before = level_at(time, up, edge), level_at(time, down, edge)
+    if before[0] > vdd / 2 or before[1] < vdd / 2:
+        raise WaveformError(f"{rising} is at {before[0]:.3f} V and {falling} at {before[1]:.3f} V at the clock edge, "
+                            "so the cycle before did not decide the opposite way")
+
+    high, low = 0.9 * vdd, 0.1 * vdd
+    half = period / 2
+    risen = crossing(time, up, high, True, edge)
+    fallen = crossing(time, down, low, False, edge)
+    if risen is None or fallen is None:
         return half
-    return arrival - edge
+    settled = max(risen, fallen)
+    if settled - edge > half:
+        return half
+
+    # The output that sets the later crossing sits exactly on its level there, so a
+    # nanovolt is allowed for the rounding of the interpolation.
+    allowance = 1e-9 * vdd
+    if lowest(time, up, settled, fall) < high - allowance or highest(time, down, settled, fall) > low + allowance:
+        return half
+    return settled - edge
 
 
 def highest(time, value, start, stop):

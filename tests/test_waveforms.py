@@ -37,41 +37,105 @@ def falling(time, start):
     return VDD - decision(time, start)
 
 
+def rise_through(time, when):
+    """Rising output that passes 90% of vdd at `when`."""
+    return decision(time, when - 90e-12)
+
+
+def fall_through(time, when):
+    """Falling output that passes 10% of vdd at `when`."""
+    return falling(time, when - 90e-12)
+
+
+def sag(time, value, start, level):
+    """value held at `level` for 100 ps from `start`."""
+    return np.where((time >= start) & (time < start + 100e-12), level, value)
+
+
 def resolve(w):
-    return resolve_time(w, "v(out)", "v(outb)", VDD, 14e-9, 10e-9, 0.5e-9)
+    return resolve_time(w, "v(out)", "v(outb)", VDD, 14e-9, 10e-9)
 
 
-def test_right_decision_is_timed_at_ninety_percent(tmp_path):
-    w = waves(tmp_path, lambda t: decision(t, EDGE + 400e-12), lambda t: falling(t, EDGE + 450e-12))
-    assert resolve(w) == pytest.approx(490e-12, abs=2e-12)
+# the clock passes vdd/2 half a sample before EDGE
+START = EDGE - 0.5e-12
+HALF = 5e-9
+
+
+@pytest.mark.parametrize("rise, fall, expected", [
+    (700e-12, 550e-12, 700e-12),
+    (550e-12, 700e-12, 700e-12),
+    (HALF - 10e-12, HALF - 160e-12, HALF - 10e-12),
+    (HALF + 10e-12, HALF - 140e-12, HALF),
+    (HALF - 160e-12, HALF - 10e-12, HALF - 10e-12),
+    (HALF - 140e-12, HALF + 10e-12, HALF),
+])
+def test_later_output_is_timed(tmp_path, rise, fall, expected):
+    w = waves(tmp_path, lambda t: rise_through(t, START + rise), lambda t: fall_through(t, START + fall))
+    assert resolve(w) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(600e-12, 500e-12), (500e-12, 600e-12)])
+@pytest.mark.parametrize("moves, level, held", [
+    ("out", 0.899, False), ("out", 0.901, True), ("outb", 0.101, False), ("outb", 0.099, True)])
+@pytest.mark.parametrize("when", [START + 650e-12, FALL - 300e-12])
+def test_output_leaving_its_level_before_the_falling_edge(tmp_path, rise, fall, moves, level, held, when):
+    out = lambda t: rise_through(t, START + rise)
+    outb = lambda t: fall_through(t, START + fall)
+    if moves == "out":
+        w = waves(tmp_path, lambda t: sag(t, out(t), when, level * VDD), outb)
+    else:
+        w = waves(tmp_path, out, lambda t: sag(t, outb(t), when, level * VDD))
+    assert resolve(w) == (pytest.approx(600e-12, abs=1e-12) if held else HALF)
+
+
+@pytest.mark.parametrize("moves", ["out", "outb"])
+def test_excursion_between_the_two_crossings_is_not_judged(tmp_path, moves):
+    # the earlier output leaves its level and is back before the later one arrives
+    if moves == "out":
+        w = waves(tmp_path, lambda t: sag(t, rise_through(t, START + 400e-12), START + 500e-12, 0.5 * VDD),
+                  lambda t: fall_through(t, START + 700e-12))
+    else:
+        w = waves(tmp_path, lambda t: rise_through(t, START + 700e-12),
+                  lambda t: sag(t, fall_through(t, START + 400e-12), START + 500e-12, 0.5 * VDD))
+    assert resolve(w) == pytest.approx(700e-12, abs=1e-12)
+
+
+def test_excursion_after_the_falling_clock_edge_is_not_judged(tmp_path):
+    w = waves(tmp_path, lambda t: sag(t, rise_through(t, START + 600e-12), FALL + 100e-12, 0.5 * VDD),
+              lambda t: fall_through(t, START + 500e-12))
+    assert resolve(w) == pytest.approx(600e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("top, bottom, expected", [
+    (0.901, 0.099, 490e-12), (0.899, 0.0, HALF), (1.0, 0.101, HALF), (0.6, 0.4, HALF)])
+def test_outputs_that_stop_short_of_their_levels(tmp_path, top, bottom, expected):
+    w = waves(tmp_path, lambda t: np.minimum(decision(t, START + 400e-12), top * VDD),
+              lambda t: np.maximum(falling(t, START + 400e-12), bottom * VDD))
+    assert resolve(w) == pytest.approx(expected, abs=1e-12)
 
 
 def test_wrong_decision_reads_half_period(tmp_path):
-    w = waves(tmp_path, lambda t: falling(t, EDGE + 450e-12), lambda t: decision(t, EDGE + 400e-12))
-    assert resolve(w) == 5e-9
+    # outb dips at the rising edge as a clocked buffer did, and both keep the previous bit
+    glitch = lambda t: np.where((t > EDGE) & (t < EDGE + 50e-12), 0.0, VDD)
+    w = waves(tmp_path, np.zeros_like, glitch)
+    assert resolve(w) == HALF
 
 
-def test_rise_just_inside_and_just_past_half_period(tmp_path):
-    inside = waves(tmp_path, lambda t: decision(t, FALL - 300e-12 - 90e-12),
-                   lambda t: falling(t, FALL - 380e-12))
-    assert resolve(inside) < 5e-9
-    late = waves(tmp_path, lambda t: decision(t, EDGE + 4.95e-9), lambda t: falling(t, EDGE + 4.96e-9))
-    assert resolve(late) == 5e-9
+def test_outputs_not_preset_the_opposite_way_fail(tmp_path):
+    w = waves(tmp_path, lambda t: np.full_like(t, VDD), np.zeros_like)
+    with pytest.raises(WaveformError, match="did not decide the opposite way"):
+        resolve(w)
 
 
-def test_other_output_just_below_and_just_above_ten_percent(tmp_path):
-    below = waves(tmp_path, lambda t: decision(t, EDGE + 400e-12),
-                  lambda t: np.maximum(falling(t, EDGE + 450e-12), 0.099 * VDD))
-    assert resolve(below) < 5e-9
-    above = waves(tmp_path, lambda t: decision(t, EDGE + 400e-12),
-                  lambda t: np.maximum(falling(t, EDGE + 450e-12), 0.101 * VDD))
-    assert resolve(above) == 5e-9
-
-
-def test_decision_that_falls_back_reads_half_period(tmp_path):
-    glitch = waves(tmp_path, lambda t: np.where(t > EDGE + 2e-9, 0.85 * VDD, decision(t, EDGE + 400e-12)),
-                   lambda t: falling(t, EDGE + 450e-12))
-    assert resolve(glitch) == 5e-9
+def test_waveform_without_falling_or_rising_edge_fails(tmp_path):
+    time = np.linspace(0, 19e-9, 1901)
+    short = write(tmp_path / "e.txt", time, {"v(clk)": clock(time), "v(out)": 0 * time, "v(outb)": 0 * time + VDD})
+    with pytest.raises(WaveformError, match="ends before the falling clock edge"):
+        resolve(read_wrdata(short))
+    time = np.linspace(0, 12e-9, 1201)
+    early = write(tmp_path / "f.txt", time, {"v(clk)": clock(time), "v(out)": 0 * time, "v(outb)": 0 * time + VDD})
+    with pytest.raises(WaveformError, match="no rising clock edge"):
+        resolve(read_wrdata(early))
 
 
 def test_held_level_takes_the_worse_output_in_either_order(tmp_path):
