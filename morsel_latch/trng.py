@@ -272,6 +272,7 @@ class Builder:
         half.via1(x_link, n_gate.center().y, lower="h")
         half.via1(x_link, p_gate.center().y, lower="h")
         half.m2(x_link, n_gate.center().y, p_gate.center().y)
+        self.x_link, self.outp_top = x_link, p_gate.center().y
         n_drain = n.pins["sd"][1]
         p_drain = p.pins["sd"][1]
         half.via1(x_cross, centre(n_drain))
@@ -311,118 +312,140 @@ class Builder:
     # buffer
     def buffer(self):
         s = self.sizes
-        set_n = alike("buffer", [device(s, "buffer", n, "nmos", (1,)) for n in ("Mset_n", "Mreset_n")])
-        set_p = alike("buffer", [device(s, "buffer", n, "pmos", (1,)) for n in ("Mset_p", "Mreset_p")])
-        nor_n = alike("buffer", [device(s, "buffer", n, "nmos", (1,))
-                                 for n in ("Mhold_n_a", "Mhold_n_b", "Mhold_p_a", "Mhold_p_b")])
-        nor_p = alike("buffer", [device(s, "buffer", n, "pmos", (1,))
-                                 for n in ("Mhold_n_top", "Mhold_n_bot", "Mhold_p_top", "Mhold_p_bot")])
-        out_n = alike("buffer", [device(s, "buffer", n, "nmos", (1,)) for n in ("Mout_n", "Moutb_n")])
-        out_p = alike("buffer", [device(s, "buffer", n, "pmos", (1,)) for n in ("Mout_p", "Moutb_p")])
-        for entry in (set_n, set_p, nor_n, nor_p, out_n, out_p):
-            if abs(entry.l - set_n.l) > 1e-9:
-                raise LayoutError("buffer: every buffer device must have the same length to share the column pitch")
+        pick = {}
+        for left, right, kind in (("Mset_p", "Mreset_p", "pmos"), ("Mset_n", "Mreset_n", "nmos"),
+                                  ("Msf_p", "Mrf_p", "pmos"), ("Msf_n", "Mrf_n", "nmos"),
+                                  ("Mup_out", "Mup_outb", "pmos"), ("Mdown_outb", "Mdown_out", "nmos"),
+                                  ("Mkeep_out_p", "Mkeep_outb_p", "pmos"), ("Mkeep_out_n", "Mkeep_outb_n", "nmos")):
+            pick[left] = alike("buffer", [device(s, "buffer", n, kind, (1,)) for n in (left, right)])
+        for entry in pick.values():
+            if abs(entry.l - pick["Mset_n"].l) > 1e-9:
+                raise LayoutError("buffer: every buffer device must have the same length to share the row pitch")
 
         ly, half = self.layout, self.half
-        parts = {
-            "set_p": mos(ly, "set_p", "pmos", set_p.w, set_p.l, 1, gate="top"),
-            "set_n": mos(ly, "set_n", "nmos", set_n.w, set_n.l, 1, gate="bottom"),
-            "nor_p": mos(ly, "nor_p", "pmos", 2 * nor_p.w, nor_p.l, 2, gate="top", groups=[1, 1]),
-            "nor_n": mos(ly, "nor_n", "nmos", 2 * nor_n.w, nor_n.l, 2, gate="bottom", groups=[1, 1]),
-            "out_p": mos(ly, "out_p", "pmos", out_p.w, out_p.l, 1, gate="top"),
-            "out_n": mos(ly, "out_n", "nmos", out_n.w, out_n.l, 1, gate="bottom"),
-        }
-        wf_p = max(set_p.w, nor_p.w, out_p.w)
-        wf_n = max(set_n.w, nor_n.w, out_n.w)
+        parts = {}
+        for name, entry in pick.items():
+            gate = "top" if entry.kind == "pmos" else "bottom"
+            parts[name] = mos(ly, name[1:].lower(), entry.kind, entry.w, entry.l, 1, gate=gate)
+        wf_p = max(e.w for e in pick.values() if e.kind == "pmos")
+        wf_n = max(e.w for e in pick.values() if e.kind == "nmos")
 
-        # rows
+        # rows: pmos tops aligned under the n-well tie, nmos bottoms aligned over it
         self.ntap_y1 = snap(self.pmos_row_top + BAR_REACH + tech.POLY_SPACE_ACTIV)
         self.ntap_y2 = snap(self.ntap_y1 + RING_WIDTH)
-        y_f = snap(self.ntap_y2 + 0.5)
+        y_top_p = snap(self.ntap_y2 + 0.5 + wf_p)
         gate_reach = 0.66
-        self.ntap_top_y1 = snap(y_f + wf_p + gate_reach + 0.18)
+        self.ntap_top_y1 = snap(y_top_p + gate_reach + 0.18)
         self.ntap_top_y2 = snap(self.ntap_top_y1 + RING_WIDTH)
         y_g = snap(self.ntap_top_y2 + 0.18 + gate_reach)
         self.ring_top_y = snap(y_g + wf_n + 0.33)
 
-        # columns from the axis outward: set inverter, nor, output inverter
-        x_set = snap(self.x_cross - SITE)
-        x_b = snap(x_set - 2 * SITE)
-        x_a = snap(x_b - (set_n.l + 0.38))
-        x_out = snap(x_a - 2 * SITE)
+        # columns from the axis outward: set inverter, sf gate, output drivers, keeper.
+        # A stacked via needs 0.46 um to the next Metal2 line, hence the uneven pitch.
+        x_set = snap(self.x_cross - SITE - 0.1)
         site_set = snap(x_set - SITE)
-        site_hold = snap(x_a - SITE)
-        site_out = snap(x_out - SITE)
-        nor_x = snap((x_a + x_b) / 2)
+        x_sf = snap(x_set - 2 * SITE - 0.05)
+        site_sf = snap(x_sf - SITE)
+        x_drive = snap(site_sf - SITE)
+        site_out = snap(x_drive - SITE - 0.05)
+        x_keep = snap(site_out - SITE)
 
-        sp = half.place(parts["set_p"], x_set, y_f)
-        sn = half.place(parts["set_n"], x_set, y_g)
-        np_ = half.place(parts["nor_p"], nor_x, y_f)
-        nn = half.place(parts["nor_n"], nor_x, y_g)
-        op = half.place(parts["out_p"], x_out, y_f)
-        on = half.place(parts["out_n"], x_out, y_g)
-        self.buffer_left = min(on.bbox.left, op.bbox.left, site_out - 0.15)
-        self.merge_implant([sp, np_, op])
+        def row(name, x):
+            entry = pick[name]
+            y = y_top_p - entry.w if entry.kind == "pmos" else y_g
+            return half.place(parts[name], x, y)
+
+        set_p, set_n = row("Mset_p", x_set), row("Mset_n", x_set)
+        sf_p, sf_n = row("Msf_p", x_sf), row("Msf_n", x_sf)
+        up, down = row("Mup_out", x_drive), row("Mdown_outb", x_drive)
+        keep_p, keep_n = row("Mkeep_out_p", x_keep), row("Mkeep_out_n", x_keep)
+        self.buffer_left = keep_p.bbox.left
+        self.merge_implant([set_p, sf_p, up, keep_p])
         for tie in self.latch_pmos_ties:
             half.m1(tie.box.left, tie.box.bottom, tie.box.right, self.ntap_y1 + 0.05)
 
-        # supplies: pmos sources down to the n-well rail, nmos sources up to the ring
-        self.pmos_sources += [sp.pins["sd"][1], np_.pins["sd"][2], op.pins["sd"][1]]
-        for pin in (sn.pins["sd"][1], nn.pins["sd"][0], nn.pins["sd"][2], on.pins["sd"][1]):
+        # supplies: pmos sources down to the n-well tie, nmos sources up to the ring
+        self.pmos_sources += [sf_p.pins["sd"][1], up.pins["sd"][1], keep_p.pins["sd"][0]]
+        for pin in (set_n.pins["sd"][1], down.pins["sd"][1], keep_n.pins["sd"][0]):
             half.extend(pin, self.ring_top_y)
 
-        # gate links across the n-well tie
-        links = [(x_set, sp, sn, 0, 0), (x_a, np_, nn, 0, 0), (x_b, np_, nn, 1, 1), (x_out, op, on, 0, 0)]
-        for x, upper, lower, i, j in links:
-            y1 = centre(upper.pins["gate"][i])
-            y2 = centre(lower.pins["gate"][j])
-            half.via1(x, y1)
-            half.via1(x, y2)
-            half.m2(x, y1, y2)
+        y_pg = centre(set_p.pins["gate"][0])
+        y_ng = centre(set_n.pins["gate"][0])
         channel = snap((self.ntap_top_y1 + self.ntap_top_y2) / 2)
+        tracks = [snap(channel - PITCH_M3), channel, snap(channel + PITCH_M3)]
 
-        # drains over to their sites on Metal1 inside the rows
         def to_site(pin, site):
             y = centre(pin)
             half.m1h(y, site, pin.x)
             half.via1(site, y, lower="h")
+            return y
 
-        to_site(sp.pins["sd"][0], site_set)
-        to_site(sn.pins["sd"][0], site_set)
-        half.m2(site_set, centre(sp.pins["sd"][0]), centre(sn.pins["sd"][0]))
-        to_site(np_.pins["sd"][0], site_hold)
-        to_site(op.pins["sd"][0], site_out)
-        to_site(on.pins["sd"][0], site_out)
+        # outn: latch line up to the set inverter's gate link, which carries on to the sf source
+        sf_source = sf_n.pins["sd"][1]
+        y_sf_source = centre(sf_source)
+        half.via1(x_set, y_pg)
+        half.via1(x_set, y_ng)
+        half.m2(x_set, y_pg, y_sf_source)
+        half.m2(self.x_cross, self.outn_bottom, tracks[2])
+        half.via2(self.x_cross, tracks[2])
+        half.m3(tracks[2], x_set, self.x_cross)
+        half.via2(x_set, tracks[2])
+        half.via2(x_set, y_sf_source)
+        half.m3(y_sf_source, sf_source.x, x_set)
+        half.stack(sf_source.x, y_sf_source)
 
-        # nor nmos drain sits between the gates: up, then over on Metal3
-        hold = nn.pins["sd"][1]
-        hold_y = snap(hold.box.top + 0.25)
-        half.extend(hold, hold_y + 0.145)
-        half.stack(hold.x, hold_y)
-        half.m3(hold_y, site_hold, hold.x)
-        half.via2(site_hold, hold_y)
-        half.m2(site_hold, centre(np_.pins["sd"][0]), hold_y)
+        # outp: the cross-coupled gate link runs on up to the set source and the sf gate
+        set_source = set_p.pins["sd"][1]
+        y_set_source = centre(set_source)
+        half.m2(self.x_link, self.outp_top, tracks[0])
+        half.stack(set_source.x, y_set_source)
+        half.m3(y_set_source, set_source.x, self.x_link)
+        half.via2(self.x_link, y_set_source)
+        half.via2(self.x_link, tracks[0])
+        half.m3(tracks[0], x_sf, self.x_link)
+        half.via2(x_sf, tracks[0])
+        half.m2(x_sf, tracks[0], y_ng)
+        half.via1(x_sf, y_ng)
 
-        # branches on Metal3 in the channel
-        branch = channel
-        half.m2(self.x_cross, self.outn_bottom, branch)
-        half.via2(self.x_cross, branch)
-        half.m3(branch, x_set, self.x_cross)
-        half.via2(x_set, branch)
-        half.via2(site_set, branch)
-        half.m3(branch, x_b, site_set)
-        half.via2(x_b, branch)
-        half.via2(site_hold, branch)
-        half.m3(branch, x_out, site_hold)
-        half.via2(x_out, branch)
+        # set: drains to their site, then the sf pmos gate and the outb pull-down gate
+        y1 = to_site(set_p.pins["sd"][0], site_set)
+        y2 = to_site(set_n.pins["sd"][0], site_set)
+        half.m2(site_set, y1, y2)
+        half.m1h(y_pg, site_set, x_sf)
+        half.via1(site_set, y_pg, lower="h")
+        half.via2(site_set, tracks[1])
+        half.m3(tracks[1], x_drive, site_set)
+        half.via2(x_drive, tracks[1])
+        half.m2(x_drive, tracks[1], y_ng)
+        half.via1(x_drive, y_ng)
 
-        # hold pair crossover: hold_n from its site to the far nor's feedback gate, which is the
-        # pmos next to the output so that the held bit never changes the load on set
-        self.crossover(("hold_n", "hold_p"), site_hold, -x_a,
-                       (snap(branch - PITCH_M3), snap(branch + PITCH_M3)))
+        # sf: drains to their site, then the out pull-up gate
+        y1 = to_site(sf_p.pins["sd"][0], site_sf)
+        y2 = to_site(sf_n.pins["sd"][0], site_sf)
+        half.m2(site_sf, y1, y2)
+        half.m1h(y_pg, site_sf, x_drive)
+        half.via1(site_sf, y_pg, lower="h")
 
-        # output to the top edge
-        self.out_line = (site_out, centre(sp.pins["sd"][0]))
+        # out: pull-up and keeper drains to the out line, which also carries the port
+        crossing = [snap(y_set_source - 2 * PITCH_M3), snap(y_set_source - PITCH_M3)]
+        y_up = to_site(up.pins["sd"][0], site_out)
+        to_site(keep_p.pins["sd"][1], site_out)
+        to_site(keep_n.pins["sd"][1], site_out)
+        leg_bottom = snap(crossing[0] - 0.1)
+        half.m2(site_out, min(y_up, leg_bottom), centre(keep_n.pins["sd"][1]))
+
+        # outb: pull-down drain over to the keeper gate link
+        drain = down.pins["sd"][0]
+        y_drain = centre(drain)
+        half.stack(drain.x, y_drain)
+        half.m3(y_drain, x_keep, drain.x)
+        half.via2(x_keep, y_drain)
+        half.via1(x_keep, y_pg)
+        half.via1(x_keep, y_ng)
+        half.m2(x_keep, leg_bottom, y_drain)
+
+        self.crossover(("out", "outb"), site_out, -x_keep, crossing)
+        self.out_line = (site_out, y_up)
         self.site_out = site_out
 
     # rings, supplies and ports
