@@ -133,7 +133,7 @@ class Builder:
         """
         record = Crossover(tuple(nets), tuple(heights))
         for net, sign, height in ((nets[0], 1, heights[0]), (nets[1], -1, heights[1])):
-            group = f"crossover:{net}"
+            group = f"crossover{len(self.crossovers)}:{net}"
             self.top.m3(height, sign * far, sign * near, group=group)
             self.top.via2(sign * far, height, group)
             self.top.via2(sign * near, height, group)
@@ -371,8 +371,6 @@ class Builder:
 
         y_pg = centre(set_p.pins["gate"][0])
         y_ng = centre(set_n.pins["gate"][0])
-        channel = snap((self.ntap_top_y1 + self.ntap_top_y2) / 2)
-        tracks = [snap(channel - PITCH_M3), channel, snap(channel + PITCH_M3)]
 
         def to_site(pin, site):
             y = centre(pin)
@@ -380,32 +378,38 @@ class Builder:
             half.via1(site, y, lower="h")
             return y
 
+        local = snap(y_top_p + 0.55)
+
         # outn: latch line up to the set inverter's gate link, which carries on to the sf source
         sf_source = sf_n.pins["sd"][1]
         y_sf_source = centre(sf_source)
         half.via1(x_set, y_pg)
         half.via1(x_set, y_ng)
         half.m2(x_set, y_pg, y_sf_source)
-        half.m2(self.x_cross, self.outn_bottom, tracks[2])
-        half.via2(self.x_cross, tracks[2])
-        half.m3(tracks[2], x_set, self.x_cross)
-        half.via2(x_set, tracks[2])
+        half.m2(self.x_cross, self.outn_bottom, local)
+        half.via2(self.x_cross, local)
+        half.m3(local, x_set, self.x_cross)
+        half.via2(x_set, local)
         half.via2(x_set, y_sf_source)
         half.m3(y_sf_source, sf_source.x, x_set)
         half.stack(sf_source.x, y_sf_source)
 
-        # outp: the cross-coupled gate link runs on up to the set source and the sf gate
+        # outp: the cross-coupled gate link runs up past the latch and over to the sf gate line,
+        # which also feeds the set source. Every outp and outn wire is drawn in the half cell, so
+        # each latch output couples to out exactly as the other couples to outb.
         set_source = set_p.pins["sd"][1]
         y_set_source = centre(set_source)
-        half.m2(self.x_link, self.outp_top, tracks[0])
-        half.stack(set_source.x, y_set_source)
-        half.m3(y_set_source, set_source.x, self.x_link)
-        half.via2(self.x_link, y_set_source)
-        half.via2(self.x_link, tracks[0])
-        half.m3(tracks[0], x_sf, self.x_link)
-        half.via2(x_sf, tracks[0])
-        half.m2(x_sf, tracks[0], y_ng)
+        # above the latch pmos, whose drains are outn
+        y_over = snap(self.ntap_y1 - 0.3)
+        half.m2(self.x_link, self.outp_top, y_over)
+        half.via2(self.x_link, y_over)
+        half.m3(y_over, x_sf, self.x_link)
+        half.via2(x_sf, y_over)
+        half.m2(x_sf, y_over, y_ng)
         half.via1(x_sf, y_ng)
+        half.via2(x_sf, y_set_source)
+        half.m3(y_set_source, x_sf, set_source.x)
+        half.stack(set_source.x, y_set_source)
 
         # set: drains to their site, then the sf pmos gate and the outb pull-down gate
         y1 = to_site(set_p.pins["sd"][0], site_set)
@@ -413,10 +417,10 @@ class Builder:
         half.m2(site_set, y1, y2)
         half.m1h(y_pg, site_set, x_sf)
         half.via1(site_set, y_pg, lower="h")
-        half.via2(site_set, tracks[1])
-        half.m3(tracks[1], x_drive, site_set)
-        half.via2(x_drive, tracks[1])
-        half.m2(x_drive, tracks[1], y_ng)
+        half.via2(site_set, local)
+        half.m3(local, x_drive, site_set)
+        half.via2(x_drive, local)
+        half.m2(x_drive, local, y_ng)
         half.via1(x_drive, y_ng)
 
         # sf: drains to their site, then the out pull-up gate
@@ -427,12 +431,9 @@ class Builder:
         half.via1(site_sf, y_pg, lower="h")
 
         # out: pull-up and keeper drains to the out line, which also carries the port
-        crossing = [snap(y_set_source - 2 * PITCH_M3), snap(y_set_source - PITCH_M3)]
         y_up = to_site(up.pins["sd"][0], site_out)
         to_site(keep_p.pins["sd"][1], site_out)
         to_site(keep_n.pins["sd"][1], site_out)
-        leg_bottom = snap(crossing[0] - 0.1)
-        half.m2(site_out, min(y_up, leg_bottom), centre(keep_n.pins["sd"][1]))
 
         # outb: pull-down drain over to the keeper gate link
         drain = down.pins["sd"][0]
@@ -442,6 +443,11 @@ class Builder:
         half.via2(x_keep, y_drain)
         half.via1(x_keep, y_pg)
         half.via1(x_keep, y_ng)
+
+        # out and outb swing in opposite senses, so their runs are kept a micrometre apart
+        crossing = [snap(y_set_source - PITCH_M3 - 1.0), snap(y_set_source - PITCH_M3)]
+        leg_bottom = snap(crossing[0] - 0.1)
+        half.m2(site_out, min(y_up, leg_bottom), centre(keep_n.pins["sd"][1]))
         half.m2(x_keep, leg_bottom, y_drain)
 
         self.crossover(("out", "outb"), site_out, -x_keep, crossing)

@@ -76,7 +76,7 @@ N -430 200 -410 200 {lab=vss}
 C {devices/lab_pin.sym} -410 200 2 0 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=Mup_out
 l=0.13u
-w=2.0u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -92,7 +92,7 @@ N -280 0 -260 0 {lab=vdd}
 C {devices/lab_pin.sym} -260 0 2 0 {name=l26 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 0 0 {name=Mdown_outb
 l=0.13u
-w=0.9u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -204,7 +204,7 @@ N 470 200 490 200 {lab=vss}
 C {devices/lab_pin.sym} 490 200 2 0 {name=l54 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mup_outb
 l=0.13u
-w=2.0u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -220,7 +220,7 @@ N 320 0 340 0 {lab=vdd}
 C {devices/lab_pin.sym} 340 0 2 0 {name=l58 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mdown_out
 l=0.13u
-w=0.9u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
