@@ -2,16 +2,26 @@ trng datasheet
 ==============
 
 The ``trng`` cell is a clocked StrongARM latch whose two inputs are tied to vdd in entropy mode, followed by a
-static output buffer. When clk is low the tail is off and PMOS devices precharge the integration nodes ``p``, ``q``
-and the latch outputs ``outp``, ``outn`` to vdd. When clk rises the tail turns on, the input pair discharges ``p``
-and ``q``, and the cross-coupled inverters regenerate until one latch output falls. With equal inputs the decision
-is set by device noise and the residual offset, which the offset trim of a later issue cancels.
+dynamic output buffer. When clk is low the tail is off and PMOS devices precharge the integration nodes ``p``,
+``q`` and the latch outputs ``outp``, ``outn`` to vdd. When clk rises the tail turns on, the input pair discharges
+``p`` and ``q``, and the cross-coupled inverters regenerate until one latch output falls. With equal inputs the
+decision is set by device noise and the residual offset, which the offset trim of a later issue cancels.
 
-Each latch output drives one minimum inverter (``set`` = !outn, ``reset`` = !outp). Both inverters return low at
-every reset, so the latch sees the same load whatever the previous bit was. A static NOR SR pair holds the bit
-through reset, and two output inverters drive ``out`` and ``outb``. The NOR input driven by ``set`` (or ``reset``)
-is the PMOS next to vdd. With the other order the charge under that PMOS gate depended on the held bit and moved the
-next flip point by 0.5 mV at tt.
+The buffer drives ``out`` and ``outb`` together, each within two gates of the latch. Take a 1 (``outn`` falls):
+
+- ``set`` rises through an inverter on ``outn`` whose PMOS source is ``outp`` rather than vdd. It conducts only
+  once ``outp`` stands a threshold above ``outn``, so ``set`` stays low while both latch outputs sit at their
+  common level during regeneration.
+- ``sf`` falls through an NMOS whose gate is ``outp`` and whose source is ``outn``, again only once the latch has
+  decided. Its PMOS pull-up, gated by ``set``, lets go at the same time.
+- ``out`` is pulled up by a PMOS gated by ``sf``, and ``outb`` is pulled down by an NMOS gated by ``set``.
+
+A 0 does the same through ``reset`` and ``rf``. During reset ``set``, ``reset`` return low and ``sf``, ``rf``
+return high, so the latch sees the same load in every cycle, and a keeper pair of minimum inverters holds ``out``
+and ``outb`` until the next decision. Because nothing in the buffer moves until the latch has decided, the held bit
+cannot load the latch while it is near balance. A plain inverter in place of the first stage switches halfway at
+ff_hot, where the latch regenerates near its threshold, and gave 0.1 to 0.15 mV of memory on the schematic
+(``doc/sizing.rst``).
 
 Ports
 -----
@@ -71,17 +81,33 @@ Sizes live in ``xschem/latch.sch`` and ``xschem/buffer.sch``, and the layout gen
      - pmos
      - 0.5 / 0.13
      - 1
-   * - Mset, Mreset (n and p)
-     - nmos, pmos
+   * - Mset_p, Mreset_p (source on the other latch output)
+     - pmos
+     - 0.6 / 0.13
+     - 1
+   * - Mset_n, Mreset_n
+     - nmos
      - 0.3 / 0.13
      - 1
-   * - NOR SR pair
-     - nmos, pmos
-     - 1.2 / 0.13 and 2.4 / 0.13
+   * - Msf_p, Mrf_p
+     - pmos
+     - 0.3 / 0.13
      - 1
-   * - Mout, Moutb (n and p)
+   * - Msf_n, Mrf_n (gate and source on the latch outputs)
+     - nmos
+     - 0.6 / 0.13
+     - 1
+   * - Mup_out, Mup_outb
+     - pmos
+     - 2.5 / 0.13
+     - 1
+   * - Mdown_out, Mdown_outb
+     - nmos
+     - 1.2 / 0.13
+     - 1
+   * - Mkeep_out, Mkeep_outb (n and p)
      - nmos, pmos
-     - 1.5 / 0.13 and 3 / 0.13
+     - 0.3 / 0.13
      - 1
 
 Results
@@ -161,15 +187,23 @@ Layout
 
 The layout is drawn by ``morsel_latch`` on klayout.db. Everything left of the cell axis is one cell, placed as it
 is and mirrored. The tail and the input pair straddle the axis and are symmetric by construction. Nets that change
-sides (``p``/``q``, ``inp``/``inn``, ``outp``/``outn`` and the hold pair) run in crossovers, two Metal3 runs at two
-heights that are mirror images of each other. The rows from the bottom are the tail, the two rows of the input
-pair's cross-quad with the common-source rail between them, the cross-coupled NMOS, the latch PMOS, an n-well tie
-bar, the buffer PMOS and the buffer NMOS. A substrate-tie ring surrounds the cell and an n-well tie ring the two PMOS
-rows. Metal2 runs vertically and Metal3 horizontally, and the ports are labelled on Metal2 at the cell edges
-(``clk``, ``inp``, ``inn`` at the bottom, ``out``, ``outb`` at the top) and on the rings (``vdd``, ``vss``).
+sides (``p``/``q``, ``inp``/``inn``, ``outn``/``outp`` at the cross-coupled gates, and ``out``/``outb``) run in
+crossovers, two Metal3 runs at two heights that are mirror images of each other. The rows from the bottom are the
+tail, the two rows of the input pair's cross-quad with the common-source rail between them, the cross-coupled NMOS,
+the latch PMOS, an n-well tie bar, the buffer PMOS and the buffer NMOS. A substrate-tie ring surrounds the cell and
+an n-well tie ring the two PMOS rows. Metal2 runs vertically and Metal3 horizontally, and the ports are labelled on
+Metal2 at the cell edges (``clk``, ``inp``, ``inn`` at the bottom, ``out``, ``outb`` at the top) and on the rings
+(``vdd``, ``vss``).
 
-The cell is 15.84 um wide and 32.69 um tall (517.8 um2). The tall, narrow shape leaves room beside the input pair and the tail,
-which is where we expect the trim array to go.
+The buffer's columns run outward from the axis: the ``set`` inverter, the ``sf`` pair, the output devices and the
+keeper, each a PMOS above the n-well tie bar with its NMOS across it. The PMOS devices are aligned at their tops and
+the NMOS at their bottoms, so every gate of a row lies at one height. ``outp`` reaches the buffer on the Metal2
+line of the cross-coupled gates, which is turned over to the ``sf`` column just above the latch, because its mirror
+image carries ``outn`` 0.6 um away. The ``out`` and ``outb`` crossover runs lie a micrometre apart in the buffer PMOS
+row.
+
+The cell is 17.49 um wide and 31.89 um tall (557.8 um2). The tall, narrow shape leaves room beside the input pair
+and the tail, which is where we expect the trim array to go.
 
 Simulation time
 ---------------

@@ -1,9 +1,10 @@
 Design review table
 ===================
 
-The first review of the plan found ten failing cases, and a second review added four more. Each row below gives
-the case, its severity, what we changed, and the test or run that now covers it. A row marked *open* names the part
-that will bring its test. Runs are named by their folder under ``build/`` and the command that made them.
+The first review of the plan found ten failing cases, and a second review added four more. A review of the first
+layout and a review of the changed plan followed. Each row below gives the case, its severity, what we changed, and
+the test or run that now covers it. A row marked *open* names the part that will bring its test. Runs are named by
+their folder under ``build/`` and the command that made them.
 
 First review
 ------------
@@ -20,27 +21,30 @@ First review
    * - 1
      - A clocked inverter that holds the last bit loads the latch, so the flip point follows the previous bit.
      - high
-     - A minimum inverter on each latch output, then a static NOR SR pair. While the cell was brought up we found
-       a second path of the same kind: the NOR input driven by ``set`` had a capacitance that depended on the held
-       bit (0.5 mV of memory at tt). The input that ``set`` drives is now the PMOS next to vdd, which holds the load
-       on ``set`` the same in both states.
-     - Row ``memory`` of ``signoff/trng.toml`` (history bench, every corner, extracted cell): 0.005, 0.018 and
-       0.014 mV at tt, ss_cold and ff_hot in ``signoff run signoff/trng.toml``. The limit is 0.06 mV, a tenth of the
-       hand estimate of sigma, until the noise bench gives the reference sigma.
+     - A first buffer stage on each latch output that returns to the same state at every reset. In the first
+       layout this was a minimum inverter and a static NOR SR pair, whose NOR input on ``set`` had to be the PMOS
+       next to vdd (0.5 mV of memory at tt the other way round). The output stage of finding L2 replaced both. Its
+       first stage only switches once the latch has decided, because a plain inverter switched halfway while the
+       latch regenerated at ff_hot and brought the memory back.
+     - Row ``memory`` of ``signoff/trng.toml`` (history bench, every corner, extracted cell). With the output stage
+       of finding L2 it reads 0.041, 0.046 and 0.032 mV at tt, ss_cold and ff_hot in ``signoff run
+       signoff/trng.toml``. The limit is 0.06 mV, a tenth of the hand estimate of sigma, until the noise bench gives
+       the reference sigma.
    * - 2
      - A dynamic node holding a 1 leaks at ff, 1.32 V, 125 C and loses the bit during reset.
      - high
-     - The hold stage is static.
-     - Row ``held_level`` (at least 90% of the swing, 9.9 ns after each decision): 100, 100 and 99.999% in the same
+     - The output is held by a keeper pair of static inverters, so no held level depends on leakage.
+     - Row ``held_level`` (at least 90% of the swing, 9.9 ns after each decision): 100, 100 and 99.992% in the same
        run. The crossing at ff, 1.08 V, 125 C is *open* with the other corner crossings (``corners:crossings``).
    * - 3
      - Timing the falling output measures the glitch at the rising clock, so a wrong decision passes.
      - high
-     - The resolve bench times the output that must rise to 90% of vdd, requires the other output below 10% and
-       the rising one above 90% from 0.5 ns after the crossing to the falling clock edge, and prints the half period
-       for a wrong, late or missing decision.
+     - The resolve bench times each polarity after a cycle that decided the other way, from the clock edge to the
+       later of the rising output through 90% of vdd and the falling output through 10%. Both must then hold to the
+       falling clock edge, and a wrong, late or missing decision prints the half period.
      - Fault ``resolve_wrong_sign`` (``tests/faults/resolve_wrong_sign.patch``) makes ``spec:resolve_1mv`` fail in the
-       faults check. ``tests/test_waveforms.py`` covers the wrong, late, falling-back and unsettled cases.
+       faults check. ``tests/test_waveforms.py`` covers the wrong, late, unsettled and falling-back cases and the
+       later of the two crossings in both orders.
    * - 4
      - The resolve bench applied ±1 mV around zero, which 30 aF of unmatched wiring can defeat.
      - medium
@@ -96,7 +100,8 @@ Second review
      - Nothing tells the column that the power-up search is still running, so it stores constant bits.
      - not built yet, listed
      - The rule (a ``ready`` output of the trim controller, low from reset until the search ends and while the trim is
-       saturated, gating the column writes) stands in the reason of ``trng:spec:p_after_trim``.
+       saturated, gating the column writes) stands in the reason of ``trng:spec:p_after_trim`` and in the trim
+       controller's issue.
    * - 2
      - Tracking only the fine code can stick at an end when the supply drifts.
      - not built yet, listed
@@ -105,15 +110,74 @@ Second review
    * - 3
      - A cross-coupled latch cannot be its own mirror image without a short where outp and outn cross the axis.
      - fixed
-     - Nets that change sides run in named crossovers: two Metal3 runs at two heights, mirror images of each other,
-       landing on Metal2 legs that are themselves symmetric. Only these Metal3 and Via2 shapes are left out of the
-       mirror test, and a test checks that each pair is an exact mirror image shifted in height. The extracted
-       capacitances of ``p`` against ``q`` and ``outp`` against ``outn`` must agree within 100 aF (2.6 and
-       -11.1 aF now). On the first sizes the crossover runs were stacked so that ``q`` ran beside ``inp`` but ``p``
-       not beside ``inn``, which gave 560 aF of asymmetry and -11.8 mV of systematic offset at tt. Ordering the runs
-       ``inp, p, q, inn`` brought that to -2.4 mV on those sizes. The chosen sizes read -3.4 mV.
+     - Nets that change sides run in named crossovers (``p``/``q``, ``inp``/``inn``, ``outn``/``outp`` and now
+       ``out``/``outb``): two Metal3 runs at two heights, mirror images of each other, landing on Metal2 legs that are
+       themselves symmetric. Only these Metal3 and Via2 shapes are left out of the mirror test, and a test checks that
+       each pair is an exact mirror image shifted in height. The extracted capacitances of ``p`` against ``q`` and
+       ``outp`` against ``outn`` must agree within 100 aF (``tests/test_extracted.py``). The output stage added a
+       second way for a crossover to hurt. When ``outp`` reached the left half through a crossover of its own, the
+       ``out`` and ``outb`` runs lay at different distances from it, ``outp`` coupled more to ``outb`` than ``outn``
+       to ``out``, and the memory rose to 0.078 mV at ss_cold (``doc/sizing.rst``). Every ``outp`` and ``outn`` wire of
+       the buffer is now drawn in the half cell.
    * - 4
      - No output load is defined, so the 1 ns row can pass with out and outb open.
      - fixed
      - The datasheet gives 10 fF as the maximum load on out and outb, and every bench of this cell (resolve,
-       history, offset, T_2000) puts it on both outputs. The energy and prob benches will carry it too.
+       history, offset, energy, T_2000) puts it on both outputs. The prob bench will carry it too.
+
+Review of the first layout
+--------------------------
+
+Findings L3 to L6 belong to the trim study, the resize of the latch and the noise benches, and are entered there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Energy per bit of the extracted cell was about 0.5 pJ at tt and 0.7 pJ at ff_hot against the 0.5 pJ row, and
+       an ideal clock source hides most of the clock's cost.
+     - high
+     - The energy bench counts vdd times the charge drawn into ``clk`` while current flows into it, as a CMOS driver
+       spends it, and the own row ``energy_budget`` holds the cell to 0.25 pJ so that the trim array and wiring fit.
+       The resize of the latch for energy follows.
+     - Energy bench at every corner: 0.515, 0.365 and 0.726 pJ at tt, ss_cold and ff_hot in ``signoff run
+       signoff/trng.toml``. *Open* in ``signoff/pending`` (``trng:spec:energy*``). The hand check of switched
+       capacitance in ``tests/test_energy.py`` reads 0.79 of the hand value (``doc/hand_checks.rst``).
+   * - L2
+     - The NOR pair flipped ``out`` and ``outb`` in sequence, so the falling output reached 10% of vdd 152 ps after
+       the rising one reached 90% (1.105 ns at ss_cold), and the bench's 0.5 ns of grace hid it.
+     - high
+     - The bench times the later of the two outputs (finding 3). The NOR pair is replaced by an output stage that
+       drives each output within two gates of the latch, with a keeper pair (``doc/datasheet.rst``).
+     - Row ``resolve_1mv`` and own row ``resolve_margin`` (0.9 ns): 0.545, 0.891 and 0.459 ns at tt, ss_cold and
+       ff_hot. Fault ``resolve_late_output`` delays the falling ``outb`` by about one gate and must fail
+       ``spec:resolve_1mv``.
+
+Review of the changed plan
+--------------------------
+
+Findings R1 and R3 to R5 belong to the prob bench and the trim controller, and are entered there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2
+     - The 152 ps lag of the later output belongs to the NOR hold stage, so no sizing of the latch brings it inside
+       0.9 ns.
+     - high
+     - The output stage of finding L2. Its first stage switches only once the latch has decided, so that the held bit
+       cannot load the latch near balance.
+     - Resolve bench (rows ``resolve_1mv`` and ``resolve_margin``) and the history bench at every corner (row
+       ``memory``, 0.032 to 0.046 mV against 0.06 mV).

@@ -9,7 +9,7 @@ Regeneration time constant
 
 ``tests/test_hand_resolve.py`` runs the schematic at tt with 1, 10 and 100 mV inputs after a cycle that left out
 low (``tests/cases/hand_resolve/tau.sp``). A regenerating latch adds one time constant tau of delay for every factor
-of e less input, so tau = (t(1 mV) - t(100 mV)) / ln 100. The run gives 533, 461 and 391 ps, so tau is 30.8 ps.
+of e less input, so tau = (t(1 mV) - t(100 mV)) / ln 100. The run gives 489, 403 and 318 ps, so tau is 37.1 ps.
 
 The hand value takes the small-signal parameters of the cross-coupled devices at the regeneration point that the
 1 mV transient passes through (outputs at 0.526 V, sources at 0.025 V), from ``tests/cases/hand_resolve/op.sp``:
@@ -36,11 +36,13 @@ The hand value takes the small-signal parameters of the cross-coupled devices at
      - 2.59
      - 2.26
 
-Each output carries the gates of the far inverter (13.75 fF), its own drain junctions (2.07 fF), about 1 fF of set
-inverter gate and precharge drain, and the gate-drain coupling of all four devices to the other output (9.7 fF). The
-two outputs move in opposite senses, so that coupling counts twice, and the node carries 36.2 fF. With
-gm - gds of both devices (1.52 mS) the hand value of tau is 23.8 ps, 0.77 of the simulated value. The test requires
-the ratio to lie between 0.5 and 2 and the two decade steps to agree within a third.
+Each output carries the gates of the far inverter (13.75 fF), its own drain junctions (2.07 fF), about 3 fF of
+output stage (1.5 um of gate and two 0.6 um sources) and precharge drain, and the gate-drain coupling of all four
+devices to the other output (9.7 fF). The two outputs move in opposite senses, so that coupling counts twice, and
+the node carries 38.2 fF. With gm - gds of both devices (1.52 mS) the hand value of tau is 25.1 ps, 0.68 of the
+simulated value. The test requires the ratio to lie between 0.5 and 2 and the two decade steps to agree within a
+third. With the NOR hold stage of the first layout the output stage added only 1 fF, and the run gave 30.8 ps
+against 23.8 ps by hand.
 
 The same deck is also a second simulation of the resolve bench. Its 1 mV delay at tt (0.533 ns) equals the bench's
 schematic figure (0.5327 ns, ``build/sch_resolve_tt``).
@@ -89,10 +91,10 @@ charges from ``p``, ``q`` and the tail, so its gate area counts as a net that fa
      - Capacitance (fF)
      - Rises per cycle
      - Energy (fJ)
-   * - ``clk`` (gates 20.6, wiring 12.9)
+   * - ``clk`` (gates 20.6, wiring 12.8)
      - 33.4
      - 1
-     - 48.2
+     - 48.1
    * - ``p`` and ``q``
      - 50.0
      - 1
@@ -106,34 +108,30 @@ charges from ``p``, ``q`` and the tail, so its gate area counts as a net that fa
      - 1
      - 355.1
    * - ``outp`` and ``outn`` (one falls)
-     - 108.9
+     - 119.4
      - 0.5
-     - 78.4
-   * - ``set`` and ``reset`` (one rises)
-     - 21.2
+     - 85.9
+   * - ``set``, ``reset``, ``sf`` and ``rf`` (one of each pair moves)
+     - 25.8
      - 0.5
-     - 15.2
-   * - hold pair and its inner nodes
-     - 52.2
-     - 0.5
-     - 37.6
+     - 18.6
    * - ``out`` and ``outb`` with 10 fF each
-     - 26.9
+     - 36.1
      - 0.25
-     - 9.7
+     - 13.0
    * - total
      -
      -
-     - 676.7
+     - 653.1
 
 Each net in this count is an upper bound. The oxide capacitance ignores poly depletion and the inversion layer, the
-channel is charged over the full vdd rather than vdd less the threshold, the junctions are taken at zero bias, and
-every net of the hold pair is counted as rising on half the cycles although it rises on a quarter of them. We expect
+channel is charged over the full vdd rather than vdd less the threshold, and the junctions are taken at zero bias. We expect
 what the count leaves out (the crowbar current of the buffer and the dip of the latch output that stays high) to be
-smaller than these, so the simulated figure should come out below the hand value. The ratio was 0.75, and ``tests/test_energy.py`` requires it
-between 0.5 and 1.1, which catches a factor of two either way. The clock alone is held to the same bounds.
+smaller than these, so the simulated figure should come out below the hand value. The ratio is 0.79, and
+``tests/test_energy.py`` requires it between 0.5 and 1.1, which catches a factor of two either way. The clock alone
+is held to the same bounds.
 
-The numbers below belong to the cell with the NOR hold stage and come from these commands:
+The numbers below belong to the cell with the output stage of ``doc/datasheet.rst`` and come from these commands:
 
 .. code-block:: sh
 
@@ -148,15 +146,15 @@ The numbers below belong to the cell with the NOR hold stage and come from these
      - Hand
      - Ratio
    * - ``e_bit_pj``
-     - 0.5079
-     - 0.677
-     - 0.75
+     - 0.5148
+     - 0.653
+     - 0.79
    * - ``e_clk_pj``
      - 0.0418
      - 0.048
      - 0.87
 
-``e_vdd_pj`` was 0.4661 and ``ones`` was 102 of 200. The channel of the 16 / 0.5 um input pair is about half
+``e_vdd_pj`` was 0.4731 and ``ones`` was 102 of 200. The cell with the NOR hold stage gave 0.5079 pJ against 0.677 pJ by hand. The channel of the 16 / 0.5 um input pair is about half
 of the hand value, so the size of that pair sets most of the energy. The test counts every net whose name starts
 with ``xbuffer_`` as rising on half the cycles, so it keeps working when the output stage changes, and it fails on
 any other net that it has no activity for.

@@ -84,3 +84,67 @@ Driving the PMOS next to vdd instead holds that capacitance at 2.7 fF in both st
 history to 12, 34 and 81 uV, and with the larger NOR of m2 the extracted cell reads 5, 18 and 14 uV. Two more
 inverters per side in front of the NOR removed the rest in the study, for 60 to 90 ps at ss_cold, which we did not
 spend.
+
+Output stage
+------------
+
+The NOR hold stage of the first layout flips ``out`` and ``outb`` in sequence, so its later output lagged the
+earlier one by one gate. We replaced it in a second study with the same kind of plain ngspice decks: the schematic
+latch of ``xschem/latch.sch`` with a candidate buffer, 10 fF on each output, the flip point after a 1 and after a 0
+found by a 16-step bisection as in the history bench, and both outputs timed after a cycle that decided the other
+way as in the resolve bench (reltol 1e-4, 5 ps maximum step; the ss_cold cases repeated at reltol 1e-5 and 2 ps gave
+the same figures). These decks are not committed either, so the table is a record.
+
+.. list-table:: Output stage candidates (schematic)
+   :header-rows: 1
+
+   * - Candidate
+     - Later output at ss_cold (ps)
+     - Memory at tt, ss_cold, ff_hot (mV)
+   * - NOR hold stage of the first layout
+     - 1068
+     - 0.005, 0.014, not run
+   * - PMOS pull-up gated by the latch output, 1 um
+     - 753
+     - 7.8, 6.4, not run
+   * - the same, 0.5 um
+     - 868
+     - 4.6, 3.6, not run
+   * - inverter, inverter, output devices, first inverter 0.3 / 0.9 um
+     - 723
+     - 0.124, not run, 0.151
+   * - the same, first inverter 0.3 / 0.3 um
+     - 818
+     - 0.023, 0.014, not run
+   * - differential first stage, inverter, output devices
+     - 843
+     - 0.005, 0.023, 0.005
+   * - differential first stage and differential ``sf`` (chosen, 2 / 0.9 um drivers)
+     - 818
+     - 0.005, 0.023, 0.005
+
+A PMOS gated directly by a latch output sees its drain at the held level of ``out`` or ``outb``, so its gate
+charge follows the previous bit, and the memory comes out a hundred times over the limit. Behind a plain inverter
+the memory depends on where that inverter switches. At ff_hot the latch regenerates for about 300 ps with both
+outputs near 0.59 V, which is close to the threshold of an inverter with a strong PMOS, so ``set`` and ``reset``
+both rose to 0.6 to 0.8 V before the decision, the output devices of both sides turned on, and the held output
+moved by almost a volt. The chosen first stage takes its PMOS source from the other latch output, so it conducts
+only once the two outputs stand a threshold apart. ``sf`` is pulled down the same way, through an NMOS with its gate
+on ``outp`` and its source on ``outn``, so ``out`` rises through two gates and ``outb`` falls through two gates.
+
+The drawn stage was slower than the schematic. The first layout of it read 0.946 ns at ss_cold, because the
+``out`` and ``outb`` crossover runs lay side by side (3.9 fF between them) and the Metal2 line that carried ``outp``
+up to the buffer ran 0.4 um from its mirror image, which carries ``outn`` (3.0 fF between the latch outputs, against
+1.2 fF in the first layout). Taking 1.8 fF of that coupling out of the extracted netlist by hand moved the later
+output to 0.881 ns, so capacitance between the latch outputs is the most expensive parasitic of the cell. The
+drawn cell now keeps the ``out`` and ``outb`` runs a micrometre apart, turns the ``outp`` line over to the buffer
+just above the latch, and uses 2.5 / 1.2 um output devices, which read 0.891 ns at ss_cold in ``signoff run
+signoff/trng.toml``.
+
+One layout took ``outp`` to the left half through a crossover of its own, which cut the coupling further (0.901 ns)
+but raised the memory to 0.078 mV at ss_cold and 0.087 mV at tt. Its ``outb`` run lay nearer the ``outp`` run than
+its ``out`` run to the ``outn`` run, so the two latch outputs saw different loads from the held bit. The held bit
+adds nothing only if C(outp, out) + C(outn, outb) equals C(outp, outb) + C(outn, out), and a mirror image alone does
+not give that. The drawn cell draws every ``outp`` and ``outn`` wire in the half cell and has 90 aF of that
+difference left. We expect it to cause most of the rise of the memory from the schematic (0.005 to 0.023 mV) to the
+extracted cell (0.032 to 0.046 mV), but no run has checked that.

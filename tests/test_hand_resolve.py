@@ -10,8 +10,9 @@ import pytest
 from tests.layout_helpers import NETLIST, ROOT
 
 CASE = ROOT / "tests" / "cases" / "hand_resolve"
-# set inverter gate and precharge drain on each latch output, from the device sizes
-OTHER_LOAD = 1.0e-15
+# buffer gates (1.5 um of 0.13 um gate) and sources (two 0.6 um) and the precharge drain on each
+# latch output, from the device sizes
+OTHER_LOAD = 3.0e-15
 
 
 def ngspice(deck):
