@@ -40,7 +40,7 @@ Ports
      - Latch inputs, both tied to vdd in entropy mode. ``out`` is 1 when inp is above inn.
    * - out, outb
      - output
-     - Decision, valid within 1 ns of the rising clock and held until the next rising clock. The maximum load is
+     - Decision, both outputs valid within 1 ns of the rising clock and held until the next rising clock. The maximum load is
        10 fF on each output, set for one input of the trim controller, the column's write driver and about 50 um of
        wiring. Every bench puts this load on both outputs.
    * - vdd, vss
@@ -113,11 +113,12 @@ Sizes live in ``xschem/latch.sch`` and ``xschem/buffer.sch``, and the layout gen
 Results
 -------
 
-Every figure below comes from the commit that set these sizes (message "m2 sizes with the NOR stack swapped ...").
-The extracted figures are from ``signoff run signoff/trng.toml`` (``build/signoff/trng``), the schematic figures
-from ``signoff sim signoff/trng.toml BENCH --schematic --corner C --out build/sch_BENCH_C``, and the Monte Carlo
-figures at ss_cold and ff_hot from ``signoff sim signoff/trng.toml offset --corner C --samples 40 --out
-build/mc_C``.
+Every figure below comes from the commit that brought in the output stage (merge message "Merge the output stage
+that drives out and outb within two gates"). The extracted figures are from ``signoff run signoff/trng.toml``
+(``build/signoff/trng``), the schematic figures from ``signoff sim signoff/trng.toml BENCH --schematic --corner C
+--out build/sch_BENCH_C``, and the Monte Carlo figures at ss_cold and ff_hot from ``signoff sim signoff/trng.toml
+offset --corner C --samples 40 --out build/mc_C``. The 1 mV decision is the later of the rising output through 90%
+of vdd and the falling output through 10%, the worse of the two polarities.
 
 .. list-table::
    :header-rows: 1
@@ -128,59 +129,82 @@ build/mc_C``.
      - ss_cold
      - ff_hot
    * - 1 mV decision, extracted (ns)
-     - at most 1
-     - 0.555
-     - 0.953
-     - 0.434
+     - at most 1, own 0.9
+     - 0.545
+     - 0.891
+     - 0.459
    * - 1 mV decision, schematic (ns)
-     - at most 1
-     - 0.533
-     - 0.914
-     - 0.421
+     - own 0.6
+     - 0.493
+     - 0.809
+     - 0.418
+   * - Energy per bit, extracted (pJ)
+     - at most 0.5, own 0.25
+     - 0.515
+     - 0.365
+     - 0.726
+   * - of which vdd (pJ)
+     -
+     - 0.473
+     - 0.333
+     - 0.674
+   * - of which the clock pin, as a CMOS driver spends it (pJ)
+     -
+     - 0.042
+     - 0.033
+     - 0.052
    * - Balance input without mismatch, extracted (mV)
      -
-     - -3.41
-     - -2.77
-     - -4.11
+     - -2.97
+     - -2.33
+     - -3.64
    * - Flip point after a 1 against after a 0, extracted (mV)
      - at most 0.06
-     - 0.005
-     - 0.018
-     - 0.014
+     - 0.041
+     - 0.046
+     - 0.032
    * - Flip point after a 1 against after a 0, schematic (mV)
      - at most 0.06
      - 0.005
-     - 0.014
      - 0.032
+     - 0.005
    * - Held level 9.9 ns after the decision, extracted (% of swing)
      - at least 90
      - 100
      - 100
-     - 99.999
+     - 99.992
    * - Offset sigma, 40 samples, extracted (mV)
      - budget 7
-     - 12.4
-     - 14.0
-     - 12.8
+     - 11.1
+     - 12.6
+     - 10.9
    * - Largest offset sample, extracted (mV)
      -
-     - 32.5
-     - 37.2
-     - 30.7
+     - 30.5
+     - 37.1
+     - 26.4
    * - Area of the cell (um2)
      - at most 600
-     - 517.8
+     - 557.8
      -
      -
 
-On the schematic the offset sigma at tt is 17.2 mV (largest sample 47.4 mV, ``build/mc_sch_tt``). The kit varies
-W and L of every instance by an absolute amount, so the extracted netlist, where each finger group is its own
-instance, averages that part of the mismatch and reads lower. We take the schematic figure as the one to design the
-trim range for.
+The energy bench finds the balance input by a noiseless bisection, then runs 20 warm-up and 200 measured cycles
+with 0.6 mV of held noise on ``inp`` (102 ones of 200 at every corner, because the seed is fixed). The clock part
+counts only the charge that flows into ``clk``. An ideal source gets most of it back on the falling edge, which a
+CMOS driver cannot do. The hand check of these figures is in ``doc/hand_checks.rst``.
 
-The 1 ns row holds at every corner with 5% margin at ss_cold. The plan's 0.6 ns budget for the decision is missed
-at ss_cold, and the 7 mV budget for the offset is missed everywhere. ``doc/sizing.rst`` explains both, and both stand
-in ``signoff/pending``.
+On the schematic of the first layout the offset sigma at tt was 17.2 mV (largest sample 47.4 mV,
+``build/mc_sch_tt``). The kit varies W and L of every instance by an absolute amount, so the extracted netlist,
+where each finger group is its own instance, averages that part of the mismatch and reads lower. We take the
+schematic figure as the one to design the trim range for.
+
+The 1 ns row holds at every corner, and the later output meets the own 0.9 ns row with 9 ps to spare at ss_cold.
+The NOR hold stage of the first layout gave 0.953 ns for its earlier output and 1.105 ns for its later one there.
+The energy row is missed at tt and ff_hot and the own 0.25 pJ budget everywhere, because the 16 / 0.5 um input
+pair's channel is about half of the switched charge, and the resize of the latch comes next. The plan's 0.6 ns
+budget for the decision is missed at ss_cold even on the schematic, and the 7 mV budget for the offset is missed
+everywhere. ``doc/sizing.rst`` explains all three, and they stand in ``signoff/pending``.
 
 Layout
 ------

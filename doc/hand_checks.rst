@@ -44,8 +44,10 @@ simulated value. The test requires the ratio to lie between 0.5 and 2 and the tw
 third. With the NOR hold stage of the first layout the output stage added only 1 fF, and the run gave 30.8 ps
 against 23.8 ps by hand.
 
-The same deck is also a second simulation of the resolve bench. Its 1 mV delay at tt (0.533 ns) equals the bench's
-schematic figure (0.5327 ns, ``build/sch_resolve_tt``).
+The same deck is also a second simulation of the resolve bench. Its 1 mV delay of ``out`` at tt (0.489 ns) equals
+the rising output's crossing in the bench's schematic run (0.488 ns, ``signoff sim signoff/trng.toml resolve
+--schematic --corner tt --out build/sch_resolve_tt``), where the later output, which the bench prints, follows at
+0.4925 ns.
 
 Offset from 30 aF on p
 ----------------------
@@ -136,7 +138,7 @@ The numbers below belong to the cell with the output stage of ``doc/datasheet.rs
 .. code-block:: sh
 
    signoff extract signoff/trng.toml trng
-   signoff sim signoff/trng.toml energy --corner tt --out build/helper_energy/tt
+   signoff sim signoff/trng.toml energy --corner tt --out build/hand_energy/tt
 
 .. list-table::
    :header-rows: 1

@@ -13,6 +13,7 @@ from morsel_latch.extracted import net_capacitance
 from morsel_latch.sizes import logical_lines, spice_value
 from morsel_latch.waveforms import WaveformError, read_wrdata
 from tests.layout_helpers import ROOT
+from tests.wrdata import write_wrdata
 
 CASES = ROOT / "tests" / "cases" / "energy"
 POST = ROOT / "benches" / "energy.py"
@@ -64,11 +65,7 @@ def synthetic(path, cycles, supply, clock_current, bits=None):
     picoseconds = np.union1d(np.rint(np.array(corners) / 1e-12), np.arange(0, round(stop / 1e-12) + 1, 500))
     time = picoseconds * 1e-12
     columns = {name: pwl(time, points) for name, points in signals.items()}
-    names = ["time", *columns]
-    rows = np.column_stack([time, *columns.values()])
-    lines = [" ".join(names)] + [" ".join(f"{v:.12e}" for v in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_wrdata(path, time, columns, digits=12)
 
 
 def constant_supply(current):
@@ -310,7 +307,7 @@ def test_energy_per_bit_against_switched_capacitance():
                    stdout=subprocess.DEVNULL)
     total, clock = hand_energy(EXTRACTED, VDD)
     result = subprocess.run(["signoff", "sim", "signoff/trng.toml", "energy", "--corner", "tt",
-                             "--out", "build/helper_energy/tt"], cwd=ROOT, env=checkout_on_path(), capture_output=True, text=True)
+                             "--out", "build/hand_energy/tt"], cwd=ROOT, env=checkout_on_path(), capture_output=True, text=True)
     line = next((l for l in result.stdout.splitlines() if l.startswith("energy tt:")), None)
     assert line, result.stdout + result.stderr
     figures = {name: float(value) for name, value in re.findall(r"(\w+)=(-?[\d.e+-]+)", line)}

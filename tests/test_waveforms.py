@@ -4,6 +4,7 @@ import pytest
 from morsel_latch.benchenv import BenchError, run_settings
 from morsel_latch.waveforms import (WaveformError, crossing, held_percent, lag1_error, read_wrdata, resolve_time,
                                     sampled_bits)
+from tests.wrdata import write_wrdata
 
 VDD = 1.2
 EDGE = 15.01e-9
@@ -11,11 +12,7 @@ FALL = 20.01e-9
 
 
 def write(path, time, columns):
-    names = ["time", *columns]
-    rows = np.column_stack([time, *columns.values()])
-    lines = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_wrdata(path, time, columns)
 
 
 def clock(time):

@@ -1,7 +1,8 @@
 # morsel-latch
 
 An on-chip entropy source for IHP SG13G2 at 1.2 V. A clocked StrongARM latch with both inputs tied to vdd decides
-once per clock on device noise, and a static output buffer holds the bit until the next rising edge. A digital offset
+once per clock on device noise, and a dynamic output buffer drives out and outb within two gates of the latch and
+holds the bit in a keeper until the next rising edge. A digital offset
 trim and an 8T register-file column follow in later work. The datasheet, design notes and the design review table are
 in `doc/`.
 
