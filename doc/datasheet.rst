@@ -257,11 +257,10 @@ on the balance input that the resolve bench found (-3.41 mV). There is no ``.opt
      - stopped by signoff after 20 minutes
      - ``--out build/t2000_tt``, deck of the previous commit
 
-The plan's budget for one prob run is 15 s of one core, and T_2000 is already 19 times that without the trim
-array. The sizing study found on the schematic that looser settings get bits wrong (a 100 ps maximum step gave 833
-of 2000 bits different from a reltol 1e-5, 5 ps reference), so the step cannot simply be relaxed. The CI budget of
-the probability rows therefore has to be solved in the trim and noise issues, for example with fewer samples in CI
-or a reduced model of the cell that is checked against the transistor-level run.
+These runs are of the first layout, with the NOR hold stage. The plan now budgets one prob run at 100 s (target)
+and 150 s (limit) of one core at the worst corner, with the trim array. The sizing study found on the schematic that
+looser settings get bits wrong (a 100 ps maximum step gave 833 of 2000 bits different from a reltol 1e-5, 5 ps
+reference), so the step cannot simply be relaxed, and the resize of the latch takes up the transient settings.
 
 .. list-table:: CI time
    :header-rows: 1
@@ -270,13 +269,15 @@ or a reduced model of the cell that is checked against the transistor-level run.
      - 8 cores
      - 2 cores (``taskset -c 0,1``)
    * - ``signoff run signoff/trng.toml``
-     - 3 min 38 s wall, 20.8 core-minutes
-     - 10 min 46 s wall, 20.1 core-minutes
+     - 6 min 57 s wall, 46.7 core-minutes
+     - not run for this cell
    * - ``.ci/run`` on a clean clone
-     - 7 min 28 s wall
+     - 14 min 37 s wall, 61.1 core-minutes
      - not run
 
-The signoff runs are of the commit "latch primitive places the half cell ...", with no other simulation on the
-machine. The ``.ci/run`` figure is of the commit "Datasheet, sizing and hand-check notes ...", with two T_2000 runs
-on the machine at the same time. In the budget of the plan, F is about 11 minutes on 2 cores (the signoff run plus
-about 3 minutes of tests), and T is not known until the prob bench exists; T_2000 above is its lower bound.
+The signoff run is of the merge commit "Merge the output stage ..." with the fault ``resolve_late_output`` entered,
+and the ``.ci/run`` figure of the commit "Datasheet results of the output stage ...", both with no other simulation
+on the machine. Of the signoff run, the rows took 262 s (three energy runs of about 90 s of one core each, and 40
+Monte Carlo samples of the offset) and the two faults 153 s. The tests take 6 min 39 s, most of it in the three
+slow tests. The first layout's signoff run took 3 min 38 s on 8 cores and 10 min 46 s under ``taskset -c 0,1``. In
+the budget of the plan, F is now about 15 minutes on 8 cores, and T is not known until the prob bench exists.
