@@ -135,9 +135,9 @@ on ``outp`` and its source on ``outn``, so ``out`` rises through two gates and `
 The drawn stage was slower than the schematic. The first layout of it read 0.946 ns at ss_cold, because the
 ``out`` and ``outb`` crossover runs lay side by side (3.9 fF between them) and the Metal2 line that carried ``outp``
 up to the buffer ran 0.4 um from its mirror image, which carries ``outn`` (3.0 fF between the latch outputs, against
-1.2 fF in the first layout). A copy of the extracted netlist with that coupling lowered to 1.2 fF read 0.881 ns,
-so capacitance between the latch outputs is the most expensive parasitic of the cell. The
-drawn cell now keeps the ``out`` and ``outb`` runs a micrometre apart, turns the ``outp`` line over to the buffer
+1.2 fF in the first layout). With the ``out`` and ``outb`` runs a micrometre apart the cell read 0.926 ns, and a copy
+of that extracted netlist with the coupling between the latch outputs lowered to 1.2 fF read 0.881 ns, so this
+coupling is the most expensive parasitic of the cell. The drawn cell now keeps the ``out`` and ``outb`` runs a micrometre apart, turns the ``outp`` line over to the buffer
 just above the latch, and uses 2.5 / 1.2 um output devices, which read 0.891 ns at ss_cold in ``signoff run
 signoff/trng.toml``.
 
