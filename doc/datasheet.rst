@@ -270,14 +270,16 @@ reference), so the step cannot simply be relaxed, and the resize of the latch ta
      - 2 cores (``taskset -c 0,1``)
    * - ``signoff run signoff/trng.toml``
      - 6 min 57 s wall, 46.7 core-minutes
-     - not run for this cell
+     - 24 min 32 s wall, 48.1 core-minutes
    * - ``.ci/run`` on a clean clone
      - 14 min 37 s wall, 61.1 core-minutes
      - not run
 
-The signoff run is of the merge commit "Merge the output stage ..." with the fault ``resolve_late_output`` entered,
-and the ``.ci/run`` figure of the commit "Datasheet results of the output stage ...", both with no other simulation
-on the machine. Of the signoff run, the rows took 262 s (three energy runs of about 90 s of one core each, and 40
+The signoff run on 8 cores is of the merge commit "Merge the output stage ..." with the fault
+``resolve_late_output`` entered, the one under ``taskset -c 0,1`` of the commit "CI time of the output stage", and
+the ``.ci/run`` figure of the commit "Datasheet results of the output stage ...", each with no other simulation on
+the machine. Under ``taskset -c 0,1`` the rows took 1011 s and the faults 460 s. Of the signoff run, the rows took 262 s (three energy runs of about 90 s of one core each, and 40
 Monte Carlo samples of the offset) and the two faults 153 s. The tests take 6 min 39 s, most of it in the three
 slow tests. The first layout's signoff run took 3 min 38 s on 8 cores and 10 min 46 s under ``taskset -c 0,1``. In
-the budget of the plan, F is now about 15 minutes on 8 cores, and T is not known until the prob bench exists.
+the budget of the plan, F is now about 15 minutes on 8 cores and about 31 minutes on 2 cores (the signoff run plus
+the tests), and T is not known until the prob bench exists.
