@@ -19,7 +19,8 @@ The buffer drives ``out`` and ``outb`` together, each within two gates of the la
 A 0 does the same through ``reset`` and ``rf``. During reset ``set``, ``reset`` return low and ``sf``, ``rf``
 return high, so the latch sees the same load in every cycle, and a keeper pair of minimum inverters holds ``out``
 and ``outb`` until the next decision. Because nothing in the buffer moves until the latch has decided, the held bit
-cannot load the latch while it is near balance. A plain inverter in place of the first stage switches halfway at
+reaches the latch near balance only through the wiring between ``out``, ``outb`` and the latch outputs (0.032 to
+0.046 mV of memory on the extracted cell, ``doc/sizing.rst``). A plain inverter in place of the first stage switches halfway at
 ff_hot, where the latch regenerates near its threshold, and gave 0.1 to 0.15 mV of memory on the schematic
 (``doc/sizing.rst``).
 

@@ -178,6 +178,6 @@ Findings R1 and R3 to R5 belong to the prob bench and the trim controller, and a
        0.9 ns.
      - high
      - The output stage of finding L2. Its first stage switches only once the latch has decided, so that the held bit
-       cannot load the latch near balance.
+       does not load the latch through the buffer's gates while the latch is near balance.
      - Resolve bench (rows ``resolve_1mv`` and ``resolve_margin``) and the history bench at every corner (row
        ``memory``, 0.032 to 0.046 mV against 0.06 mV).

@@ -378,6 +378,13 @@ class Builder:
             half.via1(site, y, lower="h")
             return y
 
+        def drains_to_site(pmos, nmos, site):
+            half.m2(site, to_site(pmos.pins["sd"][0], site), to_site(nmos.pins["sd"][0], site))
+
+        def gate_from_site(site, x):
+            half.m1h(y_pg, site, x)
+            half.via1(site, y_pg, lower="h")
+
         local = snap(y_top_p + 0.55)
 
         # outn: latch line up to the set inverter's gate link, which carries on to the sf source
@@ -395,8 +402,9 @@ class Builder:
         half.stack(sf_source.x, y_sf_source)
 
         # outp: the cross-coupled gate link runs up past the latch and over to the sf gate line,
-        # which also feeds the set source. Every outp and outn wire is drawn in the half cell, so
-        # each latch output couples to out exactly as the other couples to outb.
+        # which also feeds the set source. A crossover of its own for outp lay nearer the outb run
+        # than its mirror lay to the out run, and the held bit then moved the balance, so every outp
+        # and outn wire stays in the half cell.
         set_source = set_p.pins["sd"][1]
         y_set_source = centre(set_source)
         # above the latch pmos, whose drains are outn
@@ -412,11 +420,8 @@ class Builder:
         half.stack(set_source.x, y_set_source)
 
         # set: drains to their site, then the sf pmos gate and the outb pull-down gate
-        y1 = to_site(set_p.pins["sd"][0], site_set)
-        y2 = to_site(set_n.pins["sd"][0], site_set)
-        half.m2(site_set, y1, y2)
-        half.m1h(y_pg, site_set, x_sf)
-        half.via1(site_set, y_pg, lower="h")
+        drains_to_site(set_p, set_n, site_set)
+        gate_from_site(site_set, x_sf)
         half.via2(site_set, local)
         half.m3(local, x_drive, site_set)
         half.via2(x_drive, local)
@@ -424,11 +429,8 @@ class Builder:
         half.via1(x_drive, y_ng)
 
         # sf: drains to their site, then the out pull-up gate
-        y1 = to_site(sf_p.pins["sd"][0], site_sf)
-        y2 = to_site(sf_n.pins["sd"][0], site_sf)
-        half.m2(site_sf, y1, y2)
-        half.m1h(y_pg, site_sf, x_drive)
-        half.via1(site_sf, y_pg, lower="h")
+        drains_to_site(sf_p, sf_n, site_sf)
+        gate_from_site(site_sf, x_drive)
 
         # out: pull-up and keeper drains to the out line, which also carries the port
         y_up = to_site(up.pins["sd"][0], site_out)
