@@ -1,20 +1,30 @@
-"""Post script of the T_2000 run: bits, their balance and how many disagree with the input's sign."""
+"""Command bench: T_2000, the cpu time of 2000 noisy cycles with the chosen settings at the corner's balance."""
 
+import os
 import sys
 
-from morsel_latch.benchenv import bench_run
-from morsel_latch.waveforms import lag1_error, read_wrdata, sampled_bits
-
-CYCLES = 2000
+from morsel_latch.benchenv import BenchError, run_settings
+from morsel_latch.numerics import CHOSEN, SETTINGS, NumericsError, WaveformError, find_balance, noise_run, noise_values
+from morsel_latch.waveforms import lag1_error
 
 
 def main():
-    with bench_run() as (folder, vdd):
-        waves = read_wrdata(folder / "t2000.txt")
-        bits, inputs = sampled_bits(waves, vdd, 4e-9, 9.9e-9, CYCLES)
-        print(f"ones = {int(bits.sum())}")
-        print(f"sign_errors = {int(((inputs > 0) != (bits == 1)).sum())}")
-        print(f"lag1_error = {lag1_error(bits):.5f}")
+    try:
+        folder, vdd = run_settings()
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; this bench runs as a signoff command")
+        settings = SETTINGS[CHOSEN]
+        balance, _ = find_balance(folder, header, netlist, settings)
+        bits, seconds = noise_run(folder, header, netlist, settings, balance, noise_values(), vdd)
+    except (BenchError, NumericsError, WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"balance_mv = {balance:.5f}")
+    print(f"ones = {int(bits.sum())}")
+    print(f"lag1_error = {lag1_error(bits):.5f}")
+    print(f"t2000_s = {seconds:.1f}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ Nets that change sides run in crossovers, the only drawn shapes the mirror test
 leaves out.
 
 Metal2 runs vertically and Metal3 horizontally. Rows from the bottom: tail,
-input pair (two rows), cross-coupled NMOS, latch PMOS, n-well tie, buffer PMOS,
+input pair, cross-coupled NMOS, latch PMOS, n-well tie, buffer PMOS,
 buffer NMOS.
 """
 
@@ -17,8 +17,7 @@ import klayout.db as db
 
 from . import tech
 from .geometry import Canvas, box, snap
-from .primitives import (BAR_REACH, CONT_PITCH, RING_WIDTH, LayoutError, contact, contact_row, guard_ring, latch,
-                         matched_pair, mos)
+from .primitives import BAR_REACH, CONT_PITCH, RING_WIDTH, LayoutError, contact, contact_row, guard_ring, latch, mos
 from .routing import WIRE, Router
 
 PITCH_M2 = snap(WIRE[tech.METAL2] + tech.METALN_SPACE)
@@ -158,39 +157,47 @@ class Builder:
     def latch(self):
         s = self.sizes
         tail = device(s, "latch", "Mtail", "nmos", (2,))
-        pair = alike("latch", [device(s, "latch", n, "nmos") for n in ("Min_p", "Min_q")])
-        cross_n = alike("latch", [device(s, "latch", n, "nmos", (2,)) for n in ("Mn_left", "Mn_right")])
-        cross_p = alike("latch", [device(s, "latch", n, "pmos", (2,)) for n in ("Mp_left", "Mp_right")])
+        pair = alike("latch", [device(s, "latch", n, "nmos", (1,)) for n in ("Min_p", "Min_q")])
+        cross_n = alike("latch", [device(s, "latch", n, "nmos", (1,)) for n in ("Mn_left", "Mn_right")])
+        cross_p = alike("latch", [device(s, "latch", n, "pmos", (1,)) for n in ("Mp_left", "Mp_right")])
         pre = alike("latch", [device(s, "latch", n, "pmos", (1,))
                               for n in ("Mpre_p", "Mpre_q", "Mpre_outn", "Mpre_outp")])
 
         ly, top, half = self.layout, self.top, self.half
         tail_part = mos(ly, "tail", "nmos", tail.w, tail.l, 2, gate="top")
-        pair_part = matched_pair(ly, "input_pair", pair.w, pair.l, pair.ng)
-        n_part = mos(ly, "cross_n", "nmos", cross_n.w, cross_n.l, 2, gate="top", dummies=1)
-        p_part = mos(ly, "cross_p", "pmos", cross_p.w, cross_p.l, 2, gate="bottom", dummies=1)
+        # one finger a side on a shared source at the axis; the mirror image keeps the two
+        # devices matched without dummies
+        pair_part = mos(ly, "input_pair", "nmos", 2 * pair.w, pair.l, 2, gate="bottom", groups=[1, 1])
+        n_part = mos(ly, "cross_n", "nmos", cross_n.w, cross_n.l, 1, gate="top")
+        p_part = mos(ly, "cross_p", "pmos", cross_p.w, cross_p.l, 1, gate="bottom")
         pre_part = mos(ly, "precharge", "pmos", pre.w, pre.l, 1, gate="bottom")
 
-        # rows
+        # rows: the pair's gate strips hang below it, clear of the clk line on the tail gate
         t = top.place(tail_part, 0, 0)
         y_clk = centre(t.pins["gate"][0])
-        y_low = snap(tail.w / 2 + 2 * BAR_REACH + tech.POLY_SPACE + 0.06)
-        q = top.place(pair_part, 0, y_low)
-        high_top = q.pins["high_sd"][0].box.top
-        y_n = snap(q.bbox.top + tech.POLY_SPACE + BAR_REACH + 0.06)
-        y_p = snap(y_n + cross_n.w / 2 + 1.86)
+        clk_top = max(t.pins["gate"][0].box.top, y_clk + WIRE[tech.METAL1] / 2)
+        pair_gate_bottom = min(pin.box.bottom for pin in pair_part.pins["gate"])
+        y_pair = snap(max(tail.w / 2 + 2 * BAR_REACH + tech.POLY_SPACE,
+                          clk_top + tech.METAL1_SPACE - pair_gate_bottom) + 0.01)
+        q = top.place(pair_part, 0, y_pair)
+        pair_top = y_pair + pair.w
+        y_n = snap(max(pair_top + 2 * tech.POLY_ENDCAP + tech.POLY_SPACE, q.bbox.top + tech.METAL1_SPACE) + 0.01)
+        # the n-well tie ring runs between the rows, clear of the nmos gate strip
+        n_gate_top = y_n + n_part.pins["gate"][0].box.top
+        y_p = snap(max(y_n + cross_n.w + 1.86, n_gate_top + tech.METAL1_SPACE + 0.86 + RING_WIDTH) + 0.01)
         self.y_p = y_p
         self.ring_top = -0.33
 
-        # cross-coupled pair, left half
-        pair_pitch = pair.l + 0.38
-        # under the input pair's drain if the pair leaves room at the axis, else as close as the actives allow
-        half_length = max(n_part.bbox.width(), p_part.bbox.width()) / 2
-        x_cross = snap(min(-pair_pitch - (cross_n.l + 0.38), -half_length - tech.ACTIV_SPACE / 2 - 0.005))
-        n = half.place(n_part, x_cross, y_n)
-        if not n.pins["tie"][0].box.left < -pair_pitch < n.pins["tie"][1].box.right:
-            raise LayoutError("latch: the input pair drain misses the cross-coupled source bar")
-        p = half.place(p_part, x_cross, y_p)
+        # cross-coupled pair, left half: the nmos source sits over the pair's drain, both drains on one column
+        pair_drain = q.pins["sd"][0]
+        x_n = snap(pair_drain.x - n_part.pins["sd"][1].x)
+        x_cross = snap(x_n + n_part.pins["sd"][0].x)
+        x_p = snap(x_cross - p_part.pins["sd"][0].x)
+        for part, x in ((n_part, x_n), (p_part, x_p)):
+            if x + part.bbox.right > -tech.ACTIV_SPACE / 2:
+                raise LayoutError("latch: the cross-coupled devices reach the axis")
+        n = half.place(n_part, x_n, y_n)
+        p = half.place(p_part, x_p, y_p)
         self.x_cross = x_cross
 
         # precharges beside the cross-coupled pmos
@@ -210,58 +217,38 @@ class Builder:
         x_clk_side = snap(x_inp_side - PITCH_M2)
         self.x_clk_side = x_clk_side
 
-        # tail sources to the substrate ring, drain up to the common source rail
+        # tail sources to the substrate ring, drain up to the pair's source on the axis
         for index in (0, 2):
             top.extend(t.pins["sd"][index], self.ring_top)
         drain = t.pins["sd"][1]
-        rail = q.pins["rail"][0].box
+        source = q.pins["sd"][1]
         top.via1(drain.x, centre(drain))
-        top.m2(drain.x, centre(drain), rail.center().y)
-        top.via1(drain.x, rail.center().y)
+        top.m2(drain.x, centre(drain), centre(source))
+        top.via1(source.x, centre(source))
 
         # clk from the tail gate to both sides
         top.m1h(y_clk, x_clk_side, -x_clk_side)
         half.via1(x_clk_side, y_clk, lower="h")
 
-        # input pair: lower row ends in crossovers under the row
-        low_gate = q.pins["low_gate"][0].box
-        low_gate_y = low_gate.center().y
-        low_drain = q.pins["low_sd"][1]
-        x_drain = low_drain.x
-        x_gate = snap(low_gate.left + 0.105)
-        levels = [snap(y_clk - 0.05 - i * PITCH_M3) for i in range(4)]
-        y_bottom_leg = min(levels) - 0.2
-        # inp, p, q, inn from the top, so that p and q see mirror-image neighbours
-        self.crossover(("p", "q"), x_p_side, -x_drain, (levels[1], levels[2]))
-        self.crossover(("inp", "inn"), x_inp_side, -x_gate, (levels[0], levels[3]))
-        half.via1(x_drain, centre(low_drain))
-        half.m2(x_drain, y_bottom_leg, centre(low_drain))
-        half.via1(x_gate, low_gate_y)
-        half.m2(x_gate, y_bottom_leg, low_gate_y)
+        # inp: gate strip out to the side line, which runs down to the port
+        gate = q.pins["gate"][0]
+        gate_y = centre(gate)
+        half.m1h(gate_y, x_inp_side, gate.x)
+        half.via1(x_inp_side, gate_y, lower="h")
+        self.inp_line = (x_inp_side, gate_y, gate_y)
 
-        # upper row: gates out to the gate side line, drains up to the cross-coupled sources
-        high_gate = q.pins["high_gate"][0].box
-        high_gate_y = high_gate.center().y
-        half.m1h(high_gate_y, x_inp_side, high_gate.left + 0.105)
-        half.via1(x_inp_side, high_gate_y, lower="h")
-        self.inp_line = (x_inp_side, y_bottom_leg, high_gate_y)
-        high_drain = q.pins["high_sd"][1]
-        ties = n.pins["tie"]
-        source_bar_y = centre(ties[0])
-        half.m1(ties[0].box.left, ties[0].box.bottom, ties[1].box.right, ties[1].box.top)
-        half.via1(high_drain.x, centre(high_drain))
-        half.m2(high_drain.x, centre(high_drain), source_bar_y)
-        half.via1(high_drain.x, source_bar_y)
-
-        # p side line: crossover, cross-coupled sources, precharge drain
+        # p: pair drain straight up into the cross-coupled source, and a Metal3 run to the precharge's side line
+        n_source = n.pins["sd"][1]
+        half.m1(pair_drain.box.left, pair_drain.box.top - tech.GRID, pair_drain.box.right,
+                n_source.box.bottom + tech.GRID)
         pre_drain = pre_p.pins["sd"][1]
-        p_join_y = snap(source_bar_y - 0.45)
-        half.m2(x_p_side, y_bottom_leg, centre(pre_drain))
+        p_join_y = centre(pair_drain)
+        half.stack(pair_drain.x, p_join_y)
+        half.m3(p_join_y, x_p_side, pair_drain.x)
         half.via2(x_p_side, p_join_y)
-        half.m3(p_join_y, x_p_side, high_drain.x)
-        half.via2(high_drain.x, p_join_y)
+        half.m2(x_p_side, p_join_y, centre(pre_drain))
         half.via1(x_p_side, centre(pre_drain))
-        self.label("p", tech.METAL2, x_p_side, snap((high_top + source_bar_y) / 2))
+        self.label("p", tech.METAL2, x_p_side, snap((p_join_y + y_n) / 2))
 
         # cross-coupled gates: one Metal2 link, then the crossover to the far drain
         n_gate = n.pins["gate"][0].box
@@ -273,8 +260,8 @@ class Builder:
         half.via1(x_link, p_gate.center().y, lower="h")
         half.m2(x_link, n_gate.center().y, p_gate.center().y)
         self.x_link, self.outp_top = x_link, p_gate.center().y
-        n_drain = n.pins["sd"][1]
-        p_drain = p.pins["sd"][1]
+        n_drain = n.pins["sd"][0]
+        p_drain = p.pins["sd"][0]
         half.via1(x_cross, centre(n_drain))
         half.via1(x_cross, centre(p_drain))
         y_mid = snap((n_gate.top + p_gate.bottom) / 2)
@@ -295,11 +282,10 @@ class Builder:
 
         self.n, self.p, self.pre_out, self.pre_p, self.q, self.t = n, p, pre_out, pre_p, q, t
         self.merge_implant([p, pre_out, pre_p])
-        self.latch_pmos_ties = p.pins["tie"]
         self.outn_bottom = centre(n_drain)
-        self.pmos_sources = [p.pins["sd"][0], p.pins["sd"][2], pre_out.pins["sd"][0], pre_p.pins["sd"][0]]
+        self.pmos_sources = [p.pins["sd"][1], pre_out.pins["sd"][0], pre_p.pins["sd"][0]]
         self.y_latch_top = p.bbox.top
-        self.pmos_row_top = y_p + cross_p.w / 2
+        self.pmos_row_top = y_p + cross_p.w
         self.label("outn", tech.METAL2, x_cross, y_mid)
 
     def merge_implant(self, placed):
@@ -361,8 +347,6 @@ class Builder:
         keep_p, keep_n = row("Mkeep_out_p", x_keep), row("Mkeep_out_n", x_keep)
         self.buffer_left = keep_p.bbox.left
         self.merge_implant([set_p, sf_p, up, keep_p])
-        for tie in self.latch_pmos_ties:
-            half.m1(tie.box.left, tie.box.bottom, tie.box.right, self.ntap_y1 + 0.05)
 
         # supplies: pmos sources down to the n-well tie, nmos sources up to the ring
         self.pmos_sources += [sf_p.pins["sd"][1], up.pins["sd"][1], keep_p.pins["sd"][0]]

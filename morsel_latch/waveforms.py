@@ -32,8 +32,14 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: the waveform holds nan or inf")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+    # a step-control probe makes ngspice write a few time points twice, so the later copy is dropped
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        row = int(np.nonzero(step < 0)[0][0]) + 3
+        raise WaveformError(f"{path}:{row}: time goes back")
+    data = data[np.concatenate(([True], step > 0))]
+    if len(data) < 2:
+        raise WaveformError(f"{path}: too few time points for a waveform")
     return {name: data[:, i] for i, name in enumerate(names)}
 
 

@@ -168,13 +168,22 @@ def test_crossing_sense():
     ("time v(out)\n0 0\n1e-9 x\n2e-9 1\n", "cannot read"),
     ("time v(out)\n0 0\n1e-9\n2e-9 1\n", "1 values for 2 columns"),
     ("v(out) time\n0 0\n1e-9 1\n2e-9 1\n", "starting with time"),
-    ("time v(out)\n0 0\n0 1\n2e-9 1\n", "does not increase"),
+    ("time v(out)\n0 0\n2e-9 1\n1e-9 1\n", "4: time goes back"),
+    ("time v(out)\n0 0\n0 0\n0 1\n", "too few time points"),
 ])
 def test_garbled_waveforms_fail(tmp_path, text, message):
     path = tmp_path / "bad.txt"
     path.write_text(text)
     with pytest.raises(WaveformError, match=message):
         read_wrdata(path)
+
+
+def test_repeated_time_points_are_dropped(tmp_path):
+    path = tmp_path / "repeats.txt"
+    path.write_text("time v(out)\n0 0\n1e-9 0.5\n1e-9 0.5\n2e-9 1\n2e-9 1\n3e-9 1\n")
+    waves = read_wrdata(path)
+    assert list(waves["time"]) == [0, 1e-9, 2e-9, 3e-9]
+    assert list(waves["v(out)"]) == [0, 0.5, 1, 1]
 
 
 def test_missing_waveform_and_column_fail(tmp_path):

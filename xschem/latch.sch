@@ -14,9 +14,9 @@ C {devices/iopin.sym} -600 -220 0 0 {name=p7 lab=q}
 C {devices/iopin.sym} -600 -190 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -600 -160 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=Min_p
-l=0.5u
-w=16u
-ng=4
+l=0.13u
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -30,9 +30,9 @@ C {devices/lab_pin.sym} -240 300 0 0 {name=l12 sig_type=std_logic lab=inp}
 N -180 300 -160 300 {lab=vss}
 C {devices/lab_pin.sym} -160 300 2 0 {name=l13 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=Min_q
-l=0.5u
-w=16u
-ng=4
+l=0.13u
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -47,7 +47,7 @@ N 220 300 240 300 {lab=vss}
 C {devices/lab_pin.sym} 240 300 2 0 {name=l17 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=Mtail
 l=0.13u
-w=8u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -63,8 +63,8 @@ N 20 450 40 450 {lab=vss}
 C {devices/lab_pin.sym} 40 450 2 0 {name=l21 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 150 0 0 {name=Mn_left
 l=0.25u
-w=6u
-ng=2
+w=3u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -79,8 +79,8 @@ N -180 150 -160 150 {lab=vss}
 C {devices/lab_pin.sym} -160 150 2 0 {name=l25 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=Mn_right
 l=0.25u
-w=6u
-ng=2
+w=3u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -94,9 +94,9 @@ C {devices/lab_pin.sym} 160 150 0 0 {name=l28 sig_type=std_logic lab=outn}
 N 220 150 240 150 {lab=vss}
 C {devices/lab_pin.sym} 240 150 2 0 {name=l29 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 0 0 0 {name=Mp_left
-l=0.2u
-w=6u
-ng=2
+l=0.13u
+w=4u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -110,9 +110,9 @@ C {devices/lab_pin.sym} -240 0 0 0 {name=l32 sig_type=std_logic lab=outp}
 N -180 0 -160 0 {lab=vdd}
 C {devices/lab_pin.sym} -160 0 2 0 {name=l33 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mp_right
-l=0.2u
-w=6u
-ng=2
+l=0.13u
+w=4u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -127,7 +127,7 @@ N 220 0 240 0 {lab=vdd}
 C {devices/lab_pin.sym} 240 0 2 0 {name=l37 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=Mpre_outn
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -143,7 +143,7 @@ N -380 0 -360 0 {lab=vdd}
 C {devices/lab_pin.sym} -360 0 2 0 {name=l41 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=Mpre_outp
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -159,7 +159,7 @@ N 420 0 440 0 {lab=vdd}
 C {devices/lab_pin.sym} 440 0 2 0 {name=l45 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 200 0 0 {name=Mpre_p
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -175,7 +175,7 @@ N -380 200 -360 200 {lab=vdd}
 C {devices/lab_pin.sym} -360 200 2 0 {name=l49 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Mpre_q
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
