@@ -64,23 +64,23 @@ Sizes live in ``xschem/latch.sch`` and ``xschem/buffer.sch``, and the layout gen
      - Fingers
    * - Mtail
      - nmos
-     - 8 / 0.13
+     - 4 / 0.13
      - 2
    * - Min_p, Min_q
      - nmos
-     - 16 / 0.5
-     - 4, as a cross-quad of two-finger units
+     - 4 / 0.13
+     - 1, one finger a side of a shared source on the cell axis
    * - Mn_left, Mn_right
      - nmos
-     - 6 / 0.25
-     - 2
+     - 3 / 0.25
+     - 1
    * - Mp_left, Mp_right
      - pmos
-     - 6 / 0.2
-     - 2
+     - 4 / 0.13
+     - 1
    * - Mpre_p, Mpre_q, Mpre_outp, Mpre_outn
      - pmos
-     - 0.5 / 0.13
+     - 0.3 / 0.13
      - 1
    * - Mset_p, Mreset_p (source on the other latch output)
      - pmos
@@ -211,14 +211,22 @@ Layout
 ------
 
 The layout is drawn by ``morsel_latch`` on klayout.db. Everything left of the cell axis is one cell, placed as it
-is and mirrored. The tail and the input pair straddle the axis and are symmetric by construction. Nets that change
-sides (``p``/``q``, ``inp``/``inn``, ``outn``/``outp`` at the cross-coupled gates, and ``out``/``outb``) run in
+is and mirrored. The tail and the input pair straddle the axis and are symmetric by construction. The input pair is
+one active with a finger on each side of a shared source on the axis, so ``inp``, ``p``, ``inn`` and ``q`` stay on
+their own sides. Nets that change sides (``outn``/``outp`` at the cross-coupled gates, and ``out``/``outb``) run in
 crossovers, two Metal3 runs at two heights that are mirror images of each other. The rows from the bottom are the
-tail, the two rows of the input pair's cross-quad with the common-source rail between them, the cross-coupled NMOS,
-the latch PMOS, an n-well tie bar, the buffer PMOS and the buffer NMOS. A substrate-tie ring surrounds the cell and
-an n-well tie ring the two PMOS rows. Metal2 runs vertically and Metal3 horizontally, and the ports are labelled on
-Metal2 at the cell edges (``clk``, ``inp``, ``inn`` at the bottom, ``out``, ``outb`` at the top) and on the rings
-(``vdd``, ``vss``).
+tail, the input pair, the cross-coupled NMOS, the latch PMOS, an n-well tie bar, the buffer PMOS and the buffer
+NMOS. Each cross-coupled NMOS has its source straight above the drain of the input device on its side. A
+substrate-tie ring surrounds the cell and an n-well tie ring the two PMOS rows. Metal2 runs vertically and Metal3
+horizontally, and the ports are labelled on Metal2 at the cell edges (``clk``, ``inp``, ``inn`` at the bottom,
+``out``, ``outb`` at the top) and on the rings (``vdd``, ``vss``).
+
+No dummy devices are drawn. Every latch device except the tail is a single finger, and the mirror image gives the
+two devices of each pair the same surroundings, so a dummy would only add a device to every Newton iteration. The
+first layout had twelve, and Magic wrote as=0 on some of them, which made the kit's subcircuit recompute their
+diffusion and left ``q`` with 0.45 um2 more diffusion than ``p``. In the resized cell ``p`` and ``q`` each carry the
+1.36 um2 drain of their input device and the 1.02 um2 source of their cross-coupled NMOS, and the extracted netlist
+has 28 devices.
 
 The buffer's columns run outward from the axis: the ``set`` inverter, the ``sf`` pair, the output devices and the
 keeper, each a PMOS above the n-well tie bar with its NMOS across it. The PMOS devices are aligned at their tops and
@@ -227,7 +235,7 @@ line of the cross-coupled gates, which is turned over to the ``sf`` column just 
 image carries ``outn`` 0.6 um away. The ``out`` and ``outb`` crossover runs lie a micrometre apart in the buffer PMOS
 row.
 
-The cell is 17.49 um wide and 31.89 um tall (557.8 um2). The tall, narrow shape leaves room beside the input pair
+The cell is 16.57 um wide and 25.29 um tall (419.0 um2). The tall, narrow shape leaves room beside the input pair
 and the tail, which is where we expect the trim array to go.
 
 Simulation time

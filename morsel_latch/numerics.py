@@ -4,7 +4,6 @@ import hashlib
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -45,6 +44,17 @@ class Settings:
     tmax: str = ""
     method: str = "trap"
     probe: bool = False
+    breakpoints: bool = True
+    sense: str = "10p"
+    sense_inner: bool = False
+
+    def probe_lines(self):
+        if not self.probe:
+            return ""
+        lines = PROBE.format(sense=self.sense)
+        if self.sense_inner:
+            lines += PROBE_INNER.format(sense=self.sense)
+        return lines
 
     def options(self):
         return f".option reltol={self.reltol:g} method={self.method}"
@@ -56,10 +66,11 @@ class Settings:
 
 SETTINGS = {
     "reference": Settings(reltol=1e-5, tstep="2p", tmax="2p"),
-    "drawn": Settings(reltol=1e-3, tstep="10p", tmax="50p"),
-    "loose": Settings(reltol=5e-3, tstep="1n"),
+    "drawn": Settings(reltol=1e-3, tstep="10p", tmax="50p", breakpoints=False),
+    "loose": Settings(reltol=5e-3, tstep="1n", breakpoints=False),
+    "probe_only": Settings(reltol=1e-3, tstep="1n", tmax="1n", probe=True, breakpoints=False),
     "probe": Settings(reltol=1e-3, tstep="1n", tmax="1n", probe=True),
-    "probe_tight": Settings(reltol=5e-4, tstep="1n", tmax="1n", probe=True),
+    "probe_2e-3": Settings(reltol=2e-3, tstep="1n", tmax="1n", probe=True),
 }
 CHOSEN = "probe"
 
@@ -67,8 +78,11 @@ CHOSEN = "probe"
 # current from the cell, but its charge makes the error control see the growing difference, which
 # it misses on the full-swing nodes. The capacitor on clk does the same at the clock edges.
 PROBE = """Bsense sense 0 V = v(clk)*(v(xdut.outp)-v(xdut.outn))*833.333
-Csense sense 0 10p
+Csense sense 0 {sense}
 Cclk clk 0 1p
+"""
+PROBE_INNER = """Bsense_inner sense_inner 0 V = v(clk)*(v(xdut.p)-v(xdut.q))*833.333
+Csense_inner sense_inner 0 {sense}
 """
 
 BENCH = """* {title}
@@ -134,24 +148,27 @@ def noise_values(count=CYCLES + 1, sigma=NOISE_SIGMA, seed=NOISE_SEED):
     return np.random.default_rng(seed).normal(0.0, sigma, count)
 
 
-def held_pwl(values):
+def held_pwl(values, ramp=True):
     """A pwl source that holds value j through the evaluation of cycle j.
 
-    Each change is a 1 ns ramp centred in the reset phase, where the latch does not look at its inputs;
-    a sharp step there cost a tenth of the time points of a long run.
+    Each change is a 1 ns ramp centred in the reset phase, where the latch does not look at its inputs.
+    Its two corners are breakpoints, and without them the precharged nodes enter the next evaluation
+    off by enough to move the noiseless balance by 0.15 mV at reltol 1e-3 (doc/numerics.rst). With
+    ramp false the change takes 10 ps, as a trrandom source's does.
     """
+    edge = NOISE_EDGE if ramp else 10e-12
     points = [(0.0, values[0])]
     for index in range(1, len(values)):
         middle = index * PERIOD + NOISE_STEP
-        points.append((middle - NOISE_EDGE / 2, values[index - 1]))
-        points.append((middle + NOISE_EDGE / 2, values[index]))
+        points.append((middle - edge / 2, values[index - 1]))
+        points.append((middle + edge / 2, values[index]))
     text = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
     return f"pwl({text})"
 
 
 def bench(title, header, netlist, settings, control, noise="0"):
     return BENCH.format(title=title, header=header, netlist=netlist, noise=noise,
-                        probe=PROBE if settings.probe else "", options=settings.options(), control=control)
+                        probe=settings.probe_lines(), options=settings.options(), control=control)
 
 
 def run_ngspice(folder, name, text):
@@ -165,29 +182,37 @@ def run_ngspice(folder, name, text):
     shutil.copy(kit_init, folder / ".spiceinit")
     (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              env=environment)
-    except FileNotFoundError:
-        raise NumericsError("ngspice is not installed") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0:
-        raise NumericsError(f"ngspice failed on {folder / name}.sp (exit {done.returncode}); see {name}.log")
+    log = folder / f"{name}.log"
+    # wait4 gives the cpu time of this ngspice alone, also when several run from threads
+    with open(log, "w") as output_file:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output_file,
+                                       stderr=subprocess.STDOUT, env=environment)
+        except FileNotFoundError:
+            raise NumericsError("ngspice is not installed") from None
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    output = log.read_text()
+    if process.returncode != 0:
+        raise NumericsError(f"ngspice failed on {folder / name}.sp (exit {process.returncode}); see {name}.log")
     for line in output.splitlines():
         if re.match(r"\s*(error|Error|ERROR)\b", line) or "simulation(s) aborted" in line:
             raise NumericsError(f"{folder / name}.sp: {line.strip()}")
     return output, seconds
 
 
+def quiet_source(settings, cycles):
+    """No noise, but with the breakpoints of the held source where the settings ask for them."""
+    return held_pwl(np.zeros(cycles + 1)) if settings.breakpoints else "0"
+
+
 def find_balance(folder, header, netlist, settings):
     """Noiseless bisection to the flip point, in mV, with the given settings."""
     control = BISECTION.format(low=-BISECTION_WINDOW, high=BISECTION_WINDOW, steps=BISECTION_STEPS,
                                tran=settings.tran("19.9n"))
-    output, seconds = run_ngspice(folder, "balance", bench("balance", header, netlist, settings, control))
+    text = bench("balance", header, netlist, settings, control, noise=quiet_source(settings, 2))
+    output, seconds = run_ngspice(folder, "balance", text)
     found = re.findall(r"^balance_mv = (\S+)", output, re.M)
     if len(found) != 1:
         raise NumericsError(f"{folder}/balance.log: no balance_mv line")
@@ -216,7 +241,8 @@ def repeat_run(folder, header, netlist, settings, balance_mv, vdd):
     for name, offset in (("above", REPEAT_OFFSET), ("below", -REPEAT_OFFSET)):
         lines += [f"alterparam balance = {balance_mv * 1e-3 + offset:.9e}", "reset", settings.tran(stop),
                   f"wrdata {name}.txt v(clk) v(out) v(noise)", "setplot const"]
-    _, seconds = run_ngspice(folder, "repeat", bench("repeat", header, netlist, settings, "\n".join(lines)))
+    text = bench("repeat", header, netlist, settings, "\n".join(lines), noise=quiet_source(settings, REPEAT_CYCLES + 1))
+    _, seconds = run_ngspice(folder, "repeat", text)
     wrong = 0
     for name, expected in (("above", 1), ("below", 0)):
         bits = bits_of(Path(folder) / f"{name}.txt", vdd, REPEAT_CYCLES)
@@ -229,7 +255,7 @@ def noise_run(folder, header, netlist, settings, balance_mv, values, vdd, name="
     stop = stop_time(len(values))
     control = "\n".join([f"alterparam balance = {balance_mv * 1e-3:.9e}", "reset", settings.tran(stop),
                          f"wrdata {name}.txt v(clk) v(out) v(noise)"])
-    text = bench(name, header, netlist, settings, control, noise=held_pwl(values))
+    text = bench(name, header, netlist, settings, control, noise=held_pwl(values, settings.breakpoints))
     _, seconds = run_ngspice(folder, name, text)
     bits = bits_of(Path(folder) / f"{name}.txt", vdd, len(values) - 1)
     return bits, seconds

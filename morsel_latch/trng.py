@@ -23,6 +23,8 @@ from .routing import WIRE, Router
 PITCH_M2 = snap(WIRE[tech.METAL2] + tech.METALN_SPACE)
 PITCH_M3 = snap(WIRE[tech.METAL3] + tech.METALN_SPACE)
 SITE = 0.70
+
+
 PORTS = ("clk", "inp", "inn", "out", "outb", "vdd", "vss")
 PROBED = ("p", "q", "outp", "outn")
 
@@ -430,11 +432,15 @@ class Builder:
         half.via1(x_keep, y_pg)
         half.via1(x_keep, y_ng)
 
-        # out and outb swing in opposite senses, so their runs are kept a micrometre apart
-        crossing = [snap(y_set_source - PITCH_M3 - 1.0), snap(y_set_source - PITCH_M3)]
-        leg_bottom = snap(crossing[0] - 0.1)
-        half.m2(site_out, min(y_up, leg_bottom), centre(keep_n.pins["sd"][1]))
-        half.m2(x_keep, leg_bottom, y_drain)
+        # The out and outb runs cross above the substrate ring, clear of every outp and outn wire. Coupling
+        # from out and outb into the latch outputs carries the held bit into the next decision (1.4 fF of
+        # it gave 0.069 mV of memory when the runs lay in the buffer pmos row). They swing in opposite
+        # senses, so they are kept a micrometre apart.
+        ring_outer_top = self.ring_top_y + RING_WIDTH
+        crossing = [snap(ring_outer_top + 0.4), snap(ring_outer_top + 1.4)]
+        leg_top = snap(crossing[1] + 0.1)
+        half.m2(site_out, y_up, leg_top)
+        half.m2(x_keep, min(y_pg, y_drain), leg_top)
 
         self.crossover(("out", "outb"), site_out, -x_keep, crossing)
         self.out_line = (site_out, y_up)
@@ -472,7 +478,6 @@ class Builder:
         x_clk, y1, y2 = self.clk_line
         half.m2(x_clk, bottom, y2)
         x_out, y1 = self.out_line
-        half.m2(x_out, y1, p_ring.bbox.top)
         self.label("inp", tech.METAL2, x_inp, bottom + 0.3)
         self.label("inn", tech.METAL2, -x_inp, bottom + 0.3)
         self.label("clk", tech.METAL2, x_clk, bottom + 0.3)

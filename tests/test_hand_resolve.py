@@ -7,6 +7,7 @@ import subprocess
 
 import pytest
 
+from morsel_latch.sizes import read_netlist
 from tests.layout_helpers import NETLIST, ROOT
 
 CASE = ROOT / "tests" / "cases" / "hand_resolve"
@@ -32,6 +33,17 @@ def hand_time_constant():
     coupling = 2 * (n_cdg + p_cdg)
     capacitance = n_cgate + p_cgate + n_cjd + p_cjd + 2 * coupling + OTHER_LOAD
     return capacitance / (n_gm + p_gm - n_gds - p_gds)
+
+
+def test_hand_deck_has_the_sizes_of_the_schematic():
+    if not NETLIST.is_file():
+        raise FileNotFoundError(f"{NETLIST} is missing; make netlist builds it")
+    sizes = read_netlist(NETLIST)
+    deck = (CASE / "op.sp").read_text()
+    for instance, device in (("XMn", "Mn_left"), ("XMp", "Mp_left")):
+        line = next(l for l in deck.splitlines() if l.startswith(instance + " "))
+        drawn = sizes[("latch", device)]
+        assert f"w={drawn.w:g}u l={drawn.l:g}u ng={drawn.ng}" in line, f"{line} against {drawn}"
 
 
 @pytest.mark.slow

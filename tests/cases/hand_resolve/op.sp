@@ -1,11 +1,11 @@
 * small-signal parameters of the cross-coupled devices at the regeneration point, tt
-* The point (outp = outn = 0.526 V, p = q = 0.025 V) is read off the 1 mV transient.
+* The point (outp = outn = 0.572 V, p = q = 0.034 V) is read off a transient at the balance.
 .lib cornerMOSlv.lib mos_tt
 Vdd vdd 0 1.2
-Vm m 0 0.526
-Vs s 0 0.025
-XMn m m s 0 sg13_lv_nmos w=6u l=0.25u ng=2
-XMp m m vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2
+Vm m 0 0.572
+Vs s 0 0.034
+XMn m m s 0 sg13_lv_nmos w=3u l=0.25u ng=1
+XMp m m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 .control
 set num_threads=1
 op
