@@ -1,6 +1,10 @@
 """Post script of the energy bench: energy per bit from vdd and a CMOS clock driver."""
 
 import sys
+from pathlib import Path
+
+# the package of this tree, also when a faults check runs a patched copy
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from morsel_latch.benchenv import bench_run
 from morsel_latch.energy import energy_per_bit

@@ -1,6 +1,10 @@
 """Post script of the history bench: held output levels before the next edge."""
 
 import sys
+from pathlib import Path
+
+# the package of this tree, also when a faults check runs a patched copy
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from morsel_latch.benchenv import bench_run
 from morsel_latch.waveforms import held_percent, read_wrdata

@@ -4,11 +4,14 @@ import os
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+# the package of this tree, also when a faults check runs a patched copy
+sys.path.insert(0, str(ROOT))
+
 from morsel_latch.benchenv import BenchError, run_settings
 from morsel_latch.numerics import (CHOSEN, SETTINGS, NumericsError, WaveformError, checksum, compare, find_balance,
                                    noise_values, noise_run, read_reference, repeat_run)
 
-ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = ROOT / "tests/cases/numerics/reference.txt"
 
 

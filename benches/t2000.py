@@ -2,6 +2,10 @@
 
 import os
 import sys
+from pathlib import Path
+
+# the package of this tree, also when a faults check runs a patched copy
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from morsel_latch.benchenv import BenchError, run_settings
 from morsel_latch.numerics import CHOSEN, SETTINGS, NumericsError, WaveformError, find_balance, noise_run, noise_values

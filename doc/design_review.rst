@@ -77,8 +77,10 @@ First review
      - trnoise interpolates between its points and does not repeat with the seed.
      - high
      - Benches that gate CI use trrandom, held per cycle.
-     - The T_2000 bench uses a trrandom source that changes in the middle of every reset phase. The static check and
-       the ideal-comparator lag test are *open* with the noise benches (``noise:sizing``).
+     - The numerics and T_2000 benches hold one noise value per cycle, drawn with a fixed seed and changed in a
+       1 ns ramp in the middle of every reset phase (``tests/test_numerics.py`` checks that each cycle sees its own
+       value at its clock edge). The static check and the ideal-comparator lag test are *open* with the noise
+       benches (``noise:sizing``).
    * - 10
      - One static noise point leaves out the kT/C of reset and overstates the noise of devices that are off.
      - medium
@@ -110,15 +112,16 @@ Second review
    * - 3
      - A cross-coupled latch cannot be its own mirror image without a short where outp and outn cross the axis.
      - fixed
-     - Nets that change sides run in named crossovers (``p``/``q``, ``inp``/``inn``, ``outn``/``outp`` and now
-       ``out``/``outb``): two Metal3 runs at two heights, mirror images of each other, landing on Metal2 legs that are
+     - Nets that change sides run in named crossovers (``outn``/``outp`` and ``out``/``outb``; the resized input pair
+       keeps ``p``, ``q``, ``inp`` and ``inn`` on their own sides): two Metal3 runs at two heights, mirror images of each other, landing on Metal2 legs that are
        themselves symmetric. Only these Metal3 and Via2 shapes are left out of the mirror test, and a test checks that
        each pair is an exact mirror image shifted in height. The extracted capacitances of ``p`` against ``q`` and
        ``outp`` against ``outn`` must agree within 100 aF (``tests/test_extracted.py``). The output stage added a
        second way for a crossover to hurt. When ``outp`` reached the left half through a crossover of its own, the
        ``out`` and ``outb`` runs lay at different distances from it, ``outp`` coupled more to ``outb`` than ``outn``
        to ``out``, and the memory rose to 0.078 mV at ss_cold (``doc/sizing.rst``). Every ``outp`` and ``outn`` wire of
-       the buffer is now drawn in the half cell.
+       the buffer is now drawn in the half cell, and the ``out`` and ``outb`` runs cross above the substrate ring,
+       away from all of them.
    * - 4
      - No output load is defined, so the 1 ns row can pass with out and outb open.
      - fixed
@@ -128,7 +131,7 @@ Second review
 Review of the first layout
 --------------------------
 
-Findings L3 to L6 belong to the trim study, the resize of the latch and the noise benches, and are entered there.
+Findings L3 and L4 belong to the trim study and are entered there.
 
 .. list-table::
    :header-rows: 1
@@ -145,10 +148,11 @@ Findings L3 to L6 belong to the trim study, the resize of the latch and the nois
      - high
      - The energy bench counts vdd times the charge drawn into ``clk`` while current flows into it, as a CMOS driver
        spends it, and the own row ``energy_budget`` holds the cell to 0.25 pJ so that the trim array and wiring fit.
-       The resize of the latch for energy follows.
-     - Energy bench at every corner: 0.515, 0.365 and 0.726 pJ at tt, ss_cold and ff_hot in ``signoff run
-       signoff/trng.toml``. *Open* in ``signoff/pending`` (``trng:spec:energy*``). The hand check of switched
-       capacitance in ``tests/test_energy.py`` reads 0.79 of the hand value (``doc/hand_checks.rst``).
+       The latch is resized for energy (``doc/sizing.rst``): a 4 / 0.13 um input pair, single-finger devices and no
+       dummies.
+     - Energy bench at every corner: L1ENERGY pJ at tt, ss_cold and ff_hot in ``signoff run signoff/trng.toml``,
+       against 0.515, 0.365 and 0.726 pJ before the resize. The row and the own budget are met. The hand check of
+       switched capacitance in ``tests/test_energy.py`` reads L1RATIO of the hand value (``doc/hand_checks.rst``).
    * - L2
      - The NOR pair flipped ``out`` and ``outb`` in sequence, so the falling output reached 10% of vdd 152 ps after
        the rising one reached 90% (1.105 ns at ss_cold), and the bench's 0.5 ns of grace hid it.
@@ -158,11 +162,29 @@ Findings L3 to L6 belong to the trim study, the resize of the latch and the nois
      - Row ``resolve_1mv`` and own row ``resolve_margin`` (0.9 ns): 0.545, 0.891 and 0.459 ns at tt, ss_cold and
        ff_hot. Fault ``resolve_late_output`` delays the falling ``outb`` by about one gate and must fail
        ``spec:resolve_1mv``.
+   * - L5
+     - T_2000 was 289 s of one core. A 10 ps tstep capped the step at 10 ps, and with the cap lifted about 250 Newton
+       iterations a cycle remained on 50 devices. reltol 5e-3 moved the balance by 0.5 mV.
+     - high
+     - 28 devices after the resize, no dummies. Transient settings chosen by three checks against a reference run
+       of reltol 1e-5 and 2 ps steps: a step-control probe on the latch outputs and breakpoints in every reset phase
+       (``doc/numerics.rst``).
+     - Command bench ``numerics`` with the own rows ``numerics_balance``, ``numerics_repeat``, ``numerics_p`` and
+       ``numerics_lag1`` against the stored reference bits, failing on a changed netlist, and the fault
+       ``numerics_no_breakpoints``. T_2000 per corner in ``doc/datasheet.rst``: L5T2000.
+   * - L6
+     - Magic wrote as=0 on two dummies, the kit's subcircuit recomputed their diffusion, and ``q`` carried 0.45 um2
+       more than ``p``, most of the -3.4 mV balance offset.
+     - medium
+     - No dummies. ``p`` and ``q`` each carry the 1.36 um2 drain of their input device and the 1.02 um2 source of
+       their cross-coupled NMOS in the extracted netlist.
+     - ``offset_mv`` of the resolve bench on the extracted cell: -0.110, -0.076 and -0.197 mV at tt, ss_cold and
+       ff_hot, against 0 on the schematic and -2.97 mV at tt before the resize.
 
 Review of the changed plan
 --------------------------
 
-Findings R1 and R3 to R5 belong to the prob bench and the trim controller, and are entered there.
+Findings R3 to R5 belong to the prob bench and the trim controller, and are entered there.
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +195,14 @@ Findings R1 and R3 to R5 belong to the prob bench and the trim controller, and a
      - Severity
      - Fix
      - Test or run
+   * - R1
+     - T_2000 of 40 s cannot be reached at about 6 us per device and Newton iteration.
+     - high
+     - Budget of 100 s (target) and 150 s (limit) with the trim array, at most 90 s before it. Fewer devices (28) and
+       the step-control probe of the review, with reset breakpoints added because the probe alone missed check (a)
+       on the resized cell.
+     - T_2000 of the resized cell per corner with the chosen settings: R1T2000 (``doc/datasheet.rst``). The whole
+       ``signoff run`` on 8 cores and under ``taskset -c 0,1`` is in the CI table there.
    * - R2
      - The 152 ps lag of the later output belongs to the NOR hold stage, so no sizing of the latch brings it inside
        0.9 ns.

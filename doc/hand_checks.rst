@@ -9,53 +9,54 @@ Regeneration time constant
 
 ``tests/test_hand_resolve.py`` runs the schematic at tt with 1, 10 and 100 mV inputs after a cycle that left out
 low (``tests/cases/hand_resolve/tau.sp``). A regenerating latch adds one time constant tau of delay for every factor
-of e less input, so tau = (t(1 mV) - t(100 mV)) / ln 100. The run gives 489, 403 and 318 ps, so tau is 37.1 ps.
+of e less input, so tau = (t(1 mV) - t(100 mV)) / ln 100. The run gives 405, 332 and 259 ps, so tau is 31.7 ps.
 
-The hand value takes the small-signal parameters of the cross-coupled devices at the regeneration point that the
-1 mV transient passes through (outputs at 0.526 V, sources at 0.025 V), from ``tests/cases/hand_resolve/op.sp``:
+The hand value takes the small-signal parameters of the cross-coupled devices at the regeneration point that a
+transient at the balance passes through (outputs at 0.572 V, sources at 0.034 V), from
+``tests/cases/hand_resolve/op.sp``, whose device sizes a test holds to the schematic's:
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - NMOS (6 / 0.25)
-     - PMOS (6 / 0.2)
+     - NMOS (3 / 0.25)
+     - PMOS (4 / 0.13)
    * - gm (mS)
-     - 0.966
-     - 0.628
+     - 0.600
+     - 0.551
    * - gds (uS)
-     - 51
-     - 21
+     - 31
+     - 35
    * - gate to source and bulk (fF)
-     - 7.32
-     - 6.43
+     - 3.85
+     - 1.65
    * - drain junction (fF)
-     - 1.12
-     - 0.94
+     - 1.00
+     - 1.18
    * - drain to gate (fF)
-     - 2.59
-     - 2.26
+     - 1.40
+     - 0.55
 
-Each output carries the gates of the far inverter (13.75 fF), its own drain junctions (2.07 fF), about 3 fF of
+Each output carries the gates of the far inverter (5.50 fF), its own drain junctions (2.18 fF), about 3 fF of
 output stage (1.5 um of gate and two 0.6 um sources) and precharge drain, and the gate-drain coupling of all four
-devices to the other output (9.7 fF). The two outputs move in opposite senses, so that coupling counts twice, and
-the node carries 38.2 fF. With gm - gds of both devices (1.52 mS) the hand value of tau is 25.1 ps, 0.68 of the
+devices to the other output (3.90 fF). The two outputs move in opposite senses, so that coupling counts twice, and
+the node carries 18.5 fF. With gm - gds of both devices (1.09 mS) the hand value of tau is 17.0 ps, 0.54 of the
 simulated value. The test requires the ratio to lie between 0.5 and 2 and the two decade steps to agree within a
-third. With the NOR hold stage of the first layout the output stage added only 1 fF, and the run gave 30.8 ps
-against 23.8 ps by hand.
+third. The first latch (6 um cross-coupled devices) gave 37.1 ps against 25.1 ps by hand, 0.68. The hand formula
+leaves out the input pair under the NMOS sources, which degenerates them, and the part of the output stage's gate
+capacitance that the first stage multiplies as it starts to switch, and both weigh more on the smaller latch.
 
-The same deck is also a second simulation of the resolve bench. Its 1 mV delay of ``out`` at tt (0.489 ns) equals
-the rising output's crossing in the bench's schematic run (0.488 ns, ``signoff sim signoff/trng.toml resolve
---schematic --corner tt --out build/sch_resolve_tt``), where the later output, which the bench prints, follows at
-0.4925 ns.
+The same deck is also a second simulation of the resolve bench. Its 1 mV delay of ``out`` at tt (0.405 ns) equals
+the later output that the bench prints for its schematic run (0.4048 ns, ``signoff sim signoff/trng.toml resolve
+--schematic --corner tt --out build/sch_resolve_tt``).
 
 Offset from 30 aF on p
 ----------------------
 
 More capacitance on ``p`` slows its discharge by dC/C. If the input pair has to cancel that as a current
-difference, the input offset is (dC/C) / (gm/Id), 0.97 mV for 30 aF on the 10.35 fF of the extracted ``p`` with a
-gm/Id of 3. The extracted cell moves by +0.21 mV, in the expected sense (more input on ``inp`` is needed), which is
-about a fifth of the estimate. Most of the decision is made while ``p`` sits near ground and the cross-coupled pair
+difference, the input offset is (dC/C) / (gm/Id), 4.0 mV for 30 aF on the 2.50 fF of extracted wiring on ``p`` with
+a gm/Id of 3. The extracted cell moves by +0.73 mV, in the expected sense (more input on ``inp`` is needed), which is
+about a fifth of the estimate (the first layout moved by +0.21 mV against 0.97 mV on 10.35 fF). Most of the decision is made while ``p`` sits near ground and the cross-coupled pair
 regenerates, where the extra charge has already been drawn, so the estimate is an upper bound, and
 ``tests/test_extracted.py`` uses it as one (the shift must be positive and below twice the bound).
 
@@ -93,47 +94,49 @@ charges from ``p``, ``q`` and the tail, so its gate area counts as a net that fa
      - Capacitance (fF)
      - Rises per cycle
      - Energy (fJ)
-   * - ``clk`` (gates 20.6, wiring 12.8)
-     - 33.4
+   * - ``clk`` (gates 10.7, wiring 7.2)
+     - 18.0
      - 1
-     - 48.1
+     - 25.9
    * - ``p`` and ``q``
-     - 50.0
+     - 11.1
      - 1
-     - 72.0
+     - 16.0
    * - tail
-     - 42.0
+     - 4.9
      - 1
-     - 60.4
+     - 7.1
    * - channel of the input pair
-     - 246.6
+     - 16.0
      - 1
-     - 355.1
+     - 23.1
    * - ``outp`` and ``outn`` (one falls)
-     - 119.4
+     - 69.9
      - 0.5
-     - 85.9
+     - 50.4
    * - ``set``, ``reset``, ``sf`` and ``rf`` (one of each pair moves)
-     - 25.8
+     - 25.7
      - 0.5
-     - 18.6
+     - 18.5
    * - ``out`` and ``outb`` with 10 fF each
-     - 36.1
+     - 35.1
      - 0.25
-     - 13.0
+     - 12.6
    * - total
      -
      -
-     - 653.1
+     - 153.6
 
 Each net in this count is an upper bound. The oxide capacitance ignores poly depletion and the inversion layer, the
-channel is charged over the full vdd rather than vdd less the threshold, and the junctions are taken at zero bias. We expect
-what the count leaves out (the crowbar current of the buffer and the dip of the latch output that stays high) to be
-smaller than these, so the simulated figure should come out below the hand value. The ratio is 0.79, and
-``tests/test_energy.py`` requires it between 0.5 and 1.1, which catches a factor of two either way. The clock alone
-is held to the same bounds.
+channel is charged over the full vdd rather than vdd less the threshold, and the junctions are taken at zero bias.
+The count leaves out the current that flows through both devices of each latch inverter while ``outp`` and ``outn``
+regenerate near mid-rail, about 300 ps at tt, and the crowbar current of the buffer. On the first latch the upper
+bounds outweighed these and the ratio was 0.79. On the resized latch the channel of the input pair fell from 247 to
+16 fF, so that margin is gone, and the simulated figure lies 8% above the hand value. We did not separate the
+crowbar part in a run. ``tests/test_energy.py`` requires the ratio between 0.5 and 1.1, which catches a factor of
+two either way. The clock alone is held to the same bounds.
 
-The numbers below belong to the cell with the output stage of ``doc/datasheet.rst`` and come from these commands:
+The numbers below belong to the resized cell of ``doc/datasheet.rst`` and come from these commands:
 
 .. code-block:: sh
 
@@ -148,15 +151,15 @@ The numbers below belong to the cell with the output stage of ``doc/datasheet.rs
      - Hand
      - Ratio
    * - ``e_bit_pj``
-     - 0.5148
-     - 0.653
-     - 0.79
+     - 0.1654
+     - 0.154
+     - 1.08
    * - ``e_clk_pj``
-     - 0.0418
-     - 0.048
-     - 0.87
+     - 0.0230
+     - 0.026
+     - 0.89
 
-``e_vdd_pj`` was 0.4731 and ``ones`` was 102 of 200. The cell with the NOR hold stage gave 0.5079 pJ against 0.677 pJ by hand. The channel of the 16 / 0.5 um input pair is about half
-of the hand value, so the size of that pair sets most of the energy. The test counts every net whose name starts
+``e_vdd_pj`` was 0.1424 and ``ones`` was 102 of 200. Before the resize the cell gave 0.5148 pJ against 0.653 pJ by
+hand, and the channel of its 16 / 0.5 um input pair was more than half of the hand value. The test counts every net whose name starts
 with ``xbuffer_`` as rising on half the cycles, so it keeps working when the output stage changes, and it fails on
 any other net that it has no activity for.

@@ -45,15 +45,14 @@ class Settings:
     method: str = "trap"
     probe: bool = False
     breakpoints: bool = True
-    sense: str = "10p"
-    sense_inner: bool = False
+    clock_load: str = "1p"
 
     def probe_lines(self):
         if not self.probe:
             return ""
-        lines = PROBE.format(sense=self.sense)
-        if self.sense_inner:
-            lines += PROBE_INNER.format(sense=self.sense)
+        lines = PROBE
+        if self.clock_load:
+            lines += f"Cclk clk 0 {self.clock_load}\n"
         return lines
 
     def options(self):
@@ -71,6 +70,7 @@ SETTINGS = {
     "probe_only": Settings(reltol=1e-3, tstep="1n", tmax="1n", probe=True, breakpoints=False),
     "probe": Settings(reltol=1e-3, tstep="1n", tmax="1n", probe=True),
     "probe_2e-3": Settings(reltol=2e-3, tstep="1n", tmax="1n", probe=True),
+    "probe_free_clock": Settings(reltol=1e-3, tstep="1n", tmax="1n", probe=True, clock_load=""),
 }
 CHOSEN = "probe"
 
@@ -78,11 +78,7 @@ CHOSEN = "probe"
 # current from the cell, but its charge makes the error control see the growing difference, which
 # it misses on the full-swing nodes. The capacitor on clk does the same at the clock edges.
 PROBE = """Bsense sense 0 V = v(clk)*(v(xdut.outp)-v(xdut.outn))*833.333
-Csense sense 0 {sense}
-Cclk clk 0 1p
-"""
-PROBE_INNER = """Bsense_inner sense_inner 0 V = v(clk)*(v(xdut.p)-v(xdut.q))*833.333
-Csense_inner sense_inner 0 {sense}
+Csense sense 0 10p
 """
 
 BENCH = """* {title}

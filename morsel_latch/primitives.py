@@ -194,53 +194,6 @@ def mos(layout, name, kind, w, l, ng=1, gate="top", dummies=0, groups=None):
     return Part(cell, {"sd": real_strips, "gate": gate_pins, "tie": ties}, outline)
 
 
-def matched_pair(layout, name, w, l, ng, gap=None):
-    """Two NMOS devices A and B as a cross-quad of two-finger units.
-
-    The lower row holds B then A, the upper row A then B, so both devices
-    share one centroid and a mirror about the cell axis swaps A and B. Each
-    row has one dummy at each end. The rows face each other across a Metal1
-    rail for the common sources; the lower row has its gates at the bottom and
-    the upper row at the top.
-    """
-    if ng % 4:
-        raise LayoutError(f"{name}: the cross-quad needs ng as a multiple of 4, not {ng}")
-    if ng != 4:
-        raise LayoutError(f"{name}: only two fingers per unit are drawn, so ng must be 4 (got {ng})")
-    # each row holds two fingers of each device, so a row is as wide as one device
-    low = mos(layout, f"{name}_low", "nmos", w, l, ng=4, gate="bottom", dummies=1, groups=[2, 2])
-    high = mos(layout, f"{name}_high", "nmos", w, l, ng=4, gate="top", dummies=1, groups=[2, 2])
-    finger = snap(w / 4)
-    pad_reach = tech.POLY_ENDCAP + GATE_PAD
-    spacing = snap(2 * pad_reach + tech.POLY_SPACE)
-    cell = layout.create_cell(name)
-    canvas = Canvas(layout, cell)
-    low_placed = canvas.place(low, 0, 0)
-    high_y = snap(finger + spacing)
-    high_placed = canvas.place(high, 0, high_y)
-
-    # common source rail over both rows of dummy ties
-    rail_y1 = snap(finger + tech.POLY_ENDCAP + tech.POLY_ENCLOSE_CONT - 0.045)
-    rail_y2 = snap(high_y - (tech.POLY_ENDCAP + tech.POLY_ENCLOSE_CONT - 0.045))
-    x1 = min(p.box.left for p in low_placed.pins["sd"])
-    x2 = max(p.box.right for p in low_placed.pins["sd"])
-    rail = canvas.rect(tech.METAL1, x1, rail_y1, x2, rail_y2)
-    for index in (0, 2, 4):
-        strip = low_placed.pins["sd"][index].box
-        canvas.rect(tech.METAL1, strip.left, strip.top - tech.GRID, strip.right, rail_y1 + tech.GRID)
-        strip = high_placed.pins["sd"][index].box
-        canvas.rect(tech.METAL1, strip.left, rail_y2 - tech.GRID, strip.right, strip.bottom + tech.GRID)
-    pins = {
-        "low_sd": low_placed.pins["sd"],
-        "high_sd": high_placed.pins["sd"],
-        "low_gate": low_placed.pins["gate"],
-        "high_gate": high_placed.pins["gate"],
-        "rail": [Pin(tech.METAL1, rail)],
-    }
-    outline = low_placed.bbox + high_placed.bbox
-    return Part(cell, pins, outline)
-
-
 def guard_ring(layout, name, kind, inner):
     """A closed ring of contacted ties around the box inner (um).
 

@@ -15,8 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from morsel_latch.numerics import (CYCLES, SETTINGS, checksum, compare, find_balance, noise_run, noise_values,
-                                   read_reference, repeat_run, write_reference)
+from morsel_latch.numerics import (CYCLES, SETTINGS, NumericsError, checksum, compare, find_balance, noise_run,
+                                   noise_values, read_reference, repeat_run, write_reference)
 from morsel_latch.waveforms import lag1_error
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,9 +54,16 @@ def settings_study(header, netlist, names, jobs):
     def one(name):
         settings = SETTINGS[name]
         folder = WORK / "settings" / name
-        balance, t_balance = find_balance(folder, header, netlist, settings)
-        wrong, t_repeat = repeat_run(folder, header, netlist, settings, balance, VDD)
-        bits, t_bits = noise_run(folder, header, netlist, settings, reference_balance, noise_values(), VDD)
+        try:
+            balance, t_balance = find_balance(folder, header, netlist, settings)
+            wrong, t_repeat = repeat_run(folder, header, netlist, settings, balance, VDD)
+            bits, t_bits = noise_run(folder, header, netlist, settings, reference_balance, noise_values(), VDD)
+        except NumericsError as error:
+            line = f"{name}: did not finish: {error}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "result.txt").write_text(line + "\n")
+            print(line, flush=True)
+            return
         figures = compare(bits, reference_bits)
         line = (f"{name}: balance {balance:.5f} mV (shift {abs(balance - reference_balance):.5f}), "
                 f"wrong bits {wrong} of {2 * 200}, differing {figures['bits_differing']}, "

@@ -312,8 +312,9 @@ def test_energy_per_bit_against_switched_capacitance():
     assert line, result.stdout + result.stderr
     figures = {name: float(value) for name, value in re.findall(r"(\w+)=(-?[\d.e+-]+)", line)}
     assert {"e_bit_pj", "e_clk_pj", "ones"} <= set(figures), line
-    # Every term of the hand value is an upper bound, so the ratio lies below 1 (0.79 in
-    # doc/hand_checks.rst); 0.5 and 1.1 still catch a factor of two either way.
+    # The hand value counts switched capacitance only, without the current through both devices of a
+    # regenerating inverter; the resized latch reads 1.08 of it (doc/hand_checks.rst). 0.5 and 1.1
+    # still catch a factor of two either way.
     ratio = figures["e_bit_pj"] * 1e-12 / total
     assert 0.5 < ratio < 1.1, f"{figures['e_bit_pj']} pJ simulated, {total * 1e12:.3f} pJ by hand"
     clock_ratio = figures["e_clk_pj"] * 1e-12 / clock

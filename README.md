@@ -37,3 +37,10 @@ everything that failed is listed, with its reason, in `signoff/pending`.
 
 The locked specification is `signoff/*.limits.toml`, copied unchanged from the project's lock and included by the
 configurations.
+
+## Studies
+
+`study/` holds the scripts of studies that run outside CI: the resize of the latch (`study/resize.py`, with the
+hand noise estimate in `study/noise_hand.py`, `doc/sizing.rst`) and the reference run and settings study of the long
+transients (`study/numerics.py`, `doc/numerics.rst`). `study/numerics.py reference` regenerates
+`tests/cases/numerics/reference.txt`, which the numerics bench needs whenever the extracted netlist changes.
