@@ -1,6 +1,5 @@
 """Command bench: the chosen transient settings against the stored reference of the extracted cell at tt."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,19 +7,15 @@ ROOT = Path(__file__).resolve().parent.parent
 # the package of this tree, also when a faults check runs a patched copy
 sys.path.insert(0, str(ROOT))
 
-from morsel_latch.benchenv import BenchError, run_settings
-from morsel_latch.numerics import (CHOSEN, SETTINGS, NumericsError, WaveformError, checksum, compare, find_balance,
-                                   noise_values, noise_run, read_reference, repeat_run)
+from morsel_latch.benchenv import command_run
+from morsel_latch.numerics import (CHOSEN, SETTINGS, NumericsError, checksum, compare, find_balance, noise_run,
+                                   noise_values, read_reference, repeat_run)
 
 REFERENCE = ROOT / "tests/cases/numerics/reference.txt"
 
 
 def main():
-    try:
-        folder, vdd = run_settings()
-        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-        if not header or not netlist:
-            raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; this bench runs as a signoff command")
+    with command_run((NumericsError,)) as (folder, vdd, header, netlist):
         stored, reference_balance, reference_bits = read_reference(REFERENCE)
         found = checksum(netlist)
         if found != stored:
@@ -32,9 +27,6 @@ def main():
         wrong, _ = repeat_run(folder, header, netlist, settings, balance, vdd)
         bits, seconds = noise_run(folder, header, netlist, settings, reference_balance, noise_values(), vdd)
         figures = compare(bits, reference_bits)
-    except (BenchError, NumericsError, WaveformError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
 
     print(f"balance_mv = {balance:.5f}")
     print(f"balance_shift_mv = {abs(balance - reference_balance):.5f}")

@@ -19,8 +19,8 @@ The buffer drives ``out`` and ``outb`` together, each within two gates of the la
 A 0 does the same through ``reset`` and ``rf``. During reset ``set``, ``reset`` return low and ``sf``, ``rf``
 return high, so the latch sees the same load in every cycle, and a keeper pair of minimum inverters holds ``out``
 and ``outb`` until the next decision. Because nothing in the buffer moves until the latch has decided, the held bit
-reaches the latch near balance only through the wiring between ``out``, ``outb`` and the latch outputs (0.032 to
-0.046 mV of memory on the extracted cell, ``doc/sizing.rst``). A plain inverter in place of the first stage switches halfway at
+reaches the latch near balance only through the wiring between ``out``, ``outb`` and the latch outputs (0.005 to
+0.018 mV of memory on the extracted cell, ``doc/sizing.rst``). A plain inverter in place of the first stage switches halfway at
 ff_hot, where the latch regenerates near its threshold, and gave 0.1 to 0.15 mV of memory on the schematic
 (``doc/sizing.rst``).
 
@@ -114,12 +114,14 @@ Sizes live in ``xschem/latch.sch`` and ``xschem/buffer.sch``, and the layout gen
 Results
 -------
 
-Every figure below comes from the commit that brought in the output stage (merge message "Merge the output stage
-that drives out and outb within two gates"). The extracted figures are from ``signoff run signoff/trng.toml``
-(``build/signoff/trng``), the schematic figures from ``signoff sim signoff/trng.toml BENCH --schematic --corner C
---out build/sch_BENCH_C``, and the Monte Carlo figures at ss_cold and ff_hot from ``signoff sim signoff/trng.toml
-offset --corner C --samples 40 --out build/mc_C``. The 1 mV decision is the later of the rising output through 90%
-of vdd and the falling output through 10%, the worse of the two polarities.
+The extracted figures come from ``signoff run signoff/trng.toml`` of the commit "Numerics rows and the
+no-breakpoints fault ...", with ``as_printed`` added to the numerics bench (run folder ``build/signoff/trng``,
+SIGNOFF OPEN with the rows of ``signoff/pending`` open). The schematic figures come from ``signoff sim
+signoff/trng.toml resolve history --schematic --corner tt,ss_cold,ff_hot --out build/sch`` and, for the energy, from
+``python3 study/resize.py u1 energy CORNER`` (``doc/sizing.rst``). The Monte Carlo figures at ss_cold and ff_hot come
+from ``signoff sim signoff/trng.toml offset --corner ss_cold,ff_hot --samples 40 --out build/mc``. The 1 mV decision
+is the later of the rising output through 90% of vdd and the falling output through 10%, the worse of the two
+polarities.
 
 .. list-table::
    :header-rows: 1
@@ -131,44 +133,49 @@ of vdd and the falling output through 10%, the worse of the two polarities.
      - ff_hot
    * - 1 mV decision, extracted (ns)
      - at most 1, own 0.9
-     - 0.545
-     - 0.891
-     - 0.459
+     - 0.452
+     - 0.836
+     - 0.361
    * - 1 mV decision, schematic (ns)
      - own 0.6
-     - 0.493
-     - 0.809
-     - 0.418
+     - 0.405
+     - 0.749
+     - 0.328
    * - Energy per bit, extracted (pJ)
      - at most 0.5, own 0.25
-     - 0.515
-     - 0.365
-     - 0.726
+     - 0.165
+     - 0.116
+     - 0.242
    * - of which vdd (pJ)
      -
-     - 0.473
-     - 0.333
-     - 0.674
+     - 0.142
+     - 0.098
+     - 0.213
    * - of which the clock pin, as a CMOS driver spends it (pJ)
      -
-     - 0.042
-     - 0.033
-     - 0.052
-   * - Balance input without mismatch, extracted (mV)
+     - 0.023
+     - 0.018
+     - 0.029
+   * - Energy per bit, schematic (pJ)
      -
-     - -2.97
-     - -2.33
-     - -3.64
+     - 0.142
+     - not run
+     - 0.214
+   * - Balance input without mismatch (``offset_mv`` of the resolve bench), extracted (mV)
+     -
+     - -0.110
+     - -0.076
+     - -0.197
    * - Flip point after a 1 against after a 0, extracted (mV)
      - at most 0.06
-     - 0.041
-     - 0.046
-     - 0.032
+     - 0.014
+     - 0.018
+     - 0.005
    * - Flip point after a 1 against after a 0, schematic (mV)
      - at most 0.06
-     - 0.005
-     - 0.032
-     - 0.005
+     - 0.014
+     - 0.041
+     - 0.014
    * - Held level 9.9 ns after the decision, extracted (% of swing)
      - at least 90
      - 100
@@ -176,36 +183,52 @@ of vdd and the falling output through 10%, the worse of the two polarities.
      - 99.992
    * - Offset sigma, 40 samples, extracted (mV)
      - budget 7
-     - 11.1
-     - 12.6
-     - 10.9
+     - 15.97
+     - 12.5
+     - 29.5
    * - Largest offset sample, extracted (mV)
      -
-     - 30.5
-     - 37.1
-     - 26.4
+     - 31.4
+     - 28.8
+     - 73.0
+   * - Offset sigma and largest of 40 samples, schematic (mV)
+     -
+     - 24.6, 47.0
+     - not run
+     - not run
+   * - T_2000, one core (s)
+     - own 90 before the trim array
+     - 73.1
+     - 74.8
+     - 73.3
    * - Area of the cell (um2)
      - at most 600
-     - 557.8
+     - 443.8
      -
      -
 
 The energy bench finds the balance input by a noiseless bisection, then runs 20 warm-up and 200 measured cycles
-with 0.6 mV of held noise on ``inp`` (102 ones of 200 at every corner, because the seed is fixed). The clock part
-counts only the charge that flows into ``clk``. An ideal source gets most of it back on the falling edge, which a
-CMOS driver cannot do. The hand check of these figures is in ``doc/hand_checks.rst``.
+with 0.6 mV of held noise on ``inp`` (102 ones of 200 at tt and ss_cold and 101 at ff_hot, with the seed fixed).
+The clock part counts only the charge that flows into ``clk``. An ideal source gets most of it back on the falling
+edge, which a CMOS driver cannot do. The hand check of these figures is in ``doc/hand_checks.rst``.
 
-On the schematic of the first layout the offset sigma at tt was 17.2 mV (largest sample 47.4 mV,
-``build/mc_sch_tt``). The kit varies W and L of every instance by an absolute amount, so the extracted netlist,
-where each finger group is its own instance, averages that part of the mismatch and reads lower. We take the
-schematic figure as the one to design the trim range for.
+The extracted offset sigma reads lower than the schematic one (15.97 against 24.6 mV at tt), as it did on the first
+layout (11.1 against 17.2 mV). Forty samples give the sigma to about 11%, so the difference is real, and we have not
+found its cause. At ff_hot the extracted offset is more than twice that at ss_cold: sigma 29.5 against 12.5 mV,
+with samples from -50.3 to 73.0 mV. The likely reading is that at ff_hot the input pair leaves its saturation
+soonest, so its integration gain is lowest and the mismatch of the cross-coupled devices, divided by that gain,
+counts most; no run has separated the two parts yet. The trim range has to be designed for the ff_hot samples, and
+for the schematic, which reads higher than the extracted cell at tt (47.0 mV largest), no Monte Carlo run at ff_hot
+exists yet.
 
-The 1 ns row holds at every corner, and the later output meets the own 0.9 ns row with 9 ps to spare at ss_cold.
-The NOR hold stage of the first layout gave 0.953 ns for its earlier output and 1.105 ns for its later one there.
-The energy row is missed at tt and ff_hot and the own 0.25 pJ budget everywhere, because the 16 / 0.5 um input
-pair's channel is about half of the switched charge, and the resize of the latch comes next. The plan's 0.6 ns
-budget for the decision is missed at ss_cold even on the schematic, and the 7 mV budget for the offset is missed
-everywhere. ``doc/sizing.rst`` explains all three, and they stand in ``signoff/pending``.
+At ss_cold the schematic reads more memory than the extracted cell (0.041 against 0.018 mV). Both lie within the
+row, and we have not looked into the difference.
+
+Every row of the specification that this cell can meet without the trim array is met at every corner. The energy
+row holds with half of it to spare at ff_hot and the own 0.25 pJ budget with 8 fJ. The own 0.9 ns row on the 1 mV
+decision holds with 64 ps to spare at ss_cold. The plan's 0.6 ns budget for the decision is missed at ss_cold on the
+schematic and after extraction, and the 7 mV budget for the offset is missed at every corner; ``doc/sizing.rst``
+explains both, and they stand in ``signoff/pending``.
 
 Layout
 ------
@@ -232,44 +255,50 @@ The buffer's columns run outward from the axis: the ``set`` inverter, the ``sf``
 keeper, each a PMOS above the n-well tie bar with its NMOS across it. The PMOS devices are aligned at their tops and
 the NMOS at their bottoms, so every gate of a row lies at one height. ``outp`` reaches the buffer on the Metal2
 line of the cross-coupled gates, which is turned over to the ``sf`` column just above the latch, because its mirror
-image carries ``outn`` 0.6 um away. The ``out`` and ``outb`` crossover runs lie a micrometre apart in the buffer PMOS
-row.
+image carries ``outn`` 0.6 um away. The ``out`` and ``outb`` crossover runs lie a micrometre apart above the substrate
+ring at the top of the cell, clear of every latch wire. In the buffer PMOS row they gave 0.069 mV of memory at tt
+through their coupling to ``outp`` and ``outn``.
 
-The cell is 16.57 um wide and 25.29 um tall (419.0 um2). The tall, narrow shape leaves room beside the input pair
+The cell is 16.57 um wide and 26.785 um tall (443.8 um2). The tall, narrow shape leaves room beside the input pair
 and the tail, which is where we expect the trim array to go.
 
 Simulation time
 ---------------
 
-The probability rows of later issues will run the cell for 2000 cycles per sample, 123 times in CI. We measured
-T_2000, the time of one such run without the trim array, on the extracted cell at tt with one trrandom source of
-1 mV sigma at ``inp``, held for a whole cycle and changed in the middle of each reset phase, and with ``inp`` centred
-on the balance input that the resolve bench found (-3.41 mV). There is no ``.option interp``.
+The probability rows of later issues run the cell for 2000 cycles per sample, 123 times in CI. T_2000 is the cpu
+time of one such run without the trim array: the extracted cell with one held noise value of 1 mV sigma per cycle
+at ``inp``, changed in a 1 ns ramp in the middle of each reset phase, at the corner's noiseless balance, with the
+settings that ``doc/numerics.rst`` chose (reltol 1e-3, trapezoidal rule, 1 ns steps, the step-control probe and
+the reset breakpoints). There is no ``.option interp``. The run is ``signoff sim signoff/trng.toml t2000 --corner
+tt,ss_cold,ff_hot -j 3 --out build/t2000`` with nothing else on the 8-core machine:
 
 .. list-table::
    :header-rows: 1
 
-   * - Settings
-     - One core (s)
-     - Result
-     - Run
-   * - reltol 1e-3, trap, 50 ps maximum step
-     - 289
-     - 966 ones of 2000, 42 bits opposite to the sign of their input, lag-1 error 0.005
-     - ``signoff sim signoff/trng.toml t2000 --corner tt --at balance=-0.00341 --out build/t2000c_tt``
-   * - the same without the balance input
-     - 284
-     - 1999 ones, because the -3.4 mV systematic offset is more than three times the noise
-     - ``--out build/t2000b_tt``
-   * - reltol 1e-4, no maximum step
-     - more than 1045
-     - stopped by signoff after 20 minutes
-     - ``--out build/t2000_tt``, deck of the previous commit
+   * - Corner
+     - T_2000, one core (s)
+     - Balance (mV)
+     - Ones of 2000
+     - Lag-1 error
+   * - tt
+     - 73.1
+     - -0.101
+     - 1001
+     - 0.010
+   * - ss_cold
+     - 74.8
+     - -0.075
+     - 1002
+     - 0.011
+   * - ff_hot
+     - 73.3
+     - -0.204
+     - 994
+     - 0.009
 
-These runs are of the first layout, with the NOR hold stage. The plan now budgets one prob run at 100 s (target)
-and 150 s (limit) of one core at the worst corner, with the trim array. The sizing study found on the schematic that
-looser settings get bits wrong (a 100 ps maximum step gave 833 of 2000 bits different from a reltol 1e-5, 5 ps
-reference), so the step cannot simply be relaxed, and the resize of the latch takes up the transient settings.
+The worst corner needs 74.8 s against the budget of 90 s before the trim array (finding R1), which leaves 75 s for
+the array within the plan's limit of 150 s. The first layout needed 289 s at tt with a 10 ps step cap and 50
+devices. The numerics bench of the same signoff run read 74.7 s at tt while the rest of the run shared the machine.
 
 .. list-table:: CI time
    :header-rows: 1
@@ -278,17 +307,14 @@ reference), so the step cannot simply be relaxed, and the resize of the latch ta
      - 8 cores
      - 2 cores (``taskset -c 0,1``)
    * - ``signoff run signoff/trng.toml``
-     - 6 min 57 s wall, 46.7 core-minutes
-     - 24 min 32 s wall, 48.1 core-minutes
+     - 4 min 44 s wall, 19.5 core-minutes
+     - 9 min 52 s wall, 16.9 core-minutes
    * - ``.ci/run`` on a clean clone
-     - 14 min 37 s wall, 61.1 core-minutes
+     - CI8_RUN
      - not run
 
-The signoff run on 8 cores is of the merge commit "Merge the output stage ..." with the fault
-``resolve_late_output`` entered, the one under ``taskset -c 0,1`` of the commit "CI time of the output stage", and
-the ``.ci/run`` figure of the commit "Datasheet results of the output stage ...", each with no other simulation on
-the machine. Under ``taskset -c 0,1`` the rows took 1011 s and the faults 460 s. Of the signoff run, the rows took 262 s (three energy runs of about 90 s of one core each, and 40
-Monte Carlo samples of the offset) and the two faults 153 s. The tests take 6 min 39 s, most of it in the three
-slow tests. The first layout's signoff run took 3 min 38 s on 8 cores and 10 min 46 s under ``taskset -c 0,1``. In
-the budget of the plan, F is now about 15 minutes on 8 cores and about 31 minutes on 2 cores (the signoff run plus
-the tests), and T is not known until the prob bench exists.
+The signoff runs are of the commit "Numerics rows and the no-breakpoints fault ..." with ``as_printed`` added to the
+numerics bench, the one on 2 cores while the settings study of ``doc/numerics.rst`` ran on the other six cores.
+On 2 cores the rows took 387 s, of which the numerics bench is one T_2000 run and two short ones, and the
+three faults 205 s; on 8 cores the faults took 104 s. The rows of the probability benches are not in these figures.
+Each of their runs costs about T_2000, so on 2 cores they will set the CI time.

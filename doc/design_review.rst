@@ -27,7 +27,7 @@ First review
        first stage only switches once the latch has decided, because a plain inverter switched halfway while the
        latch regenerated at ff_hot and brought the memory back.
      - Row ``memory`` of ``signoff/trng.toml`` (history bench, every corner, extracted cell). With the output stage
-       of finding L2 it reads 0.041, 0.046 and 0.032 mV at tt, ss_cold and ff_hot in ``signoff run
+       of finding L2 and the resized latch it reads 0.014, 0.018 and 0.005 mV at tt, ss_cold and ff_hot in ``signoff run
        signoff/trng.toml``. The limit is 0.06 mV, a tenth of the hand estimate of sigma, until the noise bench gives
        the reference sigma.
    * - 2
@@ -150,17 +150,17 @@ Findings L3 and L4 belong to the trim study and are entered there.
        spends it, and the own row ``energy_budget`` holds the cell to 0.25 pJ so that the trim array and wiring fit.
        The latch is resized for energy (``doc/sizing.rst``): a 4 / 0.13 um input pair, single-finger devices and no
        dummies.
-     - Energy bench at every corner: L1ENERGY pJ at tt, ss_cold and ff_hot in ``signoff run signoff/trng.toml``,
+     - Energy bench at every corner: 0.165, 0.116 and 0.242 pJ at tt, ss_cold and ff_hot in ``signoff run signoff/trng.toml``,
        against 0.515, 0.365 and 0.726 pJ before the resize. The row and the own budget are met. The hand check of
-       switched capacitance in ``tests/test_energy.py`` reads L1RATIO of the hand value (``doc/hand_checks.rst``).
+       switched capacitance in ``tests/test_energy.py`` reads 1.08 times the hand value (``doc/hand_checks.rst``).
    * - L2
      - The NOR pair flipped ``out`` and ``outb`` in sequence, so the falling output reached 10% of vdd 152 ps after
        the rising one reached 90% (1.105 ns at ss_cold), and the bench's 0.5 ns of grace hid it.
      - high
      - The bench times the later of the two outputs (finding 3). The NOR pair is replaced by an output stage that
        drives each output within two gates of the latch, with a keeper pair (``doc/datasheet.rst``).
-     - Row ``resolve_1mv`` and own row ``resolve_margin`` (0.9 ns): 0.545, 0.891 and 0.459 ns at tt, ss_cold and
-       ff_hot. Fault ``resolve_late_output`` delays the falling ``outb`` by about one gate and must fail
+     - Row ``resolve_1mv`` and own row ``resolve_margin`` (0.9 ns): 0.452, 0.836 and 0.361 ns at tt, ss_cold and
+       ff_hot on the resized cell. Fault ``resolve_late_output`` delays the falling ``outb`` by about one gate and must fail
        ``spec:resolve_1mv``.
    * - L5
      - T_2000 was 289 s of one core. A 10 ps tstep capped the step at 10 ps, and with the cap lifted about 250 Newton
@@ -171,7 +171,8 @@ Findings L3 and L4 belong to the trim study and are entered there.
        (``doc/numerics.rst``).
      - Command bench ``numerics`` with the own rows ``numerics_balance``, ``numerics_repeat``, ``numerics_p`` and
        ``numerics_lag1`` against the stored reference bits, failing on a changed netlist, and the fault
-       ``numerics_no_breakpoints``. T_2000 per corner in ``doc/datasheet.rst``: L5T2000.
+       ``numerics_no_breakpoints``. T_2000 per corner in ``doc/datasheet.rst``: 73.1, 74.8 and 73.3 s of one core at tt,
+       ss_cold and ff_hot.
    * - L6
      - Magic wrote as=0 on two dummies, the kit's subcircuit recomputed their diffusion, and ``q`` carried 0.45 um2
        more than ``p``, most of the -3.4 mV balance offset.
@@ -201,7 +202,8 @@ Findings R3 to R5 belong to the prob bench and the trim controller, and are ente
      - Budget of 100 s (target) and 150 s (limit) with the trim array, at most 90 s before it. Fewer devices (28) and
        the step-control probe of the review, with reset breakpoints added because the probe alone missed check (a)
        on the resized cell.
-     - T_2000 of the resized cell per corner with the chosen settings: R1T2000 (``doc/datasheet.rst``). The whole
+     - T_2000 of the resized cell per corner with the chosen settings: 73.1, 74.8 and 73.3 s at tt, ss_cold
+       and ff_hot, against at most 90 s (``doc/datasheet.rst``). The whole
        ``signoff run`` on 8 cores and under ``taskset -c 0,1`` is in the CI table there.
    * - R2
      - The 152 ps lag of the later output belongs to the NOR hold stage, so no sizing of the latch brings it inside
@@ -210,4 +212,4 @@ Findings R3 to R5 belong to the prob bench and the trim controller, and are ente
      - The output stage of finding L2. Its first stage switches only once the latch has decided, so that the held bit
        does not load the latch through the buffer's gates while the latch is near balance.
      - Resolve bench (rows ``resolve_1mv`` and ``resolve_margin``) and the history bench at every corner (row
-       ``memory``, 0.032 to 0.046 mV against 0.06 mV).
+       ``memory``, 0.005 to 0.018 mV against 0.06 mV on the resized cell).

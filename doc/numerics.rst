@@ -23,9 +23,11 @@ writes ``tests/cases/numerics/reference.txt``: the sha256 of the netlist without
 and the 2000 bits. HEADER and NETLIST are the ``header.spice`` and ``cells.spice`` that ``signoff sim
 signoff/trng.toml numerics --corner tt`` leaves in its run folder, which is the netlist that the bench sees in CI.
 The file belongs to one netlist, so every change of the layout or of the extraction needs a new reference, about
-REFTIME of one core.
+an hour and 42 minutes of one core (6031 s for the 16 chunks and 85 s for the
+bisection), which the chunks share among the cores.
 
-REFRESULT
+The reference of the present netlist (sha256 beginning 6c25e24b) has its balance at -0.10162 mV, p 0.4995 (999
+ones of 2000) and a lag-1 error of 0.0099.
 
 Checks
 ------
@@ -61,7 +63,74 @@ current from the cell, and its charge puts the growing difference between the la
 nodes hide, in front of the error control. The breakpoints are the two corners of each noise ramp, which the
 noiseless runs carry too, from a source that holds zero.
 
-SETTINGSTABLE
+The study ran every candidate on the final netlist with ``python3 study/numerics.py settings HEADER NETLIST drawn
+loose probe_only probe probe_2e-3 probe_free_clock --jobs 6``, six runs side by side on six otherwise idle cores of
+the 8-core machine, and wrote ``tests/cases/numerics/settings.txt`` (regenerate it with ``python3
+study/numerics.py record NETLIST NAME...``). T_2000 is the cpu time of the 2000-cycle run of check (c).
+
+.. list-table:: Settings against the reference (extracted cell, tt)
+   :header-rows: 1
+
+   * - Setting
+     - reltol, tstep, maximum step
+     - (a) balance shift (mV)
+     - (b) wrong bits of 400
+     - (c) bits differing of 2000, p_diff, lag1_diff
+     - T_2000 (s)
+     - Fails
+   * - ``drawn``, the bench as drawn
+     - 1e-3, 10 ps, 50 ps, no probe, no breakpoints
+     - 0.0067
+     - 0
+     - 2, 0.0010, 0.0005
+     - 142
+     - none
+   * - ``loose``
+     - 5e-3, 1 ns, none, no probe, no breakpoints
+     - 0.245
+     - 67
+     - 961, 0.0005, 0.0758
+     - 53
+     - (a), (b), (c)
+   * - ``probe_only``
+     - 1e-3, 1 ns, 1 ns, probe, no breakpoints
+     - 0.129
+     - 100
+     - 0, 0, 0
+     - 78
+     - (a), (b)
+   * - ``probe`` (chosen)
+     - 1e-3, 1 ns, 1 ns, probe and breakpoints
+     - 0.0006
+     - 0
+     - 0, 0, 0
+     - 73
+     - none
+   * - ``probe_2e-3``
+     - 2e-3, 1 ns, 1 ns, probe and breakpoints
+     - not recorded
+     - not recorded
+     - stopped: "timestep too small" at ``xdut.q`` at 655 ns
+     -
+     - (c) not finished
+   * - ``probe_free_clock``
+     - 1e-3, 1 ns, 1 ns, probe and breakpoints, no capacitor on ``clk``
+     - 0.0006
+     - 0
+     - 0, 0, 0
+     - 73
+     - none
+
+``loose`` fails all three checks and ``probe_only`` the first two, and ``tests/test_numerics.py`` keeps both as the
+documented misses of the record: the test reads the record, finds each check failed by at least one setting, and
+holds the chosen one to all three. The bench as drawn fails no check on this cell, where it failed check (c) on the
+first layout, but it needs twice the time. ``probe_only`` matches the reference bit for bit in check (c), because
+that run sits at the reference's balance and its noise of 1 mV sigma carries every bit far past the error of the
+balance, while the noiseless checks (a) and (b) look at the balance itself. Its 100 wrong bits of check (b) are the
+200 cycles below its balance, which alternate. The capacitor on ``clk`` changed nothing here, and it stays because
+the review's runs of the first layout used it. ``probe_2e-3`` did not finish: it stopped with "timestep too small"
+at ``q`` in the 2000-cycle run, and the study records no figure of a setting that stops, so the margin of reltol
+in the chosen settings is less than a factor of 2.
 
 The probe alone was not enough. Without the breakpoints the noiseless balance of the first extraction of the
 resized cell landed 0.15 mV from the reference's, and with a reset-phase grid of breakpoints every 20 ps it landed
@@ -86,4 +155,6 @@ runs it with the probe alone and must fail ``numerics_balance``. The bench ``t20
 CI) runs the same 2000 cycles at the balance of each corner and prints T_2000, the cpu time of the 2000-cycle run
 alone.
 
-T2000TABLE
+T_2000 of the chosen settings at each corner, with ``signoff sim signoff/trng.toml t2000 --corner
+tt,ss_cold,ff_hot -j 3 --out build/t2000`` on the otherwise idle 8-core machine: 73.1, 74.8 and 73.3 s of one core
+at tt, ss_cold and ff_hot (``doc/datasheet.rst``). The budget is 90 s at the worst corner before the trim array.

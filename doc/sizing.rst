@@ -41,9 +41,9 @@ the same time.
      - 6/0.25x2, 6/0.2x2
      - 0.414, 0.606
      - 0.809
-     - MCM2
+     - 17.2, 47.3
      - 1.33
-     - RATIOM2
+     - 36
      - 50
    * - r6
      - 4/0.13, 2/0.13x2
@@ -145,12 +145,15 @@ cross-coupled width count less than these. u1 takes all three. It spends 29% mor
 106 ps at ss_cold, and it is the only candidate whose decision leaves room for the extraction under 0.9 ns, so it
 has the largest margins of the set.
 
-u1 on the extracted cell (``signoff sim signoff/trng.toml resolve energy --corner tt,ss_cold,ff_hot``) reads 0.459,
-0.847 and 0.367 ns for the later output at tt, ss_cold and ff_hot, and 0.168, 0.117 and 0.243 pJ per bit. Its
-balance input without mismatch is -0.128, -0.082 and -0.227 mV from the resolve bench, against 0 on the schematic.
-The offset sigma of the resized latch is larger than the first one's, but so is its noise, and the ratio of the
-largest offset to the noise sigma, which sets the number of trim steps, went from RATIOM2 to 23. The energy is a
-third of the first layout's and meets the own 0.25 pJ budget at ff_hot with 7 fJ to spare.
+u1 on the final extracted cell (``signoff run signoff/trng.toml`` of the commit "Numerics rows and the
+no-breakpoints fault ...", with ``as_printed`` added for the numerics bench) reads 0.452, 0.836 and 0.361 ns for
+the later output at tt, ss_cold and ff_hot, and 0.165, 0.116 and 0.242 pJ per bit. Its balance input without
+mismatch is -0.110, -0.076 and -0.197 mV from the resolve bench, against 0 on the schematic. The offset sigma of the
+resized latch is larger than the first one's, but so is its noise, and the ratio of the largest offset to the noise
+sigma, which sets the number of trim steps, went from 36 to 23 at tt. The extracted cell reads 12.5, 15.97 and
+29.5 mV of offset sigma at ss_cold, tt and ff_hot, with a largest sample of 73.0 mV at ff_hot
+(``doc/datasheet.rst``), so the trim range is set by ff_hot, which the study did not run. The energy is 40% of the first layout's and meets
+the own 0.25 pJ budget at ff_hot with 8 fJ to spare.
 
 Offset of the first sizes
 -------------------------
@@ -292,4 +295,8 @@ its ``out`` run to the ``outn`` run, so the two latch outputs saw different load
 adds nothing only if C(outp, out) + C(outn, outb) equals C(outp, outb) + C(outn, out), and a mirror image alone does
 not give that. The drawn cell draws every ``outp`` and ``outn`` wire in the half cell and has 90 aF of that
 difference left. We expect it to cause most of the rise of the memory from the schematic (0.005 to 0.023 mV) to the
-extracted cell (0.032 to 0.046 mV), but no run has checked that.
+extracted cell (0.032 to 0.046 mV), but no run has checked that. On the resized cell the same runs first lay in the buffer PMOS
+row and gave 0.069 mV at tt. A copy of that extracted netlist without the four capacitors between ``out`` or
+``outb`` and ``outp`` or ``outn`` gave 0.005 mV, and stronger keepers changed nothing, so the wiring carried the
+memory. The runs now cross above the substrate ring, clear of the latch outputs, and the memory reads 0.014, 0.018
+and 0.005 mV at tt, ss_cold and ff_hot (``signoff run signoff/trng.toml``).

@@ -28,6 +28,21 @@ def run_settings(environ=os.environ):
 
 
 @contextmanager
+def command_run(errors=()):
+    """Yields the run folder, vdd, header and netlist of a command bench; an error of the bench's own
+    kinds (errors) or of the environment ends the script with status 1 and no figure."""
+    try:
+        folder, vdd = run_settings()
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; this bench runs as a signoff command")
+        yield folder, vdd, header, netlist
+    except (BenchError, WaveformError, *errors) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+@contextmanager
 def bench_run():
     """Yields the run folder and vdd; any error ends the script with status 1 and no figure."""
     try:

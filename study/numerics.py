@@ -1,7 +1,8 @@
 """Reference bits and the settings study for long transients, run outside CI.
 
     python3 study/numerics.py reference HEADER NETLIST    writes tests/cases/numerics/reference.txt
-    python3 study/numerics.py settings HEADER NETLIST NAME...
+    python3 study/numerics.py settings HEADER NETLIST NAME...   then writes tests/cases/numerics/settings.txt
+    python3 study/numerics.py record NETLIST NAME...            that record again from the settings' result.txt
 
 HEADER and NETLIST are the header.spice and cells.spice that signoff hands to the numerics bench at tt
 (build/signoff/.../spec/numerics/tt/). The reference (reltol 1e-5, 2 ps steps) is split into chunks that
@@ -9,18 +10,25 @@ share the noise values of one 2000-cycle run; each chunk starts a cycle early an
 """
 
 import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from morsel_latch.numerics import (CYCLES, SETTINGS, NumericsError, checksum, compare, find_balance, noise_run,
-                                   noise_values, read_reference, repeat_run, write_reference)
+from morsel_latch.numerics import (CYCLES, SETTINGS, NumericsError, checksum, compare, failed_checks, find_balance,
+                                   noise_run, noise_values, read_reference, repeat_run, write_record,
+                                   write_reference)
 from morsel_latch.waveforms import lag1_error
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = ROOT / "tests/cases/numerics/reference.txt"
+RECORD = ROOT / "tests/cases/numerics/settings.txt"
+RESULT = re.compile(r"(?P<setting>\S+): balance \S+ mV \(shift (?P<shift_mv>\S+)\), wrong bits (?P<wrong_bits>\d+) of \d+, "
+                    r"differing (?P<bits_differing>\d+), p_diff (?P<p_diff>\S+), lag1_diff (?P<lag1_diff>\S+), "
+                    r"T_2000 (?P<t2000_s>\S+) s .*")
+UNFINISHED = re.compile(r"(?P<setting>\S+): did not finish: (?P<unfinished>.+)")
 WORK = ROOT / "build/numerics"
 VDD = 1.2
 
@@ -65,27 +73,53 @@ def settings_study(header, netlist, names, jobs):
             print(line, flush=True)
             return
         figures = compare(bits, reference_bits)
+        failed = failed_checks(abs(balance - reference_balance), wrong, figures["p_diff"], figures["lag1_diff"])
         line = (f"{name}: balance {balance:.5f} mV (shift {abs(balance - reference_balance):.5f}), "
                 f"wrong bits {wrong} of {2 * 200}, differing {figures['bits_differing']}, "
                 f"p_diff {figures['p_diff']:.4f}, lag1_diff {figures['lag1_diff']:.4f}, "
-                f"T_2000 {t_bits:.0f} s (balance {t_balance:.0f} s, repeat {t_repeat:.0f} s)")
+                f"T_2000 {t_bits:.0f} s (balance {t_balance:.0f} s, repeat {t_repeat:.0f} s), "
+                f"fails {' '.join(failed) or 'none'}")
         (folder / "result.txt").write_text(line + "\n")
         print(line, flush=True)
 
     with ThreadPoolExecutor(jobs) as pool:
         list(pool.map(one, names))
+    record(netlist, names)
+
+
+def record(netlist, names):
+    """Writes the record of the study from the result.txt of each setting."""
+    rows = []
+    for name in names:
+        path = WORK / "settings" / name / "result.txt"
+        if not path.is_file():
+            raise SystemExit(f"record: no result for {name} at {path}")
+        line = path.read_text().strip()
+        match = RESULT.fullmatch(line) or UNFINISHED.fullmatch(line)
+        if not match or match["setting"] != name:
+            raise SystemExit(f"record: cannot read {path}: {line!r}")
+        row = match.groupdict()
+        if "unfinished" in row:
+            row["unfinished"] = row["unfinished"].replace(f"{ROOT}/", "")
+        rows.append(row)
+    write_record(RECORD, rows, checksum(netlist), "study/numerics.py from build/numerics/settings/*/result.txt")
+    print(f"written to {RECORD}")
 
 
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=("reference", "settings"))
-    parser.add_argument("header")
-    parser.add_argument("netlist")
-    parser.add_argument("names", nargs="*")
+    parser.add_argument("what", choices=("reference", "settings", "record"))
+    parser.add_argument("files", nargs="+", help="HEADER NETLIST, or NETLIST alone for record, then the settings")
     parser.add_argument("--chunks", type=int, default=16)
     parser.add_argument("--jobs", type=int, default=8)
     args = parser.parse_args(argv)
-    header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
+    if args.what == "record":
+        record(Path(args.files[0]).resolve(), args.files[1:])
+        return
+    if len(args.files) < 2:
+        raise SystemExit(f"{args.what}: give HEADER and NETLIST")
+    header, netlist = Path(args.files[0]).resolve(), Path(args.files[1]).resolve()
+    args.names = args.files[2:]
     if args.what == "reference":
         reference(header, netlist, args.chunks, args.jobs)
     else:

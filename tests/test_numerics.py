@@ -3,9 +3,14 @@ import re
 import numpy as np
 import pytest
 
-from morsel_latch.numerics import (CLOCK_EDGE, CYCLES, LAG1_LIMIT, P_LIMIT, PERIOD, SETTINGS, NumericsError,
-                                   checksum, compare, held_pwl, noise_values, read_reference, stop_time,
+from pathlib import Path
+
+from morsel_latch.numerics import (BALANCE_LIMIT_MV, CHOSEN, CLOCK_EDGE, CYCLES, LAG1_LIMIT, P_LIMIT, PERIOD,
+                                   SETTINGS, NumericsError, checksum, compare, failed_checks, held_pwl,
+                                   noise_values, read_record, read_reference, stop_time, write_record,
                                    write_reference)
+
+CASES = Path(__file__).resolve().parent / "cases" / "numerics"
 
 
 def pwl_points(text):
@@ -108,3 +113,62 @@ def test_settings_as_written_in_the_deck():
     assert chosen.tran("20n") == "tran 1n 20n 0 1n"
     assert SETTINGS["loose"].tran("20n") == "tran 1n 20n"
     assert SETTINGS["reference"].options() == ".option reltol=1e-05 method=trap"
+
+
+@pytest.mark.parametrize("figures, failed", [
+    ((BALANCE_LIMIT_MV, 0, P_LIMIT, LAG1_LIMIT), []),
+    ((BALANCE_LIMIT_MV * 1.01, 0, 0, 0), ["a"]),
+    ((0, 1, 0, 0), ["b"]),
+    ((0, 0, P_LIMIT * 1.01, 0), ["c"]),
+    ((0, 0, 0, LAG1_LIMIT * 1.01), ["c"]),
+    ((1, 3, 0.1, 0.1), ["a", "b", "c"]),
+])
+def test_each_check_fails_just_past_its_limit(figures, failed):
+    assert failed_checks(*figures) == failed
+
+
+def test_record_round_trip(tmp_path):
+    rows = [{"setting": "probe", "shift_mv": 0.0006, "wrong_bits": 0, "bits_differing": 0, "p_diff": 0.0,
+             "lag1_diff": 0.0, "t2000_s": 140.0},
+            {"setting": "probe_2e-3", "unfinished": "ngspice failed (exit 1)"}]
+    path = tmp_path / "settings.txt"
+    write_record(path, rows, "ab12", "a test")
+    sha, read = read_record(path)
+    assert sha == "ab12" and read == rows
+
+
+@pytest.mark.parametrize("body, message", [
+    ("netlist_sha256 ab\nprobe 0.1 0 0 0 0 140\n", "before the header"),
+    ("netlist_sha256 ab\nsetting shift_mv wrong_bits bits_differing p_diff lag1_diff t2000_s\n"
+     "probe 0.1 x 0 0 0 140\n", "cannot read"),
+    ("netlist_sha256 ab\nsetting shift_mv wrong_bits bits_differing p_diff lag1_diff t2000_s\n"
+     "probe 0.1 0 0 nan 0 140\n", "not a number"),
+    ("netlist_sha256 ab\nsetting shift_mv wrong_bits bits_differing p_diff lag1_diff t2000_s\n"
+     "probe 0.1 0 0\n", "cannot read"),
+    ("setting shift_mv wrong_bits bits_differing p_diff lag1_diff t2000_s\nprobe 0.1 0 0 0 0 140\n",
+     "missing"),
+])
+def test_garbled_record_fails(tmp_path, body, message):
+    path = tmp_path / "settings.txt"
+    path.write_text(body)
+    with pytest.raises(NumericsError, match=message):
+        read_record(path)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(NumericsError, match="no settings record"):
+        read_record(tmp_path / "absent.txt")
+
+
+def test_study_keeps_a_failing_setting_for_each_check():
+    """The settings study on the reference's netlist: the chosen settings pass all three checks, and each
+    check has a setting that fails it, kept as a documented miss (doc/numerics.rst)."""
+    sha, rows = read_record(CASES / "settings.txt")
+    reference_sha, _, _ = read_reference(CASES / "reference.txt")
+    assert sha == reference_sha
+    finished = {row["setting"]: row for row in rows if "unfinished" not in row}
+    failed = {name: failed_checks(row["shift_mv"], row["wrong_bits"], row["p_diff"], row["lag1_diff"])
+              for name, row in finished.items()}
+    assert failed[CHOSEN] == []
+    for check in "abc":
+        assert any(check in letters for letters in failed.values()), f"no recorded setting fails check ({check})"
