@@ -310,11 +310,14 @@ devices. The numerics bench of the same signoff run read 74.7 s at tt while the 
      - 4 min 44 s wall, 19.5 core-minutes
      - 9 min 52 s wall, 16.9 core-minutes
    * - ``.ci/run`` on a clean clone
-     - CI8_RUN
+     - 6 min 15 s wall, 19.2 core-minutes
      - not run
 
 The signoff runs are of the commit "Numerics rows and the no-breakpoints fault ..." with ``as_printed`` added to the
 numerics bench, the one on 2 cores while the settings study of ``doc/numerics.rst`` ran on the other six cores.
+The ``.ci/run`` figure is of the commit "Datasheet, numerics and review figures of the resized cell ..." on a clean
+clone, with study runs of the next issue on the machine for its last minute; its tests took 2 min, the trng signoff
+run's rows 156 s and its faults 91 s.
 On 2 cores the rows took 387 s, of which the numerics bench is one T_2000 run and two short ones, and the
 three faults 205 s; on 8 cores the faults took 104 s. The rows of the probability benches are not in these figures.
 Each of their runs costs about T_2000, so on 2 cores they will set the CI time.
