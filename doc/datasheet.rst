@@ -242,7 +242,8 @@ tail, the input pair, the cross-coupled NMOS, the latch PMOS, an n-well tie bar,
 NMOS. Each cross-coupled NMOS has its source straight above the drain of the input device on its side. A
 substrate-tie ring surrounds the cell and an n-well tie ring the two PMOS rows. Metal2 runs vertically and Metal3
 horizontally, and the ports are labelled on Metal2 at the cell edges (``clk``, ``inp``, ``inn`` at the bottom,
-``out``, ``outb`` at the top) and on the rings (``vdd``, ``vss``).
+``out``, ``outb`` at the top) and on the rings (``vdd``, ``vss``). The inner nets ``p``, ``q``, ``outp``, ``outn`` and
+``tail`` carry Metal2 labels in the top cell, so that the noise benches reach them on the extracted cell.
 
 No dummy devices are drawn. Every latch device except the tail is a single finger, and the mirror image gives the
 two devices of each pair the same surroundings, so a dummy would only add a device to every Newton iteration. The

@@ -79,13 +79,20 @@ First review
      - Benches that gate CI use trrandom, held per cycle.
      - The numerics and T_2000 benches hold one noise value per cycle, drawn with a fixed seed and changed in a
        1 ns ramp in the middle of every reset phase (``tests/test_numerics.py`` checks that each cycle sees its own
-       value at its clock edge). The static check and the ideal-comparator lag test are *open* with the noise
-       benches (``noise:sizing``).
+       value at its clock edge). The noise_static bench sizes per-device trrandom sources from .noise and holds
+       them to the static cases within 10% (own row ``noise_static``, every corner), and the fault
+       ``noise_one_sided_as_two_sided`` (sqrt(2) times the amplitude) must fail it. ``tests/test_noise.py``
+       runs a held source into an ideal sign comparator (lag-1 error 0.0066 over 2000 edges) and keeps the
+       trnoise case with the edge halfway between points (0.083, the shared-noise correlation). trnoise did
+       not repeat with the seed in ``study/noise.py repeat`` (``doc/noise.rst``).
    * - 10
      - One static noise point leaves out the kT/C of reset and overstates the noise of devices that are off.
      - medium
      - Two static .noise cases and gated sources in the reference bench.
-     - *Open*: noise benches (``noise:sizing``).
+     - The two static cases are built: clk high at the mid-integration point sizes the tail, the input pair
+       and the cross-coupled devices, and clk low sizes the precharge devices, whose noise is the kT/C of reset
+       (``doc/noise.rst``). The gated sources and the comparison of the reference sigma with the hand
+       calculation are *open* with the reference noise bench, which is not built yet.
 
 Second review
 -------------

@@ -22,12 +22,13 @@ and drops its bit, so the output stage holds the right bit when the first counte
 writes ``tests/cases/numerics/reference.txt``: the sha256 of the netlist without its comment lines, the balance
 and the 2000 bits. HEADER and NETLIST are the ``header.spice`` and ``cells.spice`` that ``signoff sim
 signoff/trng.toml numerics --corner tt`` leaves in its run folder, which is the netlist that the bench sees in CI.
-The file belongs to one netlist, so every change of the layout or of the extraction needs a new reference, about
-an hour and 42 minutes of one core (6031 s for the 16 chunks and 85 s for the
-bisection), which the chunks share among the cores.
+The file belongs to one netlist, so every change of the layout or of the extraction needs a new reference. The
+present one took 2675 s of cpu for its 16 chunks and 40 s for the bisection, six chunks at a time on the 8-core
+machine (10 minutes of wall time). The one before it, of the same cell on a busier machine, took 6031 s and 85 s.
 
-The reference of the present netlist (sha256 beginning 6c25e24b) has its balance at -0.10162 mV, p 0.4995 (999
-ones of 2000) and a lag-1 error of 0.0099.
+The present netlist (sha256 beginning e736e88b) differs from the one before only in the name of the tail net, which
+is now labelled in the layout, and in the order of the capacitors. Its reference has the same balance, -0.10162 mV,
+and the same 2000 bits: p 0.4995 (999 ones) and a lag-1 error of 0.0099.
 
 Checks
 ------
@@ -63,10 +64,12 @@ current from the cell, and its charge puts the growing difference between the la
 nodes hide, in front of the error control. The breakpoints are the two corners of each noise ramp, which the
 noiseless runs carry too, from a source that holds zero.
 
-The study ran every candidate on the final netlist with ``python3 study/numerics.py settings HEADER NETLIST drawn
-loose probe_only probe probe_2e-3 probe_free_clock --jobs 6``, six runs side by side on six otherwise idle cores of
-the 8-core machine, and wrote ``tests/cases/numerics/settings.txt`` (regenerate it with ``python3
-study/numerics.py record NETLIST NAME...``). T_2000 is the cpu time of the 2000-cycle run of check (c).
+The study ran every candidate on the present netlist with ``python3 study/numerics.py settings HEADER NETLIST drawn
+loose probe_only probe probe_2e-3 probe_free_clock --jobs 6``, six runs side by side on an 8-core machine that also
+ran other simulations, and then once more for ``loose`` and ``probe_2e-3``, whose figures the first pass lost because it had
+imported an older installed copy of ``morsel_latch``. ``python3 study/numerics.py record NETLIST NAME...`` wrote
+``tests/cases/numerics/settings.txt`` from the six results. Each setting runs check (a), then (b), then (c), and a
+run that stops ends the setting and fails its check. T_2000 is the cpu time of the 2000-cycle run of check (c).
 
 .. list-table:: Settings against the reference (extracted cell, tt)
    :header-rows: 1
@@ -83,54 +86,56 @@ study/numerics.py record NETLIST NAME...``). T_2000 is the cpu time of the 2000-
      - 0.0067
      - 0
      - 2, 0.0010, 0.0005
-     - 142
+     - 132
      - none
    * - ``loose``
      - 5e-3, 1 ns, none, no probe, no breakpoints
      - 0.245
-     - 67
-     - 961, 0.0005, 0.0758
-     - 53
+     - 64
+     - stopped at 10.5 us: "timestep too small" at ``xdut.q``
+     -
      - (a), (b), (c)
    * - ``probe_only``
      - 1e-3, 1 ns, 1 ns, probe, no breakpoints
      - 0.129
      - 100
      - 0, 0, 0
-     - 78
+     - 69
      - (a), (b)
    * - ``probe`` (chosen)
      - 1e-3, 1 ns, 1 ns, probe and breakpoints
      - 0.0006
      - 0
      - 0, 0, 0
-     - 73
+     - 64
      - none
    * - ``probe_2e-3``
      - 2e-3, 1 ns, 1 ns, probe and breakpoints
-     - not recorded
-     - not recorded
-     - stopped: "timestep too small" at ``xdut.q`` at 655 ns
+     - 0.063
+     - 45
+     - stopped at 655 ns: "timestep too small" at ``xdut.q``
      -
-     - (c) not finished
+     - (a), (b), (c)
    * - ``probe_free_clock``
      - 1e-3, 1 ns, 1 ns, probe and breakpoints, no capacitor on ``clk``
      - 0.0006
      - 0
      - 0, 0, 0
-     - 73
+     - 64
      - none
 
-``loose`` fails all three checks and ``probe_only`` the first two, and ``tests/test_numerics.py`` keeps both as the
-documented misses of the record: the test reads the record, finds each check failed by at least one setting, and
-holds the chosen one to all three. The bench as drawn fails no check on this cell, where it failed check (c) on the
-first layout, but it needs twice the time. ``probe_only`` matches the reference bit for bit in check (c), because
-that run sits at the reference's balance and its noise of 1 mV sigma carries every bit far past the error of the
-balance, while the noiseless checks (a) and (b) look at the balance itself. Its 100 wrong bits of check (b) are the
-200 cycles below its balance, which alternate. The capacitor on ``clk`` changed nothing here, and it stays because
-the review's runs of the first layout used it. ``probe_2e-3`` did not finish: it stopped with "timestep too small"
-at ``q`` in the 2000-cycle run, and the study records no figure of a setting that stops, so the margin of reltol
-in the chosen settings is less than a factor of 2.
+``loose`` and ``probe_2e-3`` fail all three checks and ``probe_only`` the first two, and ``tests/test_numerics.py``
+keeps them as the documented misses of the record: the test reads the record, finds each check failed by at least
+one setting, and holds the chosen one to all three. On the netlist before this one, whose capacitors came in another
+order, ``loose`` finished its 2000 cycles with 961 bits different from the reference and a lag-1 difference of 0.076,
+so which of its runs stops depends on details as small as the order of the elements. The bench as drawn fails no
+check on this cell, where it failed check (c) on the first layout, but it needs twice the time. ``probe_only``
+matches the reference bit for bit in check (c), because that run sits at the reference's balance and its noise of
+1 mV sigma carries every bit far past the error of the balance, while the noiseless checks (a) and (b) look at the
+balance itself. Its 100 wrong bits of check (b) are the 200 cycles below its balance, which alternate. The capacitor
+on ``clk`` changed nothing here, and it stays because the review's runs of the first layout used it. Doubling reltol
+to 2e-3 moved the balance by 0.063 mV and stopped the 2000-cycle run, so the chosen reltol has less than a factor of
+2 in hand.
 
 The probe alone was not enough. Without the breakpoints the noiseless balance of the first extraction of the
 resized cell landed 0.15 mV from the reference's, and with a reset-phase grid of breakpoints every 20 ps it landed

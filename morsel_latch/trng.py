@@ -227,6 +227,8 @@ class Builder:
         top.via1(drain.x, centre(drain))
         top.m2(drain.x, centre(drain), centre(source))
         top.via1(source.x, centre(source))
+        # labelled, so that the noise benches reach the tail on the extracted cell (doc/noise.rst)
+        self.label("tail", tech.METAL2, drain.x, snap((centre(drain) + centre(source)) / 2))
 
         # clk from the tail gate to both sides
         top.m1h(y_clk, x_clk_side, -x_clk_side)

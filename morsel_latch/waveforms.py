@@ -10,8 +10,9 @@ class WaveformError(ValueError):
     pass
 
 
-def read_wrdata(path):
-    """A wrdata file written with wr_singlescale and wr_vecnames, as named columns."""
+def read_wrdata(path, scale="time"):
+    """A wrdata file written with wr_singlescale and wr_vecnames, as named columns; the first column is
+    the scale (time, or frequency for a .noise run) and must increase."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"no waveform file {path}")
@@ -19,8 +20,8 @@ def read_wrdata(path):
     if len(lines) < 3:
         raise WaveformError(f"{path}: too few lines for a waveform")
     names = lines[0]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise WaveformError(f"{path}: the first line must name the columns, starting with time")
+    if names[0] != scale or len(set(names)) != len(names):
+        raise WaveformError(f"{path}: the first line must name the columns, starting with {scale}")
     rows = []
     for number, words in enumerate(lines[1:], start=2):
         if len(words) != len(names):
@@ -36,10 +37,10 @@ def read_wrdata(path):
     step = np.diff(data[:, 0])
     if np.any(step < 0):
         row = int(np.nonzero(step < 0)[0][0]) + 3
-        raise WaveformError(f"{path}:{row}: time goes back")
+        raise WaveformError(f"{path}:{row}: {scale} goes back")
     data = data[np.concatenate(([True], step > 0))]
     if len(data) < 2:
-        raise WaveformError(f"{path}: too few time points for a waveform")
+        raise WaveformError(f"{path}: too few {scale} points for a waveform")
     return {name: data[:, i] for i, name in enumerate(names)}
 
 

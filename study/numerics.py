@@ -2,7 +2,7 @@
 
     python3 study/numerics.py reference HEADER NETLIST    writes tests/cases/numerics/reference.txt
     python3 study/numerics.py settings HEADER NETLIST NAME...   then writes tests/cases/numerics/settings.txt
-    python3 study/numerics.py record NETLIST NAME...            that record again from the settings' result.txt
+    python3 study/numerics.py record NETLIST NAME...            that record again from the settings' result.json
 
 HEADER and NETLIST are the header.spice and cells.spice that signoff hands to the numerics bench at tt
 (build/signoff/.../spec/numerics/tt/). The reference (reltol 1e-5, 2 ps steps) is split into chunks that
@@ -10,7 +10,7 @@ share the noise values of one 2000-cycle run; each chunk starts a cycle early an
 """
 
 import argparse
-import re
+import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,10 +25,6 @@ from morsel_latch.waveforms import lag1_error
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = ROOT / "tests/cases/numerics/reference.txt"
 RECORD = ROOT / "tests/cases/numerics/settings.txt"
-RESULT = re.compile(r"(?P<setting>\S+): balance \S+ mV \(shift (?P<shift_mv>\S+)\), wrong bits (?P<wrong_bits>\d+) of \d+, "
-                    r"differing (?P<bits_differing>\d+), p_diff (?P<p_diff>\S+), lag1_diff (?P<lag1_diff>\S+), "
-                    r"T_2000 (?P<t2000_s>\S+) s .*")
-UNFINISHED = re.compile(r"(?P<setting>\S+): did not finish: (?P<unfinished>.+)")
 WORK = ROOT / "build/numerics"
 VDD = 1.2
 
@@ -60,27 +56,25 @@ def settings_study(header, netlist, names, jobs):
         raise SystemExit("the netlist is not the one of the reference bits")
 
     def one(name):
+        """Each stage that finishes gives its figures; the first that stops ends the setting's runs."""
         settings = SETTINGS[name]
         folder = WORK / "settings" / name
+        row = {"setting": name}
         try:
-            balance, t_balance = find_balance(folder, header, netlist, settings)
-            wrong, t_repeat = repeat_run(folder, header, netlist, settings, balance, VDD)
-            bits, t_bits = noise_run(folder, header, netlist, settings, reference_balance, noise_values(), VDD)
+            balance, _ = find_balance(folder, header, netlist, settings)
+            row["shift_mv"] = round(abs(balance - reference_balance), 5)
+            wrong, _ = repeat_run(folder, header, netlist, settings, balance, VDD)
+            row["wrong_bits"] = wrong
+            bits, seconds = noise_run(folder, header, netlist, settings, reference_balance, noise_values(), VDD)
+            figures = compare(bits, reference_bits)
+            row.update(bits_differing=figures["bits_differing"], p_diff=round(figures["p_diff"], 4),
+                       lag1_diff=round(figures["lag1_diff"], 4), t2000_s=round(seconds))
         except NumericsError as error:
-            line = f"{name}: did not finish: {error}"
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / "result.txt").write_text(line + "\n")
-            print(line, flush=True)
-            return
-        figures = compare(bits, reference_bits)
-        failed = failed_checks(abs(balance - reference_balance), wrong, figures["p_diff"], figures["lag1_diff"])
-        line = (f"{name}: balance {balance:.5f} mV (shift {abs(balance - reference_balance):.5f}), "
-                f"wrong bits {wrong} of {2 * 200}, differing {figures['bits_differing']}, "
-                f"p_diff {figures['p_diff']:.4f}, lag1_diff {figures['lag1_diff']:.4f}, "
-                f"T_2000 {t_bits:.0f} s (balance {t_balance:.0f} s, repeat {t_repeat:.0f} s), "
-                f"fails {' '.join(failed) or 'none'}")
-        (folder / "result.txt").write_text(line + "\n")
-        print(line, flush=True)
+            row["note"] = f"did not finish: {error}".replace(f"{ROOT}/", "")
+        failed = failed_checks(row.get("shift_mv"), row.get("wrong_bits"), row.get("p_diff"), row.get("lag1_diff"))
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "result.json").write_text(json.dumps(row) + "\n")
+        print(f"{name}: {row}, fails {' '.join(failed) or 'none'}", flush=True)
 
     with ThreadPoolExecutor(jobs) as pool:
         list(pool.map(one, names))
@@ -88,21 +82,20 @@ def settings_study(header, netlist, names, jobs):
 
 
 def record(netlist, names):
-    """Writes the record of the study from the result.txt of each setting."""
+    """Writes the record of the study from the result.json of each setting."""
     rows = []
     for name in names:
-        path = WORK / "settings" / name / "result.txt"
+        path = WORK / "settings" / name / "result.json"
         if not path.is_file():
             raise SystemExit(f"record: no result for {name} at {path}")
-        line = path.read_text().strip()
-        match = RESULT.fullmatch(line) or UNFINISHED.fullmatch(line)
-        if not match or match["setting"] != name:
-            raise SystemExit(f"record: cannot read {path}: {line!r}")
-        row = match.groupdict()
-        if "unfinished" in row:
-            row["unfinished"] = row["unfinished"].replace(f"{ROOT}/", "")
+        try:
+            row = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise SystemExit(f"record: cannot read {path}: {error}") from None
+        if row.get("setting") != name:
+            raise SystemExit(f"record: {path} is not the result of {name}")
         rows.append(row)
-    write_record(RECORD, rows, checksum(netlist), "study/numerics.py from build/numerics/settings/*/result.txt")
+    write_record(RECORD, rows, checksum(netlist), "study/numerics.py from build/numerics/settings/*/result.json")
     print(f"written to {RECORD}")
 
 

@@ -130,21 +130,25 @@ def test_each_check_fails_just_past_its_limit(figures, failed):
 def test_record_round_trip(tmp_path):
     rows = [{"setting": "probe", "shift_mv": 0.0006, "wrong_bits": 0, "bits_differing": 0, "p_diff": 0.0,
              "lag1_diff": 0.0, "t2000_s": 140.0},
-            {"setting": "probe_2e-3", "unfinished": "ngspice failed (exit 1)"}]
+            {"setting": "loose", "shift_mv": 0.245, "wrong_bits": 67, "bits_differing": None, "p_diff": None,
+             "lag1_diff": None, "t2000_s": None, "note": "did not finish: timestep too small"}]
     path = tmp_path / "settings.txt"
     write_record(path, rows, "ab12", "a test")
     sha, read = read_record(path)
     assert sha == "ab12" and read == rows
 
 
+HEADER = "netlist_sha256 ab\nsetting shift_mv wrong_bits bits_differing p_diff lag1_diff t2000_s\n"
+
+
 @pytest.mark.parametrize("body, message", [
     ("netlist_sha256 ab\nprobe 0.1 0 0 0 0 140\n", "before the header"),
-    ("netlist_sha256 ab\nsetting shift_mv wrong_bits bits_differing p_diff lag1_diff t2000_s\n"
-     "probe 0.1 x 0 0 0 140\n", "cannot read"),
-    ("netlist_sha256 ab\nsetting shift_mv wrong_bits bits_differing p_diff lag1_diff t2000_s\n"
-     "probe 0.1 0 0 nan 0 140\n", "not a number"),
-    ("netlist_sha256 ab\nsetting shift_mv wrong_bits bits_differing p_diff lag1_diff t2000_s\n"
-     "probe 0.1 0 0\n", "cannot read"),
+    (HEADER + "probe 0.1 x 0 0 0 140\n", "cannot read"),
+    (HEADER + "probe 0.1 0 0 nan 0 140\n", "not a number"),
+    (HEADER + "probe 0.1 0 0\n", "cannot read"),
+    (HEADER + "probe 0.1 0 - - - -\n", "gives no reason"),
+    (HEADER + "probe - - - - - -\nnote probe stopped\n", "no figure at all"),
+    (HEADER + "note probe stopped\nprobe 0.1 0 - - - -\n", "no row above it"),
     ("setting shift_mv wrong_bits bits_differing p_diff lag1_diff t2000_s\nprobe 0.1 0 0 0 0 140\n",
      "missing"),
 ])
@@ -160,15 +164,21 @@ def test_missing_record_fails(tmp_path):
         read_record(tmp_path / "absent.txt")
 
 
+def test_a_run_that_did_not_finish_fails_its_check():
+    assert failed_checks(None, 0, 0, 0) == ["a"]
+    assert failed_checks(0, None, 0, 0) == ["b"]
+    assert failed_checks(0, 0, None, None) == ["c"]
+
+
 def test_study_keeps_a_failing_setting_for_each_check():
     """The settings study on the reference's netlist: the chosen settings pass all three checks, and each
-    check has a setting that fails it, kept as a documented miss (doc/numerics.rst)."""
+    check has a setting that fails it, kept as a documented miss (doc/numerics.rst). A setting whose run
+    stopped fails the check of that run."""
     sha, rows = read_record(CASES / "settings.txt")
     reference_sha, _, _ = read_reference(CASES / "reference.txt")
     assert sha == reference_sha
-    finished = {row["setting"]: row for row in rows if "unfinished" not in row}
-    failed = {name: failed_checks(row["shift_mv"], row["wrong_bits"], row["p_diff"], row["lag1_diff"])
-              for name, row in finished.items()}
+    failed = {row["setting"]: failed_checks(row["shift_mv"], row["wrong_bits"], row["p_diff"], row["lag1_diff"])
+              for row in rows}
     assert failed[CHOSEN] == []
     for check in "abc":
         assert any(check in letters for letters in failed.values()), f"no recorded setting fails check ({check})"

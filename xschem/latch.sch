@@ -13,6 +13,7 @@ C {devices/iopin.sym} -600 -250 0 0 {name=p6 lab=p}
 C {devices/iopin.sym} -600 -220 0 0 {name=p7 lab=q}
 C {devices/iopin.sym} -600 -190 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -600 -160 0 0 {name=p9 lab=vss}
+C {devices/iopin.sym} -600 -130 0 0 {name=p10 lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=Min_p
 l=0.13u
 w=4u

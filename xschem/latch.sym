@@ -22,6 +22,9 @@ T {inp} -95 -36 0 0 0.2 0.2 {}
 L 7 -120 -10 -100 -10 {}
 B 5 -122.5 -12.5 -117.5 -7.5 {name=inn dir=in}
 T {inn} -95 -16 0 0 0.2 0.2 {}
+L 7 -120 10 -100 10 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=tail dir=inout}
+T {tail} -95 4 0 0 0.2 0.2 {}
 L 7 100 -50 120 -50 {}
 B 5 117.5 -52.5 122.5 -47.5 {name=outp dir=out}
 T {outp} 95 -56 0 1 0.2 0.2 {}

@@ -18,6 +18,8 @@ N -320 -30 -360 -30 {lab=inp}
 C {devices/lab_pin.sym} -360 -30 0 0 {name=l9 sig_type=std_logic lab=inp}
 N -320 -10 -360 -10 {lab=inn}
 C {devices/lab_pin.sym} -360 -10 0 0 {name=l10 sig_type=std_logic lab=inn}
+N -320 10 -360 10 {lab=tail}
+C {devices/lab_pin.sym} -360 10 0 0 {name=l30 sig_type=std_logic lab=tail}
 N -80 -50 -40 -50 {lab=outp}
 C {devices/lab_pin.sym} -40 -50 2 0 {name=l11 sig_type=std_logic lab=outp}
 N -80 -30 -40 -30 {lab=outn}

@@ -1,0 +1,204 @@
+Noise sources for transient benches
+===================================
+
+ngspice devices make no noise in a transient, so a bench without sources returns what the offset or the
+numerical error decides. Each latch device therefore gets a current source from drain to source whose amplitude
+comes from the device's own drain current density in a static .noise case. ``morsel_latch.noise`` does the sizing,
+and the command bench ``noise_static`` (``benches/noise_static.py``) runs it at every corner on the extracted cell
+and holds the sources to the static cases.
+
+Static cases
+------------
+
+One noiseless clock edge with both inputs at vdd gives the two operating points. ``reset`` is read 50 ps before the
+rising clock: ``p``, ``q``, ``outp`` and ``outn`` at vdd, the tail at about vdd less a threshold. ``eval`` is read
+where ``p`` and ``q`` have fallen to half of vdd, about 32 ps after the clock edge at tt. The two halves are held at
+their mean.
+
+.. list-table:: Operating points of the extracted cell (V)
+   :header-rows: 1
+
+   * - Case
+     - Corner
+     - ``p``, ``q``
+     - ``outp``, ``outn``
+     - ``tail``
+   * - reset
+     - tt, ss_cold, ff_hot
+     - 1.200, 1.080, 1.320
+     - 1.200, 1.080, 1.320
+     - 1.065, 0.932, 1.166
+   * - eval
+     - tt, ss_cold, ff_hot
+     - 0.598, 0.523, 0.620
+     - 1.109, 1.007, 1.182
+     - 0.272, 0.198, 0.352
+
+``eval`` sizes the tail, the input pair and the cross-coupled devices, and ``reset`` the four precharge devices.
+Each device is put alone in a deck with its four terminals held by ideal sources at the case's voltages, and its
+drain current density is read through a unit transresistance on the drain source over 1 kHz to 1 THz. The density is
+fitted as S(f) = W + K/f between 1 kHz and 20 GHz, each point weighted by its own size, neither part negative. A
+device whose W is below a thousandth of the largest in its case is off in that case (the cross-coupled PMOS in
+``eval``, 5 orders below) and gets no source. The fit of every other device must follow each point of the band
+within 25%.
+
+The source of a device is a held sequence of standard deviation NA and period NT. Its one-sided density at low
+frequency is 2 NA^2 NT, so NA = sqrt(W / (2 NT)). NT is 5 ps, a third of the smallest time constant that any of
+our estimates gives for the regeneration (17 ps by hand at tt, 32 ps from the simulated resolve time,
+``doc/hand_checks.rst``). The sources are placed from the bench by hierarchical names (``xdut.p``), so the extracted
+netlist is not edited. The inner nets are labelled in the layout's top cell, ``tail`` among them, and the schematic
+brings ``tail`` up to the top cell, so both views name the nets alike.
+
+Sizing at each corner
+---------------------
+
+The fits of ``signoff sim signoff/trng.toml noise_static --corner tt,ss_cold,ff_hot -j 2 --out build/nstat``, as the bench
+prints them. W in A^2/Hz, the 1/f corner
+K/W in MHz, NA in uA. The two devices of each mirrored pair read alike and share a row, as do the tail's two fingers.
+
+.. list-table:: Drain current density and source per device (W in A^2/Hz, 1/f corner in MHz, NA in uA)
+   :header-rows: 1
+
+   * - Device
+     - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - input device (``nmos inp p-tail``, ``nmos inn q-tail``)
+     - eval
+     - 4.48e-23, 25.8, NA 2.117
+     - 2.46e-23, 24.7, NA 1.568
+     - 6.92e-23, 16.3, NA 2.630
+   * - tail, each finger (``nmos clk tail-vss``)
+     - eval
+     - 4.14e-23, 18.3, NA 2.036
+     - 2.58e-23, 13.2, NA 1.606
+     - 5.38e-23, 19.5, NA 2.319
+   * - cross-coupled NMOS (``nmos outn outp-q``, ``nmos outp outn-p``)
+     - eval
+     - 4.48e-24, 5.3, NA 0.670
+     - 8.7e-25, 1.1, NA 0.295
+     - 1.09e-23, 10.2, NA 1.045
+   * - cross-coupled PMOS (``pmos outn outp-vdd``, ``pmos outp outn-vdd``)
+     - eval
+     - 3.1e-28, off
+     - 1.3e-31, off
+     - 1.68e-25, 0.30, NA 0.129
+   * - precharge (``pmos clk p-vdd`` and the three others)
+     - reset
+     - 5.47e-24, none, NA 0.740
+     - 3.28e-24, none, NA 0.573
+     - 9.18e-24, none, NA 0.958
+
+The kit's PMOS model card sets the thermal noise factor ``fnto`` to 1.85 (the NMOS card 1.0), so a precharge device
+at zero drain-source voltage makes 1.85 times 4 kT gds0, and the kT/C that reset leaves on a node reads 1.85 kT/C
+in .noise and in our transients alike. ``tests/test_noise.py`` compares NA of the precharge device at tt with
+sqrt(fnto 2 kT gds0 / NT), gds0 from a dc run at ±1 mV: the two agree within 2%.
+
+The 1/f corners of the tail and the input pair lie at 18 to 26 MHz at tt, so over the 100 MHz clock the 1/f part is
+far from negligible. The white sources leave it out, and the production source will carry it as held sources at
+octave-spaced periods. The sizing prints K for that.
+
+Static check
+------------
+
+Each static case runs twice on the extracted cell: as .noise, and as a transient with the sized trrandom sources of
+its devices. In ``eval`` each inner node is held through a noiseless 2 kOhm resistor from a source that puts it
+exactly at its operating point: an ideal hold finds the current that each node needs (the input pair alone draws
+0.54 mA from ``p``), and the source behind the resistor adds that current times 2 kOhm. Without that correction the
+operating point moved by half a volt and the check read 0.78 at ``p`` - ``q``. 2 kOhm keeps the cross-coupled pair
+stable and gives the held nodes a bandwidth of a few GHz, near that of the regeneration. ``reset`` needs no hold,
+since the precharge devices hold the nodes.
+
+The outputs are ``p`` - ``q`` and ``outp`` - ``outn`` in ``eval``, and ``p``, ``q``, ``outp`` and ``outn`` in
+``reset``. The transient runs 32000 held periods (160 ns) with a 2.5 ps step cap and reltol 1e-6, and its density
+is a Welch estimate over 8.2 ns segments. Both sides are compared as rms between 0.5 and 20 GHz: the .noise density
+is weighted by the shape of the held source, sinc^2(pi f NT), and integrated over the band. The band starts above the
+1/f corners, which the white sources leave out, and ends where the induced gate noise of the cross-coupled NMOS,
+which rises with f^2 and which a drain-source source does not carry, would count. The bench prints the ratio of each
+output and, as ``rms_error_pct``, the largest |ratio - 1| in percent, which the own row ``noise_static`` holds to
+10% at every corner.
+
+.. list-table:: rms ratio, transient over .noise, 0.5 to 20 GHz (``build/nstat``)
+   :header-rows: 1
+
+   * - Case, output
+     - tt
+     - ss_cold
+     - ff_hot
+   * - eval, ``p`` - ``q``
+     - 0.999
+     - 0.995
+     - 1.003
+   * - eval, ``outp`` - ``outn``
+     - 0.960
+     - 0.962
+     - 0.933
+   * - reset, ``p``
+     - 0.986
+     - 0.982
+     - 0.990
+   * - reset, ``q``
+     - 0.986
+     - 0.978
+     - 0.991
+   * - reset, ``outp``
+     - 0.964
+     - 0.956
+     - 0.968
+   * - reset, ``outn``
+     - 0.978
+     - 0.976
+     - 0.978
+   * - ``rms_error_pct``
+     - 3.97
+     - 4.44
+     - 6.69
+
+Every output reads low, by 0 to 7%. The cross-coupled pair's gate current noise, in the band, and the Welch
+estimate of 160 ns of one draw of the sources share that. The worst output is ``outp`` - ``outn`` at ff_hot, 3.3%
+inside the row.
+
+The fault ``noise_one_sided_as_two_sided`` takes the one-sided density as two-sided, NA = sqrt(W / NT), and must fail
+the row; it reads FAULTFIGURE.
+
+The band, the length and the step came from runs of ``morsel_latch.noise`` at tt with other settings, outside the
+repository's studies: with 80 ns of transient the worst output read 0.91 at ff_hot and 0.92 at tt with the seed of
+the signoff header, and 0.98 with another seed, while 320 ns gave 0.979 and 0.965 for ``outp`` - ``outn`` with the
+two seeds. About 3% of that output is noise that the sources do not carry, and at 80 ns the draw of the sources
+spread the ratio by about as much again. We chose 160 ns with the step cap raised from 1 to 2.5 ps, which costs
+about what 80 ns at 1 ps did. The holds at 0.3 kOhm, 1 kOhm and 2 kOhm read 0.82, 0.95 and 0.96 at ``outp`` -
+``outn`` over the whole band, so the gate noise shows most where the nodes are fast.
+
+trnoise and trrandom
+--------------------
+
+trnoise draws a value at every NT and interpolates linearly between them, so a sample between two points is the mean
+of two neighbours. ``tests/test_noise.py`` puts one new value every clock period into an ideal sign comparator
+whose edges fall halfway through each period: the held trrandom source gives a lag-1 error of 0.0066 over 2000
+edges, and the trnoise source 0.083, which is arcsin(1/2) / (2 pi), the correlation of neighbours that share half
+their noise (design review finding 9).
+
+trnoise also does not repeat with the seed in this ngspice. ``python3 study/noise.py repeat HEADER NETLIST 1.2`` runs
+the static check at tt four times on the same decks and the same ``.option seed``, with the ``header.spice`` and
+``cells.spice`` of ``build/nstat`` at tt. The two trrandom runs gave the same six ratios to the last digit (0.999,
+0.960, 0.986, 0.986, 0.964, 0.978); the two trnoise runs did not (0.986, 0.992, 0.966, 0.992, 0.980, 1.004 and 1.004,
+0.952, 0.997, 0.983, 0.983, 0.988). Every bench that
+gates CI therefore uses trrandom. trnoise stays in the reference study, sized the same way.
+
+What the sources leave out
+--------------------------
+
+- The 1/f part of each device, below the band of the check (see above).
+- Gate current noise, which the kit's model carries for every device and which grows with f^2. At 10 GHz it is 6%
+  of the drain noise of the cross-coupled NMOS in power, and at 30 GHz half.
+- The correlation between the gate and drain noise of one device.
+- Conduction: the sources are stationary, so a device that is off in a phase still injects. The reference noise bench
+  gates each latch device's source by its conduction; it is not built yet.
+
+Noise-proof test
+----------------
+
+``tests/test_noise.py`` (slow) runs the extracted cell at tt for 20 cycles 0.05 mV above the noiseless balance. With
+no source every bit is a 1; with every sized source on, of both cases, the bits vary. The step is capped at NT in
+the noisy run.

@@ -43,4 +43,6 @@ configurations.
 `study/` holds the scripts of studies that run outside CI: the resize of the latch (`study/resize.py`, with the
 hand noise estimate in `study/noise_hand.py`, `doc/sizing.rst`) and the reference run and settings study of the long
 transients (`study/numerics.py`, `doc/numerics.rst`). `study/numerics.py reference` regenerates
-`tests/cases/numerics/reference.txt`, which the numerics bench needs whenever the extracted netlist changes.
+`tests/cases/numerics/reference.txt`, which the numerics bench needs whenever the extracted netlist changes. `study/noise.py`
+runs the static check of the noise sources with trnoise and trrandom side by side and with other transient lengths
+(`doc/noise.rst`).
