@@ -322,3 +322,7 @@ run's rows 156 s and its faults 91 s.
 On 2 cores the rows took 387 s, of which the numerics bench is one T_2000 run and two short ones, and the
 three faults 205 s; on 8 cores the faults took 104 s. The rows of the probability benches are not in these figures.
 Each of their runs costs about T_2000, so on 2 cores they will set the CI time.
+
+The noise_static bench came afterwards. With it, ``signoff run signoff/trng.toml`` of the commit "Per-device noise
+sources sized from two static .noise cases ..." took 7 min 50 s wall and 30 core-minutes on 8 cores; the bench
+takes about 150 s of one core per corner, and its fault runs it again at every corner.

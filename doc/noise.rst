@@ -53,8 +53,7 @@ Sizing at each corner
 ---------------------
 
 The fits of ``signoff sim signoff/trng.toml noise_static --corner tt,ss_cold,ff_hot -j 2 --out build/nstat``, as the bench
-prints them. W in A^2/Hz, the 1/f corner
-K/W in MHz, NA in uA. The two devices of each mirrored pair read alike and share a row, as do the tail's two fingers.
+prints them: W in A^2/Hz, the 1/f corner K/W in MHz, NA in uA. The two devices of each mirrored pair read alike and share a row, as do the tail's two fingers.
 
 .. list-table:: Drain current density and source per device (W in A^2/Hz, 1/f corner in MHz, NA in uA)
    :header-rows: 1
@@ -160,7 +159,8 @@ estimate of 160 ns of one draw of the sources share that. The worst output is ``
 inside the row.
 
 The fault ``noise_one_sided_as_two_sided`` takes the one-sided density as two-sided, NA = sqrt(W / NT), and must fail
-the row; it reads FAULTFIGURE.
+the row; in ``signoff run signoff/trng.toml`` of the commit that brought in the bench it read 41.9, 40.7 and 41.3%
+at tt, ss_cold and ff_hot, and the row itself 3.97, 4.44 and 6.69%.
 
 The band, the length and the step came from runs of ``morsel_latch.noise`` at tt with other settings, outside the
 repository's studies: with 80 ns of transient the worst output read 0.91 at ff_hot and 0.92 at tt with the seed of

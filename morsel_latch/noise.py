@@ -537,3 +537,103 @@ def proof_run(folder, header, netlist, vdd, sizings, balance_mv, offset_mv, cycl
         return bits_of(Path(folder) / f"{name}.txt", vdd, cycles)
     except WaveformError as error:
         raise NoiseError(str(error)) from None
+
+
+# ----------------------------------------------------------------------------- reference bench
+
+# the sources of the reference bench act in a window around each rising clock edge: from the end of
+# reset, where the precharge leaves its kT/C, through the integration and the start of regeneration
+WINDOW = (-0.2e-9, 0.8e-9)
+WAYS = ("stationary", "gated", "gated_reset")
+# a device conducts when its gate overdrive passes this threshold, smoothed over VS (doc/noise.rst)
+VT = 0.35
+VS = 0.05
+
+
+def window_pwl(values, edges, held=NT):
+    """A pwl source that holds values[i][j] for the j-th period `held` of the window around edges[i],
+    and is zero outside the windows."""
+    points = [(0.0, 0.0)]
+    step = 0.1e-12
+    for edge, row in zip(edges, values):
+        start = edge + WINDOW[0]
+        points.append((start - step, 0.0))
+        for index, value in enumerate(row):
+            points.append((start + index * held, value))
+            points.append((start + (index + 1) * held - step, value))
+        points.append((start + len(row) * held, 0.0))
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise NoiseError("the windows of the noise sources overlap")
+    return "pwl(" + " ".join(f"{time:.7e} {value:.5e}" for time, value in points) + ")"
+
+
+def conduction(device):
+    """A B-source factor near 1 while the device conducts and near 0 while it is off."""
+    drain, gate, source, _ = (f"v({node(net)})" for net in device.nets)
+    if device.kind == "nmos":
+        overdrive = f"{gate}-min({drain},{source})"
+    else:
+        overdrive = f"max({drain},{source})-{gate}"
+    return f"0.5*(1+tanh(({overdrive}-{VT})/{VS}))"
+
+
+def reference_sources(sizings, way, edges, generator, held=NT):
+    """Source lines of the reference bench: pwl noise in the windows, plain (stationary) or multiplied by
+    each device's conduction (gated), with the precharge devices only in gated_reset."""
+    if way not in WAYS:
+        raise NoiseError(f"no reference way {way!r}; the ways are {', '.join(WAYS)}")
+    count = int(round((WINDOW[1] - WINDOW[0]) / held))
+    lines = []
+    for item in sizings:
+        if item.off or (way == "gated" and item.case == "reset"):
+            continue
+        values = generator.normal(0.0, item.sigma, (len(edges), count))
+        drain, _, source, _ = item.device.nets
+        tag = re.sub(r"\W", "_", item.device.path.removeprefix("xdut."))
+        if way == "stationary":
+            lines.append(f"Inz_{tag} {node(drain)} {node(source)} {window_pwl(values, edges, held)}")
+        else:
+            lines.append(f"Vnz_{tag} nz_{tag} 0 {window_pwl(values, edges, held)}")
+            lines.append(f"Bnz_{tag} {node(drain)} {node(source)} I = v(nz_{tag})*{conduction(item.device)}")
+    return lines
+
+
+def offset_pattern(offsets_mv, cycles):
+    """Offsets for cycles that step through offsets_mv in turn, so that a drift meets each alike."""
+    offsets = np.asarray(offsets_mv, float)
+    return offsets[np.arange(cycles) % len(offsets)]
+
+
+def count_ones(bits, pattern):
+    """Ones and trials at each distinct offset of the pattern."""
+    bits, pattern = np.asarray(bits), np.asarray(pattern)
+    if bits.shape != pattern.shape:
+        raise NoiseError(f"{len(bits)} bits for a pattern of {len(pattern)} cycles")
+    offsets = np.unique(pattern)
+    ones = np.array([int(bits[pattern == value].sum()) for value in offsets])
+    trials = np.array([int(np.sum(pattern == value)) for value in offsets])
+    return offsets, ones, trials
+
+
+def reference_run(folder, header, netlist, vdd, sizings, way, balance_mv, offsets_mv, cycles, seed):
+    """Cycles at balance + the offset pattern with the reference sources of one way; returns the
+    offsets, the bits and the cpu seconds. One warm-up cycle runs first and its bit is dropped."""
+    from .numerics import CHOSEN, CLOCK_EDGE, PERIOD, SETTINGS, bench, bits_of, held_pwl, stop_time
+    header, netlist = _existing(header), _existing(netlist)
+    settings = SETTINGS[CHOSEN]
+    pattern = offset_pattern(offsets_mv, cycles)
+    values = np.concatenate(([pattern[0]], pattern)) * 1e-3
+    edges = CLOCK_EDGE + PERIOD * np.arange(cycles + 1)
+    generator = np.random.default_rng(seed)
+    stop = stop_time(cycles + 1)
+    control = "\n".join([f"alterparam balance = {balance_mv * 1e-3:.9e}", "reset", settings.tran(stop),
+                         "wrdata reference.txt v(clk) v(out) v(noise)"])
+    text = bench(f"reference {way}", header, netlist, settings, control, noise=held_pwl(values))
+    lines = reference_sources(sizings, way, edges, generator)
+    text = text.replace(".control", "\n".join(lines) + "\n.control", 1)
+    _, seconds = _run(folder, "reference", text)
+    try:
+        bits = bits_of(Path(folder) / "reference.txt", vdd, cycles)
+    except WaveformError as error:
+        raise NoiseError(str(error)) from None
+    return pattern, bits, seconds
