@@ -159,7 +159,7 @@ estimate of 160 ns of one draw of the sources share that. The worst output is ``
 inside the row.
 
 The fault ``noise_one_sided_as_two_sided`` takes the one-sided density as two-sided, NA = sqrt(W / NT), and must fail
-the row; in ``signoff run signoff/trng.toml`` of the commit that brought in the bench it read 41.9, 40.7 and 41.3%
+the row; in ``signoff run signoff/trng.toml`` of the commit that brought in the bench it read 41.3, 40.7 and 41.9%
 at tt, ss_cold and ff_hot, and the row itself 3.97, 4.44 and 6.69%.
 
 The band, the length and the step came from runs of ``morsel_latch.noise`` at tt with other settings, outside the
