@@ -350,7 +350,7 @@ def output_name(pair):
     return f"v({node(a)},{node(b)})" if b else f"v({node(a)})"
 
 
-def static_deck(header, netlist, case, holds, vdd, sources=None):
+def static_deck(header, netlist, case, holds, vdd, sources=None, spectrum="onoise_spectrum"):
     """The static case as a .noise run (sources None) or as a transient with the given source lines;
     holds are the Thevenin voltages of the eval case."""
     clock = vdd if case == "eval" else 0.0
@@ -359,7 +359,7 @@ def static_deck(header, netlist, case, holds, vdd, sources=None):
         control = []
         for index, pair in enumerate(OUTPUTS[case]):
             control += [f"noise {output_name(pair)} Vinp dec {FREQUENCIES[2]} {FREQUENCIES[0]:g} {FREQUENCIES[1]:g}",
-                        "setplot noise1", f"wrdata static{index}.txt onoise_spectrum", "destroy all"]
+                        "setplot noise1", f"wrdata static{index}.txt {spectrum}", "destroy all"]
         body += ".option reltol=1e-5\n"
     else:
         body += "\n".join(sources) + "\n"
@@ -504,6 +504,18 @@ def static_check(folder, header, netlist, vdd, points, sizings, scale=1.0, kind=
             label = f"{case} {name}"
             ratios[label] = found / expected
     return ratios
+
+
+def input_flicker(folder, header, netlist, vdd, points, band=(1e3, 1e7)):
+    """The 1/f coefficient K (V^2) of the input-referred noise of the eval case, from .noise of p - q
+    referred to inp and fitted as W + K/f below 10 MHz, where the 1/f part stands out."""
+    folder, header, netlist = Path(folder), _existing(header), _existing(netlist)
+    output, _ = _run(folder / "hold", "hold", hold_deck(header, netlist, points["eval"], vdd))
+    holds = thevenin(output, points["eval"])
+    _run(folder, "input", static_deck(header, netlist, "eval", holds, vdd, spectrum="inoise_spectrum"))
+    frequency, density = read_spectrum(folder / "static0.txt", "inoise_spectrum")
+    _, flicker, _ = fit_density(frequency, density ** 2, band=band)
+    return flicker
 
 
 def sampled_signs(time, value, first, period, count):

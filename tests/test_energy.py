@@ -234,7 +234,7 @@ DIFFUSION_LENGTH = 0.34e-6
 INPUTS = {"inp", "inn"}
 STATIC = {"vdd", "vss", *INPUTS}
 # rises per cycle of each net; out and outb together toggle on half the cycles
-ACTIVITY = {"clk": 1.0, "p": 1.0, "q": 1.0, "xlatch_tail": 1.0, "outp": 0.5, "outn": 0.5, "out": 0.25, "outb": 0.25}
+ACTIVITY = {"clk": 1.0, "p": 1.0, "q": 1.0, "tail": 1.0, "outp": 0.5, "outn": 0.5, "out": 0.25, "outb": 0.25}
 BUFFER_ACTIVITY = 0.5
 LOAD = {"out": 10e-15, "outb": 10e-15}
 

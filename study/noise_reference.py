@@ -1,0 +1,102 @@
+"""Reference noise bench, run outside CI (doc/noise.rst).
+
+    python3 study/noise_reference.py run FOLDER... [--cycles N] [--jobs J]
+    python3 study/noise_reference.py record FOLDER...
+
+Each FOLDER is the run folder that ``signoff sim signoff/trng.toml noise_static --corner C`` leaves for one corner
+(build/.../spec/noise_static/C/), holding header.spice and cells.spice. For each corner the per-device sources
+are sized as the noise_static bench sizes them, the noiseless balance is found, and the cell runs N cycles
+stepping through nine input offsets, once for each way of the sources: stationary, gated by conduction, and
+gated with the precharge noise of reset. The erf fit of p(v) gives sigma. ``run`` writes each result to
+build/noise_reference/CORNER_WAY/result.json, and ``record`` gathers them into tests/cases/noise/reference_sigma.txt
+with the input-referred 1/f coefficient of each corner.
+"""
+
+import argparse
+import json
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from morsel_latch import noise  # noqa: E402
+from morsel_latch.numerics import CHOSEN, SETTINGS, checksum, find_balance  # noqa: E402
+from morsel_latch.pvfit import fit_pv  # noqa: E402
+from morsel_latch.reference import write_reference_sigma  # noqa: E402
+
+WORK = ROOT / "build" / "noise_reference"
+RECORD = ROOT / "tests" / "cases" / "noise" / "reference_sigma.txt"
+OFFSETS_MV = (-6.0, -4.0, -2.5, -1.0, 0.0, 1.0, 2.5, 4.0, 6.0)
+SEED = 1000
+
+
+def corner_of(folder):
+    header = (folder / "header.spice").read_text()
+    vdd = float(re.search(r"^\.param vdd=(\S+)", header, re.M).group(1))
+    return folder.name, vdd
+
+
+def prepare(folder):
+    corner, vdd = corner_of(folder)
+    work = WORK / corner
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    points, sizings = noise.size_sources(work / "size", header, netlist, vdd)
+    balance, _ = find_balance(work / "balance", header, netlist, SETTINGS[CHOSEN])
+    flicker = noise.input_flicker(work / "flicker", header, netlist, vdd, points)
+    return corner, vdd, header, netlist, sizings, balance, flicker
+
+
+def run(folders, cycles, jobs):
+    prepared = [prepare(Path(folder).resolve()) for folder in folders]
+    tasks = [(item, way) for item in prepared for way in noise.WAYS]
+
+    def one(task):
+        (corner, vdd, header, netlist, sizings, balance, flicker), way = task
+        folder = WORK / f"{corner}_{way}"
+        pattern, bits, seconds = noise.reference_run(folder, header, netlist, vdd, sizings, way, balance,
+                                                     OFFSETS_MV, cycles, SEED + noise.WAYS.index(way))
+        offsets, ones, trials = noise.count_ones(bits, pattern)
+        fit = fit_pv(offsets, ones, trials)
+        result = {"corner": corner, "way": way, "netlist_sha256": checksum(netlist), "balance_mv": balance,
+                  "offsets_mv": offsets.tolist(), "ones": ones.tolist(), "trials": trials.tolist(),
+                  "sigma_mv": fit.sigma, "sigma_error_mv": fit.sigma_error, "u_mv": fit.u,
+                  "u_error_mv": fit.u_error, "flicker_v2": flicker, "cpu_s": seconds}
+        (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+        print(f"{corner} {way}: sigma {fit.sigma:.3f} +- {fit.sigma_error:.3f} mV, u {fit.u:.3f} +- "
+              f"{fit.u_error:.3f} mV, ones {ones.tolist()} of {trials.tolist()}, {seconds:.0f} s", flush=True)
+
+    with ThreadPoolExecutor(jobs) as pool:
+        list(pool.map(one, tasks))
+
+
+def record(folders):
+    results = []
+    for folder in folders:
+        corner, _ = corner_of(Path(folder).resolve())
+        for way in noise.WAYS:
+            path = WORK / f"{corner}_{way}" / "result.json"
+            if not path.is_file():
+                raise SystemExit(f"record: no result at {path}")
+            results.append(json.loads(path.read_text()))
+    write_reference_sigma(RECORD, results, "study/noise_reference.py record")
+    print(f"written to {RECORD}")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("what", choices=("run", "record"))
+    parser.add_argument("folders", nargs="+")
+    parser.add_argument("--cycles", type=int, default=720)
+    parser.add_argument("--jobs", type=int, default=6)
+    args = parser.parse_args(argv)
+    if args.what == "run":
+        run(args.folders, args.cycles, args.jobs)
+    else:
+        record(args.folders)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
