@@ -194,8 +194,8 @@ polarities.
    * - Offset sigma and largest of 40 samples, schematic (mV)
      -
      - 24.6, 47.0
-     - not run
-     - not run
+     - 17.7, 41.8
+     - 47.7, 100.2
    * - T_2000, one core (s)
      - own 90 before the trim array
      - 73.1
@@ -217,9 +217,11 @@ layout (11.1 against 17.2 mV). Forty samples give the sigma to about 11%, so the
 found its cause. At ff_hot the extracted offset is more than twice that at ss_cold: sigma 29.5 against 12.5 mV,
 with samples from -50.3 to 73.0 mV. The likely reading is that at ff_hot the input pair leaves its saturation
 soonest, so its integration gain is lowest and the mismatch of the cross-coupled devices, divided by that gain,
-counts most; no run has separated the two parts yet. The trim range has to be designed for the ff_hot samples, and
-for the schematic, which reads higher than the extracted cell at tt (47.0 mV largest), no Monte Carlo run at ff_hot
-exists yet.
+counts most; no run has separated the two parts yet. The schematic reads higher still: sigma 47.7 mV at ff_hot
+with one sample at -100.2 mV (``signoff sim signoff/trng.toml offset --schematic --corner ff_hot --samples 40 --out
+build/mc_sch_ff``; ss_cold from ``--corner tt,ss_cold,ff_hot --out build/mc_sch``). That sample lay outside the
+±100 mV search window of the offset bench, which reported the window's edge as the offset, so the window is now
+±200 mV and a flip point at its edge gives no figure. The trim range has to be designed for the ff_hot samples.
 
 At ss_cold the schematic reads more memory than the extracted cell (0.041 against 0.018 mV). Both lie within the
 row, and we have not looked into the difference.
@@ -326,3 +328,26 @@ Each of their runs costs about T_2000, so on 2 cores they will set the CI time.
 The noise_static bench came afterwards. With it, ``signoff run signoff/trng.toml`` of the commit "Per-device noise
 sources sized from two static .noise cases ..." took 7 min 50 s wall and 30 core-minutes on 8 cores; the bench
 takes about 150 s of one core per corner, and its fault runs it again at every corner.
+
+The pv bench came next (``doc/noise.rst``). In ``signoff run signoff/trng.toml`` of the commit "Reference noise
+sigma at three corners, the pv bench and its row ..." before its fault was added, the bench took per corner:
+
+.. list-table:: pv bench
+   :header-rows: 1
+
+   * - Corner
+     - Bench, wall (s)
+     - ngspice of the 1800 cycles, one core (s)
+   * - tt
+     - 78
+     - 73.4
+   * - ss_cold
+     - 82
+     - 76.3
+   * - ff_hot
+     - 86
+     - 79.6
+
+The wall time adds the noiseless bisection to the balance and the fit to the 1800-cycle run; the three corners
+ran at once with the rest of the run on the machine. That whole run took 9 min 58 s wall and 43.5 core-minutes
+on 8 cores. The fault ``pv_erf_without_sqrt2`` runs the bench again at every corner.

@@ -28,8 +28,8 @@ First review
        latch regenerated at ff_hot and brought the memory back.
      - Row ``memory`` of ``signoff/trng.toml`` (history bench, every corner, extracted cell). With the output stage
        of finding L2 and the resized latch it reads 0.014, 0.018 and 0.005 mV at tt, ss_cold and ff_hot in ``signoff run
-       signoff/trng.toml``. The limit is 0.06 mV, a tenth of the hand estimate of sigma, until the noise bench gives
-       the reference sigma.
+       signoff/trng.toml``. The limit is 0.06 mV, a tenth of the hand estimate of sigma; the reference sigma now measured
+       is 1.46 mV at its least (ss_cold, ``doc/noise.rst``), and the limit stays as it is.
    * - 2
      - A dynamic node holding a 1 leaks at ff, 1.32 V, 125 C and loses the bit during reset.
      - high
@@ -84,15 +84,22 @@ First review
        ``noise_one_sided_as_two_sided`` (sqrt(2) times the amplitude) must fail it. ``tests/test_noise.py``
        runs a held source into an ideal sign comparator (lag-1 error 0.0066 over 2000 edges) and keeps the
        trnoise case with the edge halfway between points (0.083, the shared-noise correlation). trnoise did
-       not repeat with the seed in ``study/noise.py repeat`` (``doc/noise.rst``).
+       not repeat with the seed in ``study/noise.py repeat`` (``doc/noise.rst``). The production source of the pv
+       bench is held per cycle the same way, with its 1/f part from held sequences at octave-spaced periods.
    * - 10
      - One static noise point leaves out the kT/C of reset and overstates the noise of devices that are off.
      - medium
      - Two static .noise cases and gated sources in the reference bench.
      - The two static cases are built: clk high at the mid-integration point sizes the tail, the input pair
        and the cross-coupled devices, and clk low sizes the precharge devices, whose noise is the kT/C of reset
-       (``doc/noise.rst``). The gated sources and the comparison of the reference sigma with the hand
-       calculation are *open* with the reference noise bench, which is not built yet.
+       (``doc/noise.rst``). The reference noise bench (``study/noise_reference.py``, outside CI) runs the
+       per-device sources gated by conduction, without and with the noise of reset, at every corner, and
+       ``tests/test_pvfit.py`` holds its sigma at tt to the hand calculation of kT/C plus integration noise.
+       The reference sigma, gated with the noise of reset, reads 2.17, 1.46 and 4.36 mV at tt, ss_cold and
+       ff_hot, 0.91 to 1.05 times the hand figure; without the reset noise it reads about half
+       (``doc/noise.rst``, runs ``build/noise_reference/C_W``). The stationary way was started at every corner and
+       stopped before its end, so it has no figure. The pv bench fits p(v) with the production source on the
+       extracted cell in CI and recovers the reference sigma within 3% (own row ``pv_sigma``, limit 15%).
 
 Second review
 -------------

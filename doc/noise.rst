@@ -202,3 +202,163 @@ Noise-proof test
 ``tests/test_noise.py`` (slow) runs the extracted cell at tt for 20 cycles 0.05 mV above the noiseless balance. With
 no source every bit is a 1; with every sized source on, of both cases, the bits vary. The step is capped at NT in
 the noisy run.
+
+Reference noise bench
+---------------------
+
+``study/noise_reference.py`` runs the extracted cell with the per-device sources and measures the input-referred
+noise sigma from p(v). It runs outside CI, and its results stand in ``tests/cases/noise/reference_sigma.txt``
+(written by ``python3 study/noise_reference.py record``), which the pv bench reads. For each corner it sizes the
+sources as the noise_static bench does, finds the noiseless balance with the settings of ``doc/numerics.rst``, and
+runs 720 cycles that step in turn through nine offsets from the balance, -6, -4, -2.5, -1, 0, 1, 2.5, 4 and 6 mV,
+80 cycles each. The erf fit of ``morsel_latch.pvfit`` gives sigma and u with their standard errors.
+
+The per-device sources act in a window from 0.2 ns before to 0.8 ns after each rising clock edge, as held
+values of 5 ps in a pwl source drawn with a fixed seed, and are zero elsewhere. The window covers the end of reset,
+where the precharge leaves its kT/C on the nodes, the integration and the start of regeneration, and it lets the
+rest of each cycle run with 1 ns steps. The runs below took 3.3 to 10.7 s of one core a cycle (``cpu_s`` of each
+``result.json`` over its cycles), with up to six runs sharing the eight cores of this machine. With a window that ended 0.3 ns after the edge the bits at the balance ran in long strings of ones
+and zeros in one trial of 20 cycles, so the window reaches well into the regeneration.
+
+The three ways:
+
+- ``stationary``: every sized source, those of the precharge devices as well, injects through the whole window,
+  whether its device conducts or not.
+- ``gated``: the sources of the eval case only, each multiplied by a factor near 1 while its device conducts
+  and near 0 while it is off, 0.5 (1 + tanh((Vov - 0.35 V) / 0.05 V)), where Vov is the gate overdrive against
+  the lower channel terminal of an NMOS or the upper one of a PMOS. There is no noise of reset.
+- ``gated_reset``: the gated sources and, gated the same way, those of the precharge devices, which conduct while
+  clk is low. This is the bench as the plan has it, and its sigma is the reference sigma.
+
+Sigma per corner
+~~~~~~~~~~~~~~~~
+
+Sigma in mV with its standard error, from ``python3 study/noise_reference.py run build/nstat/spec/noise_static/C
+--cycles N --jobs J --ways W`` on the extracted netlist of sha256 ``e736e88b`` (the folders come from ``signoff
+sim signoff/trng.toml noise_static --corner tt,ss_cold,ff_hot -j 3 --out build/nstat``), gathered by ``python3
+study/noise_reference.py record``. The cycles are those of each run; 360-cycle runs have 40 cycles at each
+offset. The hand figures are from ``study/noise_hand.py``, the pv fit from ``signoff sim signoff/trng.toml pv
+--corner tt,ss_cold,ff_hot -j 3 --out build/pv`` (next section).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gated, no reset noise
+     - reference: gated with reset noise
+     - hand, kT/C plus integration
+     - hand with fnto 1.85
+     - pv fit, production source
+     - stationary
+   * - tt
+     - 1.01 ± 0.09 (720 cycles)
+     - 2.17 ± 0.14 (720)
+     - 2.04 (1.35 kT/C, 1.53 integration)
+     - 2.38
+     - 2.23 ± 0.09 (1800)
+     - not completed
+   * - ss_cold
+     - 0.65 ± 0.06 (720)
+     - 1.46 ± 0.16 (360)
+     - 1.23 (0.69, 1.02)
+     - 1.39
+     - 1.50 ± 0.06 (1800)
+     - not completed
+   * - ff_hot
+     - 2.19 ± 0.21 (360)
+     - 4.36 ± 0.45 (360)
+     - 3.44 (2.59, 2.27)
+     - 4.19
+     - 4.43 ± 0.17 (1800)
+     - not completed
+
+The stationary way did not finish at any corner. At tt it was stopped after about two hours of one core at 4.6
+of the 7.2 us of its 720 cycles, about twice as slow as the gated way, since its sources inject also where no
+device conducts and so keep the step short through the whole window; at ss_cold it was stopped at 3.4 us and at
+ff_hot at 0.2 us, to give the cores to the gated runs. It has no figure, and the reference record leaves it out.
+
+
+The hand calculation is ``python3 study/noise_hand.py u1 --corner C``: the kT/C that the precharge leaves on ``p``
+and ``q``, divided by the square of the integration gain, and the input pair's channel noise integrated over the
+same time (``doc/sizing.rst``). With ``--fnto`` the kT/C part carries the kit's factor of 1.85 for the pmos
+channel noise. It reads 2.04, 1.23 and 3.44 mV at tt, ss_cold and ff_hot, and 2.38, 1.39 and 4.19 mV with the
+factor.
+
+The reference sigma, gated with the noise of reset, lies within 9% of the hand figure with the kit's factor at
+all three corners (0.91 at tt, 1.05 at ss_cold, 1.04 at ff_hot) and 6 to 27% above the plain hand figure. Its
+two parts do not match the hand's parts as well. Without the reset noise the gated way reads 1.01, 0.65 and
+2.19 mV, under the hand's integration part of 1.53, 1.02 and 2.27 mV at tt and ss_cold; the hand integrates the
+input pair's noise over the whole fall of 0.45 V on ``p``, and the decision is likely set before the end of that
+fall. Taken as the quadrature difference, the noise of reset reads 1.92, 1.31 and 3.77 mV, above the hand's kT/C
+part even with the factor (1.83, 0.94, 3.52 mV); the hand counts the kT/C of ``p`` and ``q`` only, and the
+precharge devices on ``outp`` and ``outn`` leave theirs as well. We have not run the bench with the precharge
+sources of one node pair at a time, so this split is a reading, not a measurement. At every corner the noise of
+reset is the larger part, so the planned bench without it (the gated way) would read about half the sigma.
+
+``tests/test_pvfit.py`` holds the reference sigma at tt to the hand figure with the factor, between 0.6 and 1.6
+times, which a factor of 2 either way fails; the gated way alone (0.42 times) fails it too. The fine trim step
+of the trim issue is set against the reference sigma: 0.4 sigma is 0.87, 0.58 and 1.74 mV at tt, ss_cold and
+ff_hot, so ss_cold sets the smallest step. The record reads ``cycles`` from each run; with the standard errors of
+7 to 11% the step carries the same uncertainty.
+
+The plan asked for seven input offsets; the bench uses nine, with ±6 mV added so that the tails of p(v) at ff_hot
+are sampled. At ff_hot nine offsets within ±6 mV span only ±1.4 sigma, and the counts at -6 and -4 mV (8 and 4 of
+40) are not monotonic; the fit takes them as binomial counts and its standard error of 10% says as much.
+
+
+Production source and pv bench
+------------------------------
+
+The pv bench (``benches/pv.py``, own row ``pv_sigma``) puts one source at ``inp``, drawn once per cycle and held
+through the decision: a held pwl that changes in a 1 ns ramp in the middle of each reset phase, so that no two
+decisions share a value, with the breakpoints that the numerical checks need. Its white part has the reference
+sigma of the corner. Its 1/f part is a sum of held sequences whose hold periods double from one cycle upward, each
+with the variance K ln 2 that one octave of a density K/f holds. K is the input-referred 1/f coefficient of the
+eval case, from .noise of ``p`` - ``q`` referred to ``inp`` and fitted below 10 MHz (``input_flicker``); it is
+5.2e-10 V^2 at tt, 3.1e-10 at ss_cold and 1.6e-8 at ff_hot, so the eleven octaves of 1800 cycles add about
+0.06 mV rms to a sigma of 2.2 mV at tt and 0.35 mV to 4.4 mV at ff_hot.
+
+The bench runs 1800 cycles that step through nine offsets, -2 to +2 reference sigma in steps of 0.5, around the
+noiseless balance, with the chosen transient settings of ``doc/numerics.rst``, fits p(v), and prints the fitted
+sigma and u with their standard errors and ``sigma_error_pct``, the deviation of the fitted sigma from the
+reference sigma, which the row holds to 15% at every corner.
+
+Figures of ``signoff sim signoff/trng.toml pv --corner tt,ss_cold,ff_hot -j 3 --out build/pv`` on the
+extracted cell (run folders ``build/pv/spec/pv/C``); the three corners ran at once on this machine in 82 s of
+wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - reference sigma (mV)
+     - fitted sigma (mV)
+     - fitted u (mV)
+     - sigma_error_pct
+     - ngspice, one core (s)
+   * - tt
+     - 2.17
+     - 2.23 ± 0.09
+     - -0.04 ± 0.08
+     - 3.0
+     - 71.3
+   * - ss_cold
+     - 1.46
+     - 1.50 ± 0.06
+     - -0.03 ± 0.06
+     - 2.8
+     - 75.1
+   * - ff_hot
+     - 4.36
+     - 4.43 ± 0.17
+     - -0.01 ± 0.17
+     - 1.6
+     - 70.8
+
+The row ``pv_sigma`` is met at every corner, and the fitted u lies within one standard error of the noiseless
+balance. The fitted sigma reads 2 to 3% above the reference at each corner, within 1 standard error; the 1/f part
+adds about 0.06 mV rms at tt and ss_cold and, with K of 1.6e-8 V^2 at ff_hot, about 0.35 mV there, which in
+quadrature with 4.36 mV is 0.3%. So the fit recovers the sigma it was given, which is what the row asks; it does
+not test the reference bench itself, which the hand calculation above checks. No planted fault covers the pv
+bench yet.
+

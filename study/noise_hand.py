@@ -1,6 +1,6 @@
-"""Hand estimate of the input-referred noise sigma of each resize candidate, at tt on the schematic sizes.
+"""Hand estimate of the input-referred noise sigma of each resize candidate, on the schematic sizes.
 
-    python3 study/noise_hand.py [CANDIDATE...]
+    python3 study/noise_hand.py [CANDIDATE...] [--corner tt|ss_cold|ff_hot] [--fnto]
 
 The integration node p is held at mid-swing with the gates of the input pair at vdd, the tail at ground
 and outn at vdd, which is the state halfway through integration. An ac probe gives the capacitance on p,
@@ -10,7 +10,9 @@ dV = 0.45 V is the fall of p before the cross-coupled pair takes over, the estim
     sigma^2 = (kT / Cp) (2 / G^2 + 4 gamma / G)
 
 the first term being the kT/C left on p and q by the precharge, the second the input pair's channel noise
-integrated over the same time. gamma = 1 for the short devices.
+integrated over the same time. gamma = 1 for the short devices. With --fnto the first term is multiplied by
+the thermal noise factor fnto of the kit's pmos card (1.85), which the precharge devices carry in .noise and
+in the per-device sources (doc/noise.rst).
 """
 
 import math
@@ -25,13 +27,16 @@ from resize import CANDIDATES  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build/noise_hand"
-KT = 1.380649e-23 * 300.15
+BOLTZMANN = 1.380649e-23
 SWING = 0.45
 GAMMA = 1.0
-VDD = 1.2
+FNTO_PMOS = 1.85
+# process, vdd and temperature of the corners of the specification
+CORNERS = {"tt": ("tt", 1.2, 27.0), "ss_cold": ("ss", 1.08, -40.0), "ff_hot": ("ff", 1.32, 125.0)}
 
 DECK = """* capacitance on p at mid-integration
-.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerMOSlv.lib mos_{process}
+.temp {temp}
 XMin_p p vdd 0 0 sg13_lv_nmos w={pair[0]}u l={pair[1]}u ng={pair[2]}
 XMn_left vdd vdd p 0 sg13_lv_nmos w={cross_n[0]}u l={cross_n[1]}u ng={cross_n[2]}
 XMpre_p p vdd vdd vdd sg13_lv_pmos w={pre[0]}u l={pre[1]}u ng={pre[2]}
@@ -52,12 +57,15 @@ echo probe $&cp
 """
 
 
-def estimate(name):
-    folder = WORK / name
+def estimate(name, corner="tt", fnto=False):
+    process, vdd, temp = CORNERS[corner]
+    kt = BOLTZMANN * (temp + 273.15)
+    folder = WORK / f"{name}_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
     (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text())
-    (folder / "cp.sp").write_text(DECK.format(models=kit / "models", vdd=VDD, mid=VDD / 2, **CANDIDATES[name]))
+    (folder / "cp.sp").write_text(DECK.format(models=kit / "models", vdd=vdd, mid=vdd / 2, process=process, temp=temp,
+                                                 **CANDIDATES[name]))
     env = dict(os.environ, PDK_ROOT=str(kit.parents[2]), PDK="ihp-sg13g2")
     done = subprocess.run(["ngspice", "-b", "cp.sp"], cwd=folder, capture_output=True, text=True, env=env)
     bias = re.search(r"^bias (\S+) (\S+)", done.stdout, re.M)
@@ -67,18 +75,27 @@ def estimate(name):
     gm, current = map(float, bias.groups())
     cp = float(probe.group(1))
     gain = gm / current * SWING
-    reset = 2 / gain ** 2
+    reset = 2 / gain ** 2 * (FNTO_PMOS if fnto else 1.0)
     integration = 4 * GAMMA / gain
-    sigma = math.sqrt(KT / cp * (reset + integration))
-    print(f"{name}: Cp {cp * 1e15:.2f} fF, gm/Id {gm / current:.2f} /V, G {gain:.2f}, "
-          f"kT/C part {math.sqrt(KT / cp * reset) * 1e3:.2f} mV, integration part "
-          f"{math.sqrt(KT / cp * integration) * 1e3:.2f} mV, sigma {sigma * 1e3:.2f} mV")
+    sigma = math.sqrt(kt / cp * (reset + integration))
+    print(f"{name} {corner}{' fnto' if fnto else ''}: Cp {cp * 1e15:.2f} fF, gm/Id {gm / current:.2f} /V, G {gain:.2f}, "
+          f"kT/C part {math.sqrt(kt / cp * reset) * 1e3:.2f} mV, integration part "
+          f"{math.sqrt(kt / cp * integration) * 1e3:.2f} mV, sigma {sigma * 1e3:.2f} mV")
     return sigma
 
 
 def main(argv):
+    corner = "tt"
+    if "--corner" in argv:
+        index = argv.index("--corner")
+        corner = argv[index + 1]
+        if corner not in CORNERS:
+            raise SystemExit(f"--corner: one of {', '.join(CORNERS)}")
+        argv = argv[:index] + argv[index + 2:]
+    fnto = "--fnto" in argv
+    argv = [name for name in argv if name != "--fnto"]
     for name in argv or CANDIDATES:
-        estimate(name)
+        estimate(name, corner, fnto)
 
 
 if __name__ == "__main__":

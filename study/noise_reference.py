@@ -1,6 +1,6 @@
 """Reference noise bench, run outside CI (doc/noise.rst).
 
-    python3 study/noise_reference.py run FOLDER... [--cycles N] [--jobs J]
+    python3 study/noise_reference.py run FOLDER... [--cycles N] [--jobs J] [--ways W,...]
     python3 study/noise_reference.py record FOLDER...
 
 Each FOLDER is the run folder that ``signoff sim signoff/trng.toml noise_static --corner C`` leaves for one corner
@@ -49,9 +49,9 @@ def prepare(folder):
     return corner, vdd, header, netlist, sizings, balance, flicker
 
 
-def run(folders, cycles, jobs):
+def run(folders, cycles, jobs, ways):
     prepared = [prepare(Path(folder).resolve()) for folder in folders]
-    tasks = [(item, way) for item in prepared for way in noise.WAYS]
+    tasks = [(item, way) for item in prepared for way in ways]
 
     def one(task):
         (corner, vdd, header, netlist, sizings, balance, flicker), way = task
@@ -73,13 +73,15 @@ def run(folders, cycles, jobs):
 
 
 def record(folders):
+    """Gathers every result there is; a way with no result is named, and the record leaves it out."""
     results = []
     for folder in folders:
         corner, _ = corner_of(Path(folder).resolve())
         for way in noise.WAYS:
             path = WORK / f"{corner}_{way}" / "result.json"
             if not path.is_file():
-                raise SystemExit(f"record: no result at {path}")
+                print(f"record: no result for {corner} {way} at {path}; left out")
+                continue
             results.append(json.loads(path.read_text()))
     write_reference_sigma(RECORD, results, "study/noise_reference.py record")
     print(f"written to {RECORD}")
@@ -91,9 +93,14 @@ def main(argv):
     parser.add_argument("folders", nargs="+")
     parser.add_argument("--cycles", type=int, default=720)
     parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--ways", default=",".join(noise.WAYS), help="ways to run, with commas between them")
     args = parser.parse_args(argv)
     if args.what == "run":
-        run(args.folders, args.cycles, args.jobs)
+        ways = args.ways.split(",")
+        unknown = [way for way in ways if way not in noise.WAYS]
+        if unknown:
+            raise SystemExit(f"--ways: {', '.join(unknown)} unknown; the ways are {', '.join(noise.WAYS)}")
+        run(args.folders, args.cycles, args.jobs, ways)
     else:
         record(args.folders)
 

@@ -1,10 +1,14 @@
 import math
+import re
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from morsel_latch.pvfit import FitError, fit_pv, probability, read_counts
-from morsel_latch.reference import (ReferenceError, octaves, production_values, read_reference_sigma,
+from morsel_latch.reference import (PLANNED, ReferenceError, octaves, production_values, read_reference_sigma,
                                     write_reference_sigma)
 
 OFFSETS = np.array([-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0])
@@ -122,3 +126,25 @@ def test_production_source_is_white_plus_octaves():
     assert np.corrcoef(flicker[:-1], flicker[1:])[0, 1] > 0.5
     with pytest.raises(ReferenceError):
         production_values(0.0, 1e-10, pattern, seed=1)
+
+
+RECORD = Path(__file__).parent / "cases" / "noise" / "reference_sigma.txt"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def hand_sigma(corner):
+    """sigma of study/noise_hand.py for the chosen cell, with the kit's pmos noise factor on the kT/C part."""
+    done = subprocess.run([sys.executable, "study/noise_hand.py", "u1", "--corner", corner, "--fnto"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+    match = re.search(r"sigma (\S+) mV", done.stdout)
+    assert done.returncode == 0 and match, done.stdout + done.stderr
+    return float(match.group(1))
+
+
+def test_reference_sigma_against_the_hand_calculation_at_tt():
+    """The reference bench as planned (gated sources with the noise of reset) against kT/C plus integration
+    noise by hand, at tt. The hand value takes the integration gain at one point and gamma = 1, so it is
+    good to tens of percent; the bounds still catch a factor of 2 either way."""
+    _, rows = read_reference_sigma(RECORD)
+    ratio = rows[("tt", PLANNED)]["sigma_mv"] / hand_sigma("tt")
+    assert 0.6 < ratio < 1.6, ratio

@@ -60,9 +60,10 @@ C {devices/code_shown.sym} -600 -400 0 0 {name=control only_toplevel=true value=
 .option reltol=1e-4
 .control
 set num_threads=1
-* 0.1 mV is enough resolution for the spread of the offset
-let steps = 11
-let window = 0.1
+* 0.1 mV is enough resolution for the spread of the offset; the window of 200 mV each way holds the
+* largest schematic samples at ff_hot, and a flip point at its edge gives no figure
+let steps = 12
+let window = 0.2
 let maxstep = 10e-12
 let preset = -1
 
@@ -89,8 +90,13 @@ while step < steps
   let step = step + 1
 end
 let flip = (lo + hi) / 2
+let far = abs(flip)
 
-let offset = flip * 1000
-echo offset_mv = $&offset
+if far > window * 0.999
+  echo error: the flip point lies at the edge of the search window, so the offset is not known
+else
+  let offset = flip * 1000
+  echo offset_mv = $&offset
+end
 .endc
 "}
