@@ -350,4 +350,7 @@ sigma at three corners, the pv bench and its row ..." before its fault was added
 
 The wall time adds the noiseless bisection to the balance and the fit to the 1800-cycle run; the three corners
 ran at once with the rest of the run on the machine. That whole run took 9 min 58 s wall and 43.5 core-minutes
-on 8 cores. The fault ``pv_erf_without_sqrt2`` runs the bench again at every corner.
+on 8 cores. The fault ``pv_erf_without_sqrt2`` runs the bench again at every corner. ``.ci/run`` of the commit
+"Reference noise sigma at three corners, the pv bench and its row ..." on a clean clone took 20 min 10 s wall and
+52.6 core-minutes, with the trim study of the next issue running on five to six of the eight cores throughout;
+its tests took 3 min 36 s, the trng rows 405 s and the five faults 578 s.
