@@ -14,6 +14,8 @@ class ReferenceError(ValueError):
 
 
 def write_reference_sigma(path, results, generator):
+    if not results:
+        raise ReferenceError("no result to record")
     shas = {result["netlist_sha256"] for result in results}
     if len(shas) != 1:
         raise ReferenceError("the results come from more than one netlist")

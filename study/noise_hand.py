@@ -15,6 +15,7 @@ the thermal noise factor fnto of the kit's pmos card (1.85), which the precharge
 in the per-device sources (doc/noise.rst).
 """
 
+import argparse
 import math
 import os
 import re
@@ -85,17 +86,16 @@ def estimate(name, corner="tt", fnto=False):
 
 
 def main(argv):
-    corner = "tt"
-    if "--corner" in argv:
-        index = argv.index("--corner")
-        corner = argv[index + 1]
-        if corner not in CORNERS:
-            raise SystemExit(f"--corner: one of {', '.join(CORNERS)}")
-        argv = argv[:index] + argv[index + 2:]
-    fnto = "--fnto" in argv
-    argv = [name for name in argv if name != "--fnto"]
-    for name in argv or CANDIDATES:
-        estimate(name, corner, fnto)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("candidates", nargs="*", metavar="CANDIDATE")
+    parser.add_argument("--corner", default="tt", choices=list(CORNERS))
+    parser.add_argument("--fnto", action="store_true", help="the kit's pmos noise factor on the kT/C part")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.candidates if name not in CANDIDATES]
+    if unknown:
+        parser.error(f"unknown candidate {', '.join(unknown)}; the candidates are {', '.join(CANDIDATES)}")
+    for name in args.candidates or CANDIDATES:
+        estimate(name, args.corner, args.fnto)
 
 
 if __name__ == "__main__":

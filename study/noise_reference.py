@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT))
 from morsel_latch import noise  # noqa: E402
 from morsel_latch.numerics import CHOSEN, SETTINGS, checksum, find_balance  # noqa: E402
 from morsel_latch.pvfit import fit_pv  # noqa: E402
-from morsel_latch.reference import write_reference_sigma  # noqa: E402
+from morsel_latch.reference import PLANNED, write_reference_sigma  # noqa: E402
 
 WORK = ROOT / "build" / "noise_reference"
 RECORD = ROOT / "tests" / "cases" / "noise" / "reference_sigma.txt"
@@ -73,13 +73,16 @@ def run(folders, cycles, jobs, ways):
 
 
 def record(folders):
-    """Gathers every result there is; a way with no result is named, and the record leaves it out."""
+    """Gathers every result there is. The planned way, which the pv bench reads, must be there for every
+    corner; another way with no result is named, and the record leaves it out."""
     results = []
     for folder in folders:
         corner, _ = corner_of(Path(folder).resolve())
         for way in noise.WAYS:
             path = WORK / f"{corner}_{way}" / "result.json"
             if not path.is_file():
+                if way == PLANNED:
+                    raise SystemExit(f"record: no result for {corner} {way} at {path}, which the pv bench needs")
                 print(f"record: no result for {corner} {way} at {path}; left out")
                 continue
             results.append(json.loads(path.read_text()))

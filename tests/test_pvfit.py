@@ -92,6 +92,8 @@ def test_reference_record_round_trip(tmp_path):
     assert rows[("tt", "gated_reset")]["sigma_mv"] == 2.1 and rows[("tt", "gated_reset")]["cycles"] == 720
     with pytest.raises(ReferenceError, match="more than one netlist"):
         write_reference_sigma(path, [result("tt", "gated", 2.0), result("tt", "stationary", 2.0, "cd")], "a test")
+    with pytest.raises(ReferenceError, match="no result"):
+        write_reference_sigma(path, [], "a test")
 
 
 @pytest.mark.parametrize("body, message", [
