@@ -43,10 +43,11 @@ def command_run(errors=()):
 
 
 @contextmanager
-def bench_run():
-    """Yields the run folder and vdd; any error ends the script with status 1 and no figure."""
+def bench_run(errors=()):
+    """Yields the run folder and vdd; an error of the environment, of the waveform or of the bench's own
+    kinds (errors) ends the script with status 1 and no further figure."""
     try:
         yield run_settings()
-    except (BenchError, WaveformError) as error:
+    except (BenchError, WaveformError, *errors) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

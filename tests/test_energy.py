@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from collections import defaultdict
@@ -8,8 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from morsel_latch.energy import energy_per_bit, measured_window, positive_charge
+from morsel_latch.energy import (BITS_LIMIT, ENERGY_LIMIT_PCT, INPUT_TOLERANCE, REFERENCE, Energy, EnergyError,
+                                  Figures, ReferenceRun, Transient, bench_figures, clock_charge_near_edges, compare,
+                                  energy_per_bit, failed_checks, measured_window, positive_charge, read_reference,
+                                  with_settings, write_reference)
 from morsel_latch.extracted import net_capacitance
+from morsel_latch.numerics import run_ngspice
 from morsel_latch.sizes import logical_lines, spice_value
 from morsel_latch.waveforms import WaveformError, read_wrdata
 from tests.layout_helpers import ROOT
@@ -195,16 +200,28 @@ def post(folder):
     return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
-def test_post_script_prints_every_figure(tmp_path):
+def test_post_script_prints_the_energy_then_fails_on_a_netlist_that_is_not_the_reference(tmp_path):
     bits = [k % 3 == 0 for k in range(221)]
     synthetic(tmp_path / "energy.txt", 221, constant_supply(30e-6), into_clock((-0.2e-9, 1e-9, 40e-6)), bits)
+    (tmp_path / "cells.spice").write_text(".subckt trng clk out outb vdd vss\n.ends\n")
     result = post(tmp_path)
-    assert result.returncode == 0, result.stderr
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     assert float(figures["e_vdd_pj"]) == pytest.approx(VDD * 30e-6 * PERIOD * 1e12, abs=1e-4)
     assert float(figures["e_clk_pj"]) == pytest.approx(VDD * 40e-6 * 1e-9 * 1e12, abs=1e-4)
     assert float(figures["e_bit_pj"]) == pytest.approx(0.3600 + 0.0480, abs=2e-4)
     assert int(figures["ones"]) == sum(bits[20:220])
+    # without the reference of this netlist the check cannot run, so the run fails and gives no check figure
+    assert result.returncode == 1
+    assert "energy_error_pct" not in figures and "bits_differing" not in figures
+    assert re.search("is not the .* of the energy reference", result.stderr)
+
+
+def test_post_script_fails_without_the_netlist(tmp_path):
+    synthetic(tmp_path / "energy.txt", 221, constant_supply(30e-6), no_current)
+    result = post(tmp_path)
+    assert result.returncode == 1
+    assert "energy_error_pct" not in result.stdout
+    assert "cells.spice" in result.stderr
 
 
 @pytest.mark.parametrize("case, message", [
@@ -222,6 +239,172 @@ def test_post_script_fails_without_a_figure(tmp_path, case, message):
     assert result.returncode != 0
     assert "_pj" not in result.stdout and "ones" not in result.stdout
     assert re.search(message, result.stderr)
+
+
+# clock charge near the edges
+
+def test_net_clock_charge_near_the_edges_leaves_out_what_flows_back(tmp_path):
+    # 200 uA for 1 ns into the pin, then 100 uA for 0.5 ns back out, both within a quarter period of the edge
+    path = synthetic(tmp_path / "w.txt", WARMUP + CYCLES + 1, constant_supply(1e-6),
+                     into_clock((-0.2e-9, 1e-9, 200e-6), (1e-9, 0.5e-9, -100e-6)))
+    waves = read_wrdata(path)
+    assert clock_charge_near_edges(waves, VDD, WARMUP, CYCLES) == pytest.approx(VDD * 150e-6 * 1e-9, rel=1e-6, abs=0)
+    assert energy_per_bit(waves, VDD, WARMUP, CYCLES).clk == pytest.approx(VDD * 200e-6 * 1e-9, rel=1e-6, abs=0)
+
+
+def test_net_clock_charge_leaves_out_the_falling_edge(tmp_path):
+    # the charge that flows out at the falling edge, half a period later, lies outside the windows
+    path = synthetic(tmp_path / "w.txt", WARMUP + CYCLES + 1, constant_supply(1e-6),
+                     into_clock((-0.2e-9, 1e-9, 200e-6), (PERIOD / 2 - 0.2e-9, 1e-9, -200e-6)))
+    assert clock_charge_near_edges(read_wrdata(path), VDD, WARMUP, CYCLES) == pytest.approx(
+        VDD * 200e-6 * 1e-9, rel=1e-6, abs=0)
+
+
+# transient settings of the deck
+
+DECK = """* energy bench
+.option reltol=1e-4 method=gear
+.control
+let window = 0.02
+let maxstep = 50e-12
+tran 10p 19.9n 0 $&maxstep
+.endc
+"""
+
+
+def test_settings_replace_the_option_and_the_maximum_step():
+    deck = with_settings(DECK, Transient(1e-5, "trap", 2e-12))
+    assert ".option reltol=1e-05 method=trap\n" in deck
+    assert "let maxstep = 2e-12\n" in deck
+    assert "gear" not in deck and "50e-12" not in deck
+    assert deck.count("\n") == DECK.count("\n")
+
+
+@pytest.mark.parametrize("deck, message", [
+    (DECK.replace(".option reltol=1e-4 method=gear\n", ""), "0 '.option"),
+    (DECK.replace("let maxstep = 50e-12\n", ""), "0 'let maxstep"),
+    (DECK.replace("let maxstep = 50e-12\n", "let maxstep = 50e-12\nlet maxstep = 5e-12\n"), "2 'let maxstep"),
+    (DECK + ".option reltol=1e-3 method=trap\n", "2 '.option"),
+])
+def test_settings_need_each_line_once(deck, message):
+    with pytest.raises(EnergyError, match=message):
+        with_settings(deck, REFERENCE)
+
+
+# check against the reference run
+
+BITS = np.array([k % 2 for k in range(8)])
+HELD_INPUTS = np.linspace(-1e-3, 1e-3, 8)
+
+
+def reference_run(corner="tt", e_bit=0.2, e_clk=0.02, e_clk_edges=0.02, bits=BITS, inputs=HELD_INPUTS):
+    return ReferenceRun(corner, -0.1, e_bit, e_bit - e_clk, e_clk, e_clk_edges, int(bits.sum()), bits, inputs)
+
+
+def figures_of(e_bit_pj, e_clk_pj=0.02, bits=BITS, inputs=HELD_INPUTS):
+    joules = e_bit_pj * 1e-12
+    return Figures(Energy(joules - e_clk_pj * 1e-12, e_clk_pj * 1e-12, 0.0, 1e-9, 8), e_clk_pj * 1e-12, bits, inputs)
+
+
+@pytest.mark.parametrize("ratio, failed", [
+    (1 + ENERGY_LIMIT_PCT / 100 * 0.99, []),
+    (1 + ENERGY_LIMIT_PCT / 100 * 1.01, ["energy"]),
+    (1 - ENERGY_LIMIT_PCT / 100 * 0.99, []),
+    (1 - ENERGY_LIMIT_PCT / 100 * 1.01, ["energy"]),
+], ids=["just_under_high", "just_past_high", "just_under_low", "just_past_low"])
+def test_energy_just_inside_and_just_past_its_limit_either_way(ratio, failed):
+    checks = compare(figures_of(0.2 * ratio), reference_run())
+    assert checks["energy_error_pct"] == pytest.approx(abs(ratio - 1) * 100, rel=1e-9)
+    assert failed_checks(checks["energy_error_pct"], checks["bits_differing"]) == failed
+
+
+@pytest.mark.parametrize("flipped", [0, 7], ids=["first", "last"])
+def test_one_bit_the_other_way_fails(flipped):
+    bits = BITS.copy()
+    bits[flipped] ^= 1
+    checks = compare(figures_of(0.2, bits=bits), reference_run())
+    assert checks["bits_differing"] == BITS_LIMIT + 1
+    assert failed_checks(checks["energy_error_pct"], checks["bits_differing"]) == ["bits"]
+
+
+@pytest.mark.parametrize("moved", [0, 7], ids=["first", "last"])
+def test_runs_on_other_inputs_cannot_be_compared(moved):
+    inputs = HELD_INPUTS.copy()
+    inputs[moved] += 2 * INPUT_TOLERANCE
+    with pytest.raises(EnergyError, match="do not share their noise"):
+        compare(figures_of(0.2, inputs=inputs), reference_run())
+    inputs[moved] = HELD_INPUTS[moved] + INPUT_TOLERANCE / 2
+    assert compare(figures_of(0.2, inputs=inputs), reference_run())["bits_differing"] == 0
+
+
+def test_runs_of_other_lengths_cannot_be_compared():
+    with pytest.raises(EnergyError, match="7 bits against 8"):
+        compare(figures_of(0.2, bits=BITS[:7], inputs=HELD_INPUTS[:7]), reference_run())
+
+
+def test_clock_error_is_against_the_net_charge_of_the_reference():
+    checks = compare(figures_of(0.2, e_clk_pj=0.0204), reference_run(e_clk=0.05, e_clk_edges=0.02))
+    assert checks["clock_error_pct"] == pytest.approx(2.0, rel=1e-9)
+
+
+# the reference record
+
+def test_record_reads_back_what_was_written(tmp_path):
+    runs = [reference_run("tt", 0.17), reference_run("ff_hot", 0.25, bits=1 - BITS)]
+    write_reference(tmp_path / "r.txt", "ab" * 32, REFERENCE, runs, "tests")
+    sha, settings, read = read_reference(tmp_path / "r.txt")
+    assert sha == "ab" * 32 and settings == REFERENCE.describe()
+    assert list(read) == ["tt", "ff_hot"]
+    assert read["ff_hot"].e_bit_pj == pytest.approx(0.25) and read["ff_hot"].ones == 4
+    assert np.array_equal(read["ff_hot"].bits, 1 - BITS)
+    assert np.allclose(read["tt"].inputs, HELD_INPUTS, rtol=0, atol=1e-10)
+
+
+def written(tmp_path):
+    path = tmp_path / "r.txt"
+    write_reference(path, "ab" * 32, REFERENCE, [reference_run("tt"), reference_run("ff_hot")], "tests")
+    return path, path.read_text()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("0.20000", "0.2x"), "cannot read '0.2x' as a number"),
+    (lambda text: text.replace("0.20000", "nan", 1), "not a finite number"),
+    (lambda text: "\n".join(l for l in text.splitlines() if not l.startswith("bits ff_hot")), "ff_hot has no bits"),
+    (lambda text: "\n".join(l for l in text.splitlines() if not l.startswith("netlist_sha256")), "missing"),
+    (lambda text: text.replace("bits tt 0101", "bits tt 1101"), "do not agree with its row"),
+    (lambda text: text + text.splitlines()[4] + "\n", "corner tt twice"),
+    (lambda text: text + "bits ss_cold 01\n", "which has no row"),
+    (lambda text: text + "a stray line\n", "cannot read 'a stray line'"),
+])
+def test_garbled_record_fails(tmp_path, edit, message):
+    path, text = written(tmp_path)
+    path.write_text(edit(text))
+    with pytest.raises(EnergyError, match=message):
+        read_reference(path)
+
+
+def test_missing_record_and_empty_run_list_fail(tmp_path):
+    with pytest.raises(EnergyError, match="no energy reference"):
+        read_reference(tmp_path / "absent.txt")
+    with pytest.raises(EnergyError, match="no reference run"):
+        write_reference(tmp_path / "r.txt", "ab" * 32, REFERENCE, [], "tests")
+
+
+RECORD = ROOT / "tests" / "cases" / "energy" / "reference.txt"
+
+
+def test_stored_reference_is_of_the_reference_settings_at_three_corners():
+    _, settings, runs = read_reference(RECORD)
+    assert settings == REFERENCE.describe()
+    assert sorted(runs) == ["ff_hot", "ss_cold", "tt"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_positive_part_of_the_clock_current_is_the_net_charge_at_a_small_step(corner):
+    # At 2 ps the positive part of i(vclk) and the net charge near the rising edges differ by the
+    # overlap current of the clock's own devices only; a factor of two or a swapped sign is far outside 1%.
+    run = read_reference(RECORD)[2][corner]
+    assert run.e_clk_pj == pytest.approx(run.e_clk_edges_pj, rel=0.01)
 
 
 # hand check against the extracted cell at tt (doc/hand_checks.rst)
@@ -321,3 +504,28 @@ def test_energy_per_bit_against_switched_capacitance():
     assert 0.5 < clock_ratio < 1.1, f"{figures['e_clk_pj']} pJ simulated, {clock * 1e12:.3f} pJ by hand"
     # 200 random bits give 100 ones with a sigma of 7
     assert 60 < figures["ones"] < 140
+
+
+# the bench's settings against the reference at the corner where they matter most
+
+FF_HOT_VDD = 1.32
+# the bench's setting before this check (Gear, reltol 1e-4, 50 ps), which reads ff_hot about 4% low
+COARSE = Transient(reltol=1e-4, method="gear", maxstep=50e-12)
+
+
+@pytest.mark.slow
+def test_the_bench_passes_and_a_50_ps_step_fails_the_check_at_ff_hot(tmp_path):
+    out = "build/energy_check/ff_hot"
+    result = subprocess.run(["signoff", "sim", "signoff/trng.toml", "energy", "--corner", "ff_hot", "--out", out],
+                            cwd=ROOT, env=checkout_on_path(), capture_output=True, text=True)
+    line = next((l for l in result.stdout.splitlines() if l.startswith("energy ff_hot:")), None)
+    assert line, result.stdout + result.stderr
+    bench = {name: float(value) for name, value in re.findall(r"(\w+)=(-?[\d.e+-]+)", line)}
+    assert bench["energy_error_pct"] <= ENERGY_LIMIT_PCT and bench["bits_differing"] <= BITS_LIMIT, line
+
+    folder = ROOT / out / "spec" / "energy" / "ff_hot"
+    shutil.copy(folder / "cells.spice", tmp_path / "cells.spice")
+    run_ngspice(tmp_path, "run", with_settings((folder / "run.sp").read_text(), COARSE))
+    figures = bench_figures(read_wrdata(tmp_path / "energy.txt"), FF_HOT_VDD)
+    checks = compare(figures, read_reference(RECORD)[2]["ff_hot"])
+    assert "energy" in failed_checks(checks["energy_error_pct"], checks["bits_differing"]), checks

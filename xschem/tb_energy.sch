@@ -73,7 +73,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let steps = 16
-let window = 0.15
+let window = 0.02
 let maxstep = 50e-12
 let noise_sigma = 0.6e-3
 
