@@ -227,3 +227,27 @@ Findings R3 to R5 belong to the prob bench and the trim controller, and are ente
        does not load the latch through the buffer's gates while the latch is near balance.
      - Resolve bench (rows ``resolve_1mv`` and ``resolve_margin``) and the history bench at every corner (row
        ``memory``, 0.005 to 0.018 mV against 0.06 mV on the resized cell).
+
+Check of the energy bench
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - A second simulation of the extracted cell, with the trapezoidal rule at a 5 ps step, read the energy per bit
+       2.5 to 4% above the energy bench (247.5 against 241.7 fJ at ff_hot). The bench's Gear at a 50 ps step read
+       ff_hot low and decided bits against the sign of their input, so the own 0.25 pJ budget was reported as met.
+     - medium
+     - The bench integrates with Gear at a 5 ps maximum step, chosen against a stored reference run (trapezoidal
+       rule, reltol 1e-5, 2 ps) on the same noise inputs at every corner. The reference's clock part is its net
+       charge near the rising edges, because the trapezoidal rule rings on the clock current (``doc/energy.rst``).
+     - Rows ``energy_reference`` (1%), ``energy_bits`` (0) and ``energy_clock`` (1%) at every corner, the fault
+       ``energy_coarse_step``, and ``test_the_bench_passes_and_a_50_ps_step_fails_the_check_at_ff_hot`` in
+       ``tests/test_energy.py``. The own budget now reads 0.2533 pJ at ff_hot and stands in ``signoff/pending``.

@@ -197,6 +197,13 @@ class ReferenceRun:
     bits: np.ndarray
     inputs: np.ndarray
 
+    @property
+    def per_bit_pj(self):
+        """The energy per bit that the bench is held to: the supply's, and the net charge drawn into the
+        clock pin near its rising edges. The reference integrates with the trapezoidal rule, which rings on
+        the clock current, so the positive part of its clock current reads high (doc/energy.rst)."""
+        return self.e_vdd_pj + self.e_clk_edges_pj
+
 
 def write_reference(path, netlist_sha256, settings, runs, generator):
     """The reference record: one row of figures per corner, then its bits and inputs (in uV)."""
@@ -269,7 +276,8 @@ def number_in(word, where):
 def compare(figures, reference):
     """The bench's figures against the reference run of its corner, on the same inputs.
 
-    Returns the energy error in percent, the bits that decided the other way, and the error of the
+    Returns the energy error in percent against the reference's per_bit_pj, the bits that decided the
+    other way, and the error of the
     bench's positive-part clock energy against the reference's net charge near the edges, in percent.
     """
     if len(figures.bits) != len(reference.bits):
@@ -278,11 +286,11 @@ def compare(figures, reference):
     if worst > INPUT_TOLERANCE:
         raise EnergyError(f"the inputs differ from the reference's by up to {worst * 1e6:.4f} uV, so the runs do "
                           "not share their noise and cannot be compared")
-    if reference.e_bit_pj <= 0 or reference.e_clk_edges_pj <= 0:
+    if reference.e_vdd_pj <= 0 or reference.e_clk_edges_pj <= 0:
         raise EnergyError("the reference energy is not positive")
     printed = figures.printed()
     return {
-        "energy_error_pct": 100 * abs(printed["e_bit_pj"] / reference.e_bit_pj - 1),
+        "energy_error_pct": 100 * abs(printed["e_bit_pj"] / reference.per_bit_pj - 1),
         "bits_differing": int(np.sum(figures.bits != reference.bits)),
         "clock_error_pct": 100 * abs(printed["e_clk_pj"] / reference.e_clk_edges_pj - 1),
     }

@@ -120,7 +120,7 @@ def compare_study(base, names):
                 kept = np.load(folder / "figures.npz")
                 printed = {key: float(kept[key]) for key in ("e_bit_pj", "e_vdd_pj", "e_clk_pj", "e_clk_edges_pj")}
                 figures = Kept(printed, kept["bits"], kept["inputs"])
-                row.update(printed, compare(figures, runs[corner]), cpu_s=round(float(kept["cpu_s"]), 1),
+                row.update(printed, **compare(figures, runs[corner]), cpu_s=round(float(kept["cpu_s"]), 1),
                            balance_shift_mv=abs(float(kept["balance_mv"]) - runs[corner].balance_mv))
                 row["fails"] = failed_checks(row["energy_error_pct"], row["bits_differing"])
             print(json.dumps(row), flush=True)

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -18,6 +19,8 @@ from morsel_latch.numerics import run_ngspice
 from morsel_latch.sizes import logical_lines, spice_value
 from morsel_latch.waveforms import WaveformError, read_wrdata
 from tests.layout_helpers import ROOT
+from tests.test_hand_resolve import hand_time_constant
+from tests.test_hand_resolve import ngspice as hand_resolve_ngspice
 from tests.wrdata import write_wrdata
 
 CASES = ROOT / "tests" / "cases" / "energy"
@@ -342,6 +345,19 @@ def test_runs_of_other_lengths_cannot_be_compared():
         compare(figures_of(0.2, bits=BITS[:7], inputs=HELD_INPUTS[:7]), reference_run())
 
 
+def test_energy_error_is_against_the_supply_and_net_clock_charge_of_the_reference():
+    # a ringing reference: its positive clock part reads 0.05 pJ, its net charge near the edges 0.02 pJ
+    reference = reference_run(e_bit=0.23, e_clk=0.05, e_clk_edges=0.02)
+    assert reference.per_bit_pj == pytest.approx(0.2, abs=1e-12)
+    assert compare(figures_of(0.2), reference)["energy_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert compare(figures_of(0.23), reference)["energy_error_pct"] == pytest.approx(15.0, rel=1e-9)
+
+
+def test_a_reference_without_supply_energy_cannot_be_compared():
+    with pytest.raises(EnergyError, match="not positive"):
+        compare(figures_of(0.2), reference_run(e_bit=0.02, e_clk=0.02))
+
+
 def test_clock_error_is_against_the_net_charge_of_the_reference():
     checks = compare(figures_of(0.2, e_clk_pj=0.0204), reference_run(e_clk=0.05, e_clk_edges=0.02))
     assert checks["clock_error_pct"] == pytest.approx(2.0, rel=1e-9)
@@ -400,11 +416,12 @@ def test_stored_reference_is_of_the_reference_settings_at_three_corners():
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
-def test_positive_part_of_the_clock_current_is_the_net_charge_at_a_small_step(corner):
-    # At 2 ps the positive part of i(vclk) and the net charge near the rising edges differ by the
-    # overlap current of the clock's own devices only; a factor of two or a swapped sign is far outside 1%.
+def test_trapezoidal_reference_rings_on_the_clock_current(corner):
+    # why the reference's energy per bit takes the net clock charge near the edges: at 2 ps the
+    # trapezoidal rule still adds more than a tenth to the positive part of i(vclk)
     run = read_reference(RECORD)[2][corner]
-    assert run.e_clk_pj == pytest.approx(run.e_clk_edges_pj, rel=0.01)
+    assert run.e_clk_pj > 1.1 * run.e_clk_edges_pj
+    assert run.per_bit_pj == pytest.approx(run.e_vdd_pj + run.e_clk_edges_pj, abs=1e-12)
 
 
 # hand check against the extracted cell at tt (doc/hand_checks.rst)
@@ -420,6 +437,9 @@ STATIC = {"vdd", "vss", *INPUTS}
 ACTIVITY = {"clk": 1.0, "p": 1.0, "q": 1.0, "tail": 1.0, "outp": 0.5, "outn": 0.5, "out": 0.25, "outb": 0.25}
 BUFFER_ACTIVITY = 0.5
 LOAD = {"out": 10e-15, "outb": 10e-15}
+# The outputs start regenerating from about the 1 mV that the bench's input leaves between them and
+# leave mid-rail at half the swing, so the through current lasts about tau ln(0.6 V / 1 mV).
+REGENERATION_START = 1e-3
 
 
 def model_constant(kind, name):
@@ -484,20 +504,34 @@ def hand_energy(path, vdd):
     return (switched + capacitance["clk"]) * vdd ** 2, capacitance["clk"] * vdd ** 2
 
 
+def through_energy(vdd):
+    """Energy per cycle of the current through both devices of the two latch inverters while the
+    outputs regenerate near mid-rail, in joules: the current of one inverter at the regeneration point
+    of tests/cases/hand_resolve/op.sp, for both inverters, over the time the outputs take to grow from
+    REGENERATION_START to half the swing with the hand time constant."""
+    output = hand_resolve_ngspice("op.sp")
+    found = re.findall(r"^through (\S+)$", output, re.M)
+    assert len(found) == 1, f"no single 'through' line in the output of op.sp: {found}"
+    current = float(found[0])
+    assert current > 0, f"the inverter at the regeneration point draws {current} A from vdd"
+    duration = hand_time_constant() * math.log(vdd / 2 / REGENERATION_START)
+    return 2 * current * duration * vdd
+
+
 @pytest.mark.slow
 def test_energy_per_bit_against_switched_capacitance():
     subprocess.run(["signoff", "extract", "signoff/trng.toml", "trng"], cwd=ROOT, check=True,
                    stdout=subprocess.DEVNULL)
     total, clock = hand_energy(EXTRACTED, VDD)
+    total += through_energy(VDD)
     result = subprocess.run(["signoff", "sim", "signoff/trng.toml", "energy", "--corner", "tt",
                              "--out", "build/hand_energy/tt"], cwd=ROOT, env=checkout_on_path(), capture_output=True, text=True)
     line = next((l for l in result.stdout.splitlines() if l.startswith("energy tt:")), None)
     assert line, result.stdout + result.stderr
     figures = {name: float(value) for name, value in re.findall(r"(\w+)=(-?[\d.e+-]+)", line)}
     assert {"e_bit_pj", "e_clk_pj", "ones"} <= set(figures), line
-    # The hand value counts switched capacitance only, without the current through both devices of a
-    # regenerating inverter; the resized latch reads 1.08 of it (doc/hand_checks.rst). 0.5 and 1.1
-    # still catch a factor of two either way.
+    # The hand value is the switched capacitance and the current through both devices of each
+    # regenerating inverter (doc/hand_checks.rst). 0.5 and 1.1 catch a factor of two either way.
     ratio = figures["e_bit_pj"] * 1e-12 / total
     assert 0.5 < ratio < 1.1, f"{figures['e_bit_pj']} pJ simulated, {total * 1e12:.3f} pJ by hand"
     clock_ratio = figures["e_clk_pj"] * 1e-12 / clock

@@ -61,9 +61,11 @@ N 240 230 240 250 {lab=vss}
 C {devices/lab_pin.sym} 240 250 1 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/code_shown.sym} -600 -400 0 0 {name=control only_toplevel=true value="
 * one held value per cycle, changing in the middle of every reset phase
-* Gear, because the trapezoidal rule rings on the current of a source that drives a capacitance
-* directly, which more than doubles the positive part of i(vclk). The balance is searched with the
-* same options as the measured run, so that the integration error does not bias the bits.
+* Gear with a 5 ps maximum step, the coarsest setting that stays within 1% of the reference run at
+* every corner with no bit deciding otherwise (doc/energy.rst). The trapezoidal rule rings on the
+* current of a source that drives a capacitance directly, which adds 14 to 24% to the positive part of
+* i(vclk). The balance is searched with the same options as the measured run, so that the
+* integration error does not bias the bits.
 .param cload=10f sigma=0 balance=0
 .csparam vdd_level=\{vdd\}
 .option reltol=1e-4 method=gear
@@ -74,7 +76,7 @@ set wr_singlescale
 set wr_vecnames
 let steps = 16
 let window = 0.02
-let maxstep = 50e-12
+let maxstep = 5e-12
 let noise_sigma = 0.6e-3
 
 * noiseless bisection to the balance input, every vector in the const plot

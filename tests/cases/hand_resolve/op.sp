@@ -20,5 +20,8 @@ let p_cjd = @n.xmp.nsg13_lv_pmos[cjd]
 let n_cdg = @n.xmn.nsg13_lv_nmos[cdg]
 let p_cdg = @n.xmp.nsg13_lv_pmos[cdg]
 echo device $&n_gm $&p_gm $&n_gds $&p_gds $&n_cgate $&p_cgate $&n_cjd $&p_cjd $&n_cdg $&p_cdg
+* the current through one inverter at the point, which the energy hand check uses
+let through = -i(Vdd)
+echo through $&through
 .endc
 .end

@@ -45,4 +45,6 @@ hand noise estimate in `study/noise_hand.py`, `doc/sizing.rst`) and the referenc
 transients (`study/numerics.py`, `doc/numerics.rst`). `study/numerics.py reference` regenerates
 `tests/cases/numerics/reference.txt`, which the numerics bench needs whenever the extracted netlist changes. `study/noise.py`
 runs the static check of the noise sources with trnoise and trrandom side by side and with other transient lengths
-(`doc/noise.rst`).
+(`doc/noise.rst`). `study/energy.py` runs the reference and the settings study of the energy bench (`doc/energy.rst`).
+`study/energy.py reference` regenerates `tests/cases/energy/reference.txt`, which the energy bench also needs whenever
+the extracted netlist changes.
