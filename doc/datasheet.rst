@@ -118,7 +118,9 @@ The extracted figures come from ``signoff run signoff/trng.toml`` of the commit 
 no-breakpoints fault ...", with ``as_printed`` added to the numerics bench (run folder ``build/signoff/trng``,
 SIGNOFF OPEN with the rows of ``signoff/pending`` open). The schematic figures come from ``signoff sim
 signoff/trng.toml resolve history --schematic --corner tt,ss_cold,ff_hot --out build/sch`` and, for the energy, from
-``python3 study/resize.py u1 energy CORNER`` (``doc/sizing.rst``). The Monte Carlo figures at ss_cold and ff_hot come
+``python3 study/resize.py u1 energy CORNER`` (``doc/sizing.rst``). The extracted energy figures come from ``signoff
+sim signoff/trng.toml energy --corner tt,ss_cold,ff_hot -j 3 --out build/energy_run`` with the settings that
+``doc/energy.rst`` chose (Gear, 5 ps maximum step); the schematic ones were run at the former 50 ps step. The Monte Carlo figures at ss_cold and ff_hot come
 from ``signoff sim signoff/trng.toml offset --corner ss_cold,ff_hot --samples 40 --out build/mc``. The 1 mV decision
 is the later of the rising output through 90% of vdd and the falling output through 10%, the worse of the two
 polarities.
@@ -143,19 +145,24 @@ polarities.
      - 0.328
    * - Energy per bit, extracted (pJ)
      - at most 0.5, own 0.25
-     - 0.165
-     - 0.116
-     - 0.242
+     - 0.171
+     - 0.118
+     - 0.253
    * - of which vdd (pJ)
      -
-     - 0.142
-     - 0.098
-     - 0.213
+     - 0.148
+     - 0.099
+     - 0.224
    * - of which the clock pin, as a CMOS driver spends it (pJ)
      -
      - 0.023
      - 0.018
      - 0.029
+   * - Energy per bit against the reference run (%)
+     - at most 1
+     - 0.28
+     - 0.03
+     - 0.49
    * - Energy per bit, schematic (pJ)
      -
      - 0.142
@@ -208,7 +215,7 @@ polarities.
      -
 
 The energy bench finds the balance input by a noiseless bisection, then runs 20 warm-up and 200 measured cycles
-with 0.6 mV of held noise on ``inp`` (102 ones of 200 at tt and ss_cold and 101 at ff_hot, with the seed fixed).
+with 0.6 mV of held noise on ``inp`` (102 ones of 200 at every corner, with the seed fixed).
 The clock part counts only the charge that flows into ``clk``. An ideal source gets most of it back on the falling
 edge, which a CMOS driver cannot do. The hand check of these figures is in ``doc/hand_checks.rst``.
 
@@ -227,7 +234,9 @@ At ss_cold the schematic reads more memory than the extracted cell (0.041 agains
 row, and we have not looked into the difference.
 
 Every row of the specification that this cell can meet without the trim array is met at every corner. The energy
-row holds with half of it to spare at ff_hot and the own 0.25 pJ budget with 8 fJ. The own 0.9 ns row on the 1 mV
+row holds with half of it to spare at ff_hot. The own 0.25 pJ budget is missed there by 3 fJ. The bench read this
+corner 4% low before its settings were checked against a reference run, and the budget stands in
+``signoff/pending`` (``doc/energy.rst``). The own 0.9 ns row on the 1 mV
 decision holds with 64 ps to spare at ss_cold. The plan's 0.6 ns budget for the decision is missed at ss_cold on the
 schematic and after extraction, and the 7 mV budget for the offset is missed at every corner; ``doc/sizing.rst``
 explains both, and they stand in ``signoff/pending``.

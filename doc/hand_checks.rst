@@ -75,10 +75,8 @@ Energy per bit
 The energy bench charges each bit with what it draws from vdd plus what a CMOS driver would spend on the clock pin.
 An ideal clock source gets most of its charge back on the falling edge, so we count only the current that flows into
 ``clk`` and multiply its charge by vdd. Both are averaged over 200 cycles after 20 warm-up cycles, with the balance
-input found by a noiseless bisection and 0.6 mV of held noise on ``inp``. The bench integrates with Gear, because
-the trapezoidal rule rings on the current of a source that drives a capacitance directly. With it the positive part
-of the clock current read 0.104 pJ at tt instead of 0.041 pJ. At tt, reltol 1e-4 with a 50 ps maximum step gives
-1.5% less than a run with a 10 ps maximum step.
+input found by a noiseless bisection and 0.6 mV of held noise on ``inp``. The bench integrates with Gear at a 5 ps
+maximum step, which ``doc/energy.rst`` chose against a reference run.
 
 The hand value is the switched capacitance of the extracted cell times vdd squared. Each net carries its extracted
 wiring capacitance, the junctions of the diffusions on it and the gates it drives. Gates use the oxide capacitance
@@ -122,19 +120,31 @@ charges from ``p``, ``q`` and the tail, so its gate area counts as a net that fa
      - 35.1
      - 0.25
      - 12.6
+   * - current through both devices of each latch inverter during regeneration
+     -
+     -
+     - 17.8
    * - total
      -
      -
-     - 153.6
+     - 171.3
 
 Each net in this count is an upper bound. The oxide capacitance ignores poly depletion and the inversion layer, the
 channel is charged over the full vdd rather than vdd less the threshold, and the junctions are taken at zero bias.
-The count leaves out the current that flows through both devices of each latch inverter while ``outp`` and ``outn``
-regenerate near mid-rail, about 300 ps at tt, and the crowbar current of the buffer. On the first latch the upper
-bounds outweighed these and the ratio was 0.79. On the resized latch the channel of the input pair fell from 247 to
-16 fF, so that margin is gone, and the simulated figure lies 8% above the hand value. We did not separate the
-crowbar part in a run. ``tests/test_energy.py`` requires the ratio between 0.5 and 1.1, which catches a factor of
-two either way. The clock alone is held to the same bounds.
+
+The count also takes the current that flows through both devices of each latch inverter while ``outp`` and
+``outn`` regenerate near mid-rail. At the regeneration point of ``tests/cases/hand_resolve/op.sp`` (both outputs at
+0.572 V, ``p`` and ``q`` at 0.034 V) one inverter draws 68 uA from vdd. The outputs start from about the 1 mV that
+the bench's input leaves between them and leave mid-rail at half the swing, which takes tau ln(0.6 V / 1 mV) with
+the hand time constant tau of 17.0 ps from the section on the resolve time, so 109 ps. Both inverters together draw
+14.8 fC in that time, 17.8 fJ. The current falls as the outputs part, but it also flows before the point is reached,
+so this is an estimate of size and not a bound. With the simulated tau of 31.7 ps it would read 33.1 fJ and the
+ratio 0.92. The crowbar current of the buffer is left out.
+
+On the first latch the upper bounds outweighed the missing through current and the ratio was 0.79. On the resized
+latch the channel of the input pair fell from 247 to 16 fF, so that margin is gone, and without the through current
+the bench at its 50 ps step read 1.08 of the hand value. ``tests/test_energy.py`` requires the ratio between 0.5 and
+1.1, which catches a factor of two either way. The clock alone is held to the same bounds.
 
 The numbers below belong to the resized cell of ``doc/datasheet.rst`` and come from these commands:
 
@@ -151,15 +161,15 @@ The numbers below belong to the resized cell of ``doc/datasheet.rst`` and come f
      - Hand
      - Ratio
    * - ``e_bit_pj``
-     - 0.1654
-     - 0.154
-     - 1.08
+     - 0.1712
+     - 0.171
+     - 1.00
    * - ``e_clk_pj``
-     - 0.0230
+     - 0.0235
      - 0.026
-     - 0.89
+     - 0.91
 
-``e_vdd_pj`` was 0.1424 and ``ones`` was 102 of 200. Before the resize the cell gave 0.5148 pJ against 0.653 pJ by
+``e_vdd_pj`` was 0.1478 and ``ones`` was 102 of 200 (``build/hand_energy/tt`` of the slow test). Before the resize the cell gave 0.5148 pJ against 0.653 pJ by
 hand, and the channel of its 16 / 0.5 um input pair was more than half of the hand value. The test counts every net whose name starts
 with ``xbuffer_`` as rising on half the cycles, so it keeps working when the output stage changes, and it fails on
 any other net that it has no activity for.
