@@ -12,7 +12,7 @@ XSCHEM = mkdir -p $(XSCHEM_HOME)/.xschem && HOME=$(XSCHEM_HOME) xschem -n -s -q 
 SYMBOLS = $(wildcard xschem/*.sym)
 CELL_SCHEMATICS = xschem/trng.sch xschem/latch.sch xschem/buffer.sch
 BENCHES = resolve history offset energy
-PACKAGE = $(wildcard morsel_latch/*.py)
+PACKAGE = $(wildcard morsel_latch/*.py morsel_latch/*/*.py)
 
 .PHONY: all netlist layout bench test signoff clean
 
