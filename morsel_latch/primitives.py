@@ -238,8 +238,9 @@ def guard_ring(layout, name, kind, inner):
     return Part(cell, {"ring": [Pin(tech.METAL1, outline)]}, outline)
 
 
-def latch(layout, name, half):
-    """A cell of the left half `half` and its exact mirror image about x = 0."""
+def latch(layout, name, half, pairs=()):
+    """A cell of the left half `half` and its exact mirror image about x = 0, with the matched pairs
+    of the cross-coupled devices, each a (part, y) centred on the axis."""
     if half.dbbox().right > 1e-9:
         raise LayoutError(f"{name}: the half cell {half.name} reaches right of the axis")
     cell = layout.create_cell(name)
@@ -247,4 +248,156 @@ def latch(layout, name, half):
     part = Part(half, {}, half.dbbox())
     canvas.place(part, 0, 0)
     canvas.place(part, 0, 0, mirror=True)
+    for pair, y in pairs:
+        canvas.place(pair, 0, y)
     return Part(cell, {}, cell.dbbox())
+
+
+KIT = "ihp-sg13g2"
+PATTERNS = ("mirror", "abba")
+
+
+def dummy_span(l, active):
+    """Bottom and top of a dummy gate beside `active`: the gate endcap past it, longer where the poly
+    area rule needs it."""
+    reach = max(tech.POLY_ENDCAP, (tech.POLY_AREA / l - active.height()) / 2)
+    y1, y2 = snap(active.bottom - reach), snap(active.top + reach)
+    if (y2 - y1) * l < tech.POLY_AREA - 1e-9:
+        y2 = snap(y2 + tech.GRID)
+    return y1, y2
+
+
+def dummies(layout, name, l, active, count=1, sides=("left", "right")):
+    """Dummy gates of length l on field, `count` at each named end of a row whose active is the box `active`.
+
+    They continue the gate pitch of the row past its end diffusion, so the outer fingers see poly on
+    both sides, and add no device to the extracted netlist. The first stands the poly-to-active space
+    clear of the row.
+    """
+    if count < 1:
+        raise LayoutError(f"{name}: dummy count must be at least 1, not {count}")
+    if l < tech.POLY_WIDTH - 1e-9:
+        raise LayoutError(f"{name}: l={l} um is below the minimum gate length")
+    unknown = set(sides) - {"left", "right"}
+    if unknown or not sides:
+        raise LayoutError(f"{name}: dummy sides must be left and or right, not {sides!r}")
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    y1, y2 = dummy_span(l, active)
+    pitch = l + INNER_DIFFUSION
+    for k in range(count):
+        offset = tech.POLY_SPACE_ACTIV + k * pitch
+        if "left" in sides:
+            canvas.rect(tech.GATPOLY, active.left - offset - l, y1, active.left - offset, y2)
+        if "right" in sides:
+            canvas.rect(tech.GATPOLY, active.right + offset, y1, active.right + offset + l, y2)
+    return Part(cell, {}, cell.dbbox())
+
+
+def check_pair(name, kind, w, l, fingers, pattern, kit):
+    if kit != KIT:
+        raise LayoutError(f"{name}: kit {kit!r} is not supported; the primitives draw for {KIT}")
+    if kind not in ("nmos", "pmos"):
+        raise LayoutError(f"{name}: kind must be nmos or pmos, not {kind!r}")
+    if pattern not in PATTERNS:
+        raise LayoutError(f"{name}: pattern must be one of {', '.join(PATTERNS)}, not {pattern!r}")
+    if not isinstance(fingers, int) or fingers < 1:
+        raise LayoutError(f"{name}: fingers must be a whole number of at least 1, not {fingers!r}")
+    if pattern == "abba" and fingers % 2:
+        raise LayoutError(f"{name}: fingers={fingers} is odd; the abba pattern needs an even count per device")
+    if l < tech.POLY_WIDTH - 1e-9:
+        raise LayoutError(f"{name}: l={l} um is below the kit's minimum gate length {tech.POLY_WIDTH} um")
+    if w / fingers < MIN_FINGER_WIDTH - 1e-9:
+        raise LayoutError(f"{name}: w={w} um over {fingers} fingers is below the kit's contacted minimum "
+                          f"finger width {MIN_FINGER_WIDTH} um")
+
+
+def matched_pair(layout, name, kind, w, l, fingers, pattern, gate="top", separation=None, end_dummies=1,
+                 kit=KIT):
+    """Devices A and B of width w each, in `fingers` fingers, as one cell centred on x = 0.
+
+    pattern "mirror" draws B as the mirror image of A about x = 0. Without a separation A and B
+    share one active and their common source strip lies on the axis. With one, each device has its
+    own active, and separation is the distance between the centres of the two actives. pattern
+    "abba" interdigitates them in one active as A B B A, repeated, so both have their centroid on the
+    axis.
+
+    Pins: "a_gate", "b_gate", "a_sd", "b_sd", and "sd" and "gate" for every strip from left to right.
+    """
+    check_pair(name, kind, w, l, fingers, pattern, kit)
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    if pattern == "mirror" and separation is None:
+        row = mos(layout, f"{name}_row", kind, 2 * w, l, 2 * fingers, gate=gate, groups=[fingers, fingers])
+        placed = [canvas.place(row)]
+        strips = placed[0].pins["sd"]
+        pins = {"sd": strips, "gate": placed[0].pins["gate"], "a_gate": placed[0].pins["gate"][:1],
+                "b_gate": placed[0].pins["gate"][1:], "a_sd": strips[:fingers + 1], "b_sd": strips[fingers:]}
+    elif pattern == "mirror":
+        device = mos(layout, f"{name}_device", kind, w, l, fingers, gate=gate)
+        half_length = device.bbox.width() / 2
+        if separation < 2 * half_length + tech.ACTIV_SPACE - 1e-9:
+            raise LayoutError(f"{name}: separation {separation} um is too small for two devices of "
+                              f"{2 * half_length:.3f} um")
+        # the inner ends share one dummy on the axis where two sets do not fit
+        gap = separation - 2 * half_length
+        inner_pair = 2 * (tech.POLY_SPACE_ACTIV + end_dummies * l + (end_dummies - 1) * INNER_DIFFUSION)
+        shared = bool(end_dummies) and gap - inner_pair < tech.POLY_SPACE - 1e-9
+        if shared and (end_dummies > 1 or gap - l < 2 * tech.POLY_SPACE_ACTIV - 1e-9):
+            raise LayoutError(f"{name}: separation {separation} um leaves {gap:.3f} um between the actives, "
+                              "too little for the inner dummies")
+        a = canvas.place(device, -separation / 2, 0)
+        b = canvas.place(device, separation / 2, 0, mirror=True)
+        placed = [a, b]
+        b_sd = list(reversed(b.pins["sd"]))
+        pins = {"sd": a.pins["sd"] + b_sd, "gate": a.pins["gate"] + b.pins["gate"], "a_gate": a.pins["gate"],
+                "b_gate": b.pins["gate"], "a_sd": a.pins["sd"], "b_sd": b_sd}
+    else:
+        order = "".join("ab" if k % 2 == 0 else "ba" for k in range(fingers)).upper()
+        groups = [len(run) for run in _runs(order)]
+        row = mos(layout, f"{name}_row", kind, 2 * w, l, 2 * fingers, gate=gate, groups=groups)
+        placed = [canvas.place(row)]
+        gates = placed[0].pins["gate"]
+        strips = placed[0].pins["sd"]
+        owners = [run[0] for run in _runs(order)]
+        pins = {"sd": strips, "gate": gates,
+                "a_gate": [pin for pin, owner in zip(gates, owners) if owner == "A"],
+                "b_gate": [pin for pin, owner in zip(gates, owners) if owner == "B"],
+                "a_sd": [strips[i] for i in range(len(strips)) if _touches(order, i, "A")],
+                "b_sd": [strips[i] for i in range(len(strips)) if _touches(order, i, "B")]}
+    if end_dummies and len(placed) == 1:
+        canvas.place(dummies(layout, f"{name}_dummies", l, _active_box(layout, placed[0]), end_dummies))
+    elif end_dummies:
+        active = _active_box(layout, placed[0])
+        ends = dummies(layout, f"{name}_dummies", l, active, end_dummies, ("left",) if shared else ("left", "right"))
+        canvas.place(ends)
+        canvas.place(ends, mirror=True)
+        if shared:
+            y1, y2 = dummy_span(l, active)
+            canvas.rect(tech.GATPOLY, -l / 2, y1, l / 2, y2)
+    return Part(cell, pins, cell.dbbox())
+
+
+def _runs(order):
+    runs, current = [], order[0]
+    for letter in order[1:]:
+        if letter == current[-1]:
+            current += letter
+        else:
+            runs.append(current)
+            current = letter
+    runs.append(current)
+    return runs
+
+
+def _touches(order, strip, owner):
+    """Whether the source or drain strip `strip` (0 left of the first finger) borders a finger of owner."""
+    left = order[strip - 1] if strip > 0 else None
+    right = order[strip] if strip < len(order) else None
+    return owner in (left, right)
+
+
+def _active_box(layout, placed):
+    """The active of a placed row, in the coordinates of the cell it is placed in."""
+    index = layout.layer(*tech.ACTIV)
+    return placed.part.cell.dbbox_per_layer(index).transformed(placed.trans)

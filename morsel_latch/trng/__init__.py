@@ -1,8 +1,9 @@
 """The trng cell: latch core, output buffer, guard rings and ports.
 
 Everything left of the axis x = 0 is drawn once into the cell trng_half, which
-the top cell places as it is and mirrored. Devices that straddle the axis (the
-tail and the input pair) and the guard rings are symmetric parts of their own.
+the top cell places as it is and mirrored. The tail, the guard rings and the
+matched pairs (input pair, cross-coupled NMOS and PMOS) straddle the axis as
+symmetric parts of their own.
 Nets that change sides run in crossovers, the only drawn shapes the mirror test
 leaves out.
 
@@ -42,7 +43,7 @@ def build(sizes, name="trng"):
     buffer = draw_buffer(sheet, core)
     outline = draw_rings(sheet, core, buffer)
     draw_ports(sheet, core, buffer, outline)
-    sheet.top.place(latch(sheet.layout, f"{name}_core", sheet.half.cell), 0, 0)
+    sheet.top.place(latch(sheet.layout, f"{name}_core", sheet.half.cell, sheet.axis_pairs), 0, 0)
     write_labels(sheet)
     window = box(-outline.right, outline.bottom, outline.right, core.y_top)
     return Cell(sheet.layout, sheet.top.cell, sheet.half.cell, sheet.crossovers, window, sheet.labels)

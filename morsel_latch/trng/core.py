@@ -2,9 +2,11 @@
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from .. import tech
-from ..geometry import snap
-from ..primitives import BAR_REACH, RING_WIDTH, LayoutError, mos
+from ..geometry import snap, transform
+from ..primitives import BAR_REACH, RING_WIDTH, LayoutError, matched_pair, mos
 from ..routing import WIRE
 from .sheet import PITCH_M2, PITCH_M3, centre
 
@@ -28,6 +30,13 @@ class LatchCore:
     pmos_row_top: float
 
 
+def left_device(pair, y):
+    """Device A of a matched pair placed on the axis at y, with its pins under the names of mos()."""
+    placed = pair.placed(transform(0, y))
+    placed.pins = {"sd": placed.pins["a_sd"], "gate": placed.pins["a_gate"]}
+    return placed
+
+
 def draw_core(sheet):
     tail = sheet.device("latch", "Mtail", "nmos", (2,))
     pair = sheet.matched("latch", ("Min_p", "Min_q"), "nmos", (1,))
@@ -39,9 +48,10 @@ def draw_core(sheet):
     tail_part = mos(ly, "tail", "nmos", tail.w, tail.l, 2, gate="top")
     # one finger a side on a shared source at the axis; the mirror image keeps the two
     # devices matched without dummies
-    pair_part = mos(ly, "input_pair", "nmos", 2 * pair.w, pair.l, 2, gate="bottom", groups=[1, 1])
-    n_part = mos(ly, "cross_n", "nmos", cross_n.w, cross_n.l, 1, gate="top")
-    p_part = mos(ly, "cross_p", "pmos", cross_p.w, cross_p.l, 1, gate="bottom")
+    pair_part = matched_pair(ly, "input_pair", "nmos", pair.w, pair.l, 1, "mirror", gate="bottom")
+    # one device of each cross-coupled pair, drawn apart to measure its strips before the pair is drawn
+    n_part = mos(db.Layout(), "cross_n", "nmos", cross_n.w, cross_n.l, 1, gate="top")
+    p_part = mos(db.Layout(), "cross_p", "pmos", cross_p.w, cross_p.l, 1, gate="bottom")
     pre_part = mos(ly, "precharge", "pmos", pre.w, pre.l, 1, gate="bottom")
 
     # rows: the pair's gate strips hang below it, clear of the clk line on the tail gate
@@ -67,13 +77,18 @@ def draw_core(sheet):
     for part, x in ((n_part, x_n), (p_part, x_p)):
         if x + part.bbox.right > -tech.ACTIV_SPACE / 2:
             raise LayoutError("latch: the cross-coupled devices reach the axis")
-    n = half.place(n_part, x_n, y_n)
-    p = half.place(p_part, x_p, y_p)
+    n_pair = matched_pair(ly, "cross_n", "nmos", cross_n.w, cross_n.l, 1, "mirror", gate="top",
+                          separation=-2 * x_n)
+    p_pair = matched_pair(ly, "cross_p", "pmos", cross_p.w, cross_p.l, 1, "mirror", gate="bottom",
+                          separation=-2 * x_p)
+    sheet.axis_pairs += [(n_pair, y_n), (p_pair, y_p)]
+    n = left_device(n_pair, y_n)
+    p = left_device(p_pair, y_p)
 
     # precharges beside the cross-coupled pmos
     pre_length = pre_part.bbox.width() - 2 * tech.PSD_ENCLOSE_PACTIV_NWELL
     gap = tech.ACTIV_SPACE + 2 * tech.PSD_ENCLOSE_PACTIV_NWELL
-    p_active_left = p.bbox.left + tech.PSD_ENCLOSE_PACTIV_NWELL
+    p_active_left = x_p + p_part.bbox.left + tech.PSD_ENCLOSE_PACTIV_NWELL
     x_pre_out = snap(p_active_left - gap - pre_length / 2)
     pre_out = half.place(pre_part, x_pre_out, y_p)
     x_pre = snap(x_pre_out - pre_length - gap)

@@ -77,6 +77,7 @@ class Sheet:
         self.half = Drawing(self.layout, f"{name}_half")
         self.crossovers = []
         self.labels = {}
+        self.axis_pairs = []
 
     def crossover(self, nets, far, near, heights):
         """Metal3 runs in the top cell for two nets that change sides.
