@@ -228,6 +228,33 @@ Findings R3 to R5 belong to the prob bench and the trim controller, and are ente
      - Resolve bench (rows ``resolve_1mv`` and ``resolve_margin``) and the history bench at every corner (row
        ``memory``, 0.005 to 0.018 mV against 0.06 mV on the resized cell).
 
+Review of the trim direction
+----------------------------
+
+Findings T1 to T7 and T9 to T12 belong to the trim array, its study and the prob bench, and are entered there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T8
+     - The primitive library had no matched pair or dummies, although the trim array places its pairs mirror-wise
+       about the latch axis.
+     - medium
+     - ``matched_pair`` (mirror and ABBA patterns) and ``dummies`` (poly on field) in ``morsel_latch/primitives.py``.
+       The input pair and both cross-coupled pairs are drawn through them, and the builder is split by block
+       (``doc/layout.rst``).
+     - ``tests/test_primitives.py``: the XOR of each mirror pair with its mirror image is empty on every layer, the
+       ABBA centroids coincide on the grid, each bad parameter raises ``LayoutError``, and the as, ad, ps and pd of
+       the input pair and both cross-coupled pairs equal their partners' in the extracted netlist. The fault
+       ``matched_pair_long_outer_diffusion`` lengthens one outer diffusion and must fail that test. The mirror test
+       of the whole cell (``tests/test_mirror.py``) still passes.
+
 Check of the energy bench
 -------------------------
 

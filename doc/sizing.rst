@@ -152,8 +152,9 @@ mismatch is -0.110, -0.076 and -0.197 mV from the resolve bench, against 0 on th
 resized latch is larger than the first one's, but so is its noise, and the ratio of the largest offset to the noise
 sigma, which sets the number of trim steps, went from 36 to 23 at tt. The extracted cell reads 12.5, 15.97 and
 29.5 mV of offset sigma at ss_cold, tt and ff_hot, with a largest sample of 73.0 mV at ff_hot
-(``doc/datasheet.rst``), so the trim range is set by ff_hot, which the study did not run. The energy is 40% of the first layout's and meets
-the own 0.25 pJ budget at ff_hot with 8 fJ to spare.
+(``doc/datasheet.rst``), so the trim range is set by ff_hot, which the study did not run. The energy is 40% of the first layout's. The energy bench
+of the time read 0.242 pJ at ff_hot, within the own 0.25 pJ budget, but with the settings that ``doc/energy.rst``
+later checked against a reference run the same cell reads 0.253 pJ, and the budget stands in ``signoff/pending``.
 
 Offset of the first sizes
 -------------------------

@@ -1,9 +1,9 @@
-"""Net capacitances of an extracted netlist and the balance of mirrored nets."""
+"""Devices and net capacitances of an extracted netlist, and the balance of mirrored nets."""
 
 from collections import defaultdict
 from pathlib import Path
 
-from .sizes import spice_value
+from .sizes import logical_lines, spice_value
 
 
 class ExtractionError(ValueError):
@@ -49,3 +49,22 @@ def imbalance(totals, first, second, limit):
         raise ExtractionError(f"{first} and {second} differ by {difference * 1e18:.1f} aF, "
                               f"more than {limit * 1e18:.0f} aF")
     return difference
+
+
+def devices(path):
+    """Every subcircuit instance of a netlist as (name, nets, parameters), parameters in SI units."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"no extracted netlist at {path}")
+    found = []
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        parameters = {key.lower(): spice_value(value, f"{path.name}: {words[0]}", ExtractionError)
+                      for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
+        found.append((words[0], nets, parameters))
+    if not found:
+        raise ExtractionError(f"no device in {path}")
+    return found

@@ -14,9 +14,8 @@ from morsel_latch.energy import (BITS_LIMIT, ENERGY_LIMIT_PCT, INPUT_TOLERANCE, 
                                   Figures, ReferenceRun, Transient, bench_figures, clock_charge_near_edges, compare,
                                   energy_per_bit, failed_checks, measured_window, positive_charge, read_reference,
                                   with_settings, write_reference)
-from morsel_latch.extracted import net_capacitance
+from morsel_latch.extracted import devices, net_capacitance
 from morsel_latch.numerics import run_ngspice
-from morsel_latch.sizes import logical_lines, spice_value
 from morsel_latch.waveforms import WaveformError, read_wrdata
 from tests.layout_helpers import ROOT
 from tests.test_hand_resolve import hand_time_constant
@@ -452,23 +451,16 @@ def model_constant(kind, name):
 
 
 def extracted_devices(path):
-    devices = []
-    for line in logical_lines(path.read_text()):
-        words = line.split()
-        if words[0][0] not in "xX":
-            continue
-        nets = [word for word in words[1:] if "=" not in word]
-        params = {key.lower(): spice_value(value, f"{path.name}: {words[0]}")
-                  for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
+    found = []
+    for name, nets, params in devices(path):
         kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[nets[4]]
-        assert params.get("ng", 1) == 1, f"{words[0]} has fingers; Magic writes one device a finger"
+        assert params.get("ng", 1) == 1, f"{name} has fingers; Magic writes one device a finger"
         if params["as"] <= 1e-50:
             area = params["w"] * DIFFUSION_LENGTH
             params.update({"as": area, "ad": area, "ps": 2 * (params["w"] + DIFFUSION_LENGTH)})
             params["pd"] = params["ps"]
-        devices.append((kind, nets[:4], params))
-    assert devices, f"no device in {path}"
-    return devices
+        found.append((kind, nets[:4], params))
+    return found
 
 
 def hand_energy(path, vdd):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from morsel_latch.extracted import ExtractionError, imbalance, net_capacitance
+from morsel_latch.extracted import ExtractionError, devices, imbalance, net_capacitance
 from tests.layout_helpers import ROOT
 
 CASES = Path(__file__).parent / "cases" / "extracted"
@@ -90,3 +90,25 @@ def test_capacitance_unknown_unit_fails():
     from morsel_latch.extracted import farads
     with pytest.raises(ExtractionError, match="unknown unit 'q'"):
         farads("3q", "here")
+
+
+def test_devices_read_with_their_parameters(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell a b c vss\nX0 a b c vss sg13_lv_nmos ad=0.76p pd=4.38u\n+ as=1.36p ps=8.68u w=4u l=0.13u\n"
+                    "C0 a vss 1f\n.ends\n")
+    (name, nets, parameters), = devices(path)
+    assert (name, nets) == ("X0", ["a", "b", "c", "vss", "sg13_lv_nmos"])
+    assert parameters["ad"] == pytest.approx(0.76e-12) and parameters["ps"] == pytest.approx(8.68e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt cell a vss\nC0 a vss 1f\n.ends\n", "no device"),
+    ("X0 a b c vss sg13_lv_nmos w=4q l=0.13u\n", "unknown unit"),
+])
+def test_devices_of_a_garbled_or_empty_netlist_fail(tmp_path, text, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(ExtractionError, match=message):
+        devices(path)
+    with pytest.raises(ExtractionError, match="no extracted netlist"):
+        devices(tmp_path / "absent.spice")

@@ -7,7 +7,7 @@ import pytest
 
 from morsel_latch import tech
 from morsel_latch.primitives import LayoutError, dummies, matched_pair
-from morsel_latch.sizes import logical_lines, spice_value
+from morsel_latch.extracted import devices
 from tests.layout_helpers import ROOT
 
 MIRROR = db.Trans(db.Trans.M90)
@@ -132,17 +132,11 @@ PARTNERS.update({value: key for key, value in PARTNERS.items()})
 
 def extracted_diffusion(path):
     """Per device, its kind, gate and a dict from each diffusion net to (area, perimeter)."""
-    devices = []
-    for line in logical_lines(path.read_text()):
-        words = line.split()
-        if words[0][0] not in "xX":
-            continue
-        nets = [word for word in words[1:] if "=" not in word]
-        values = {key.lower(): spice_value(value, words[0])
-                  for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
+    found = []
+    for _, nets, values in devices(path):
         drain, gate, source = nets[:3]
-        devices.append((nets[4], gate, {drain: (values["ad"], values["pd"]), source: (values["as"], values["ps"])}))
-    return devices
+        found.append((nets[4], gate, {drain: (values["ad"], values["pd"]), source: (values["as"], values["ps"])}))
+    return found
 
 
 def partner_of(device):
