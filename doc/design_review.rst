@@ -277,4 +277,5 @@ Check of the energy bench
        charge near the rising edges, because the trapezoidal rule rings on the clock current (``doc/energy.rst``).
      - Rows ``energy_reference`` (1%), ``energy_bits`` (0) and ``energy_clock`` (1%) at every corner, the fault
        ``energy_coarse_step``, and ``test_the_bench_passes_and_a_50_ps_step_fails_the_check_at_ff_hot`` in
-       ``tests/test_energy.py``. The own budget now reads 0.2533 pJ at ff_hot and stands in ``signoff/pending``.
+       ``tests/test_energy.py``. The own budget read 0.2533 pJ at ff_hot, and 0.2538 pJ with the dummies of T8, and stands in
+       ``signoff/pending``.

@@ -27,8 +27,11 @@ runs see the same inputs to the digits that ``wrdata`` writes, and each run find
 The second command writes ``tests/cases/energy/reference.txt``: the sha256 of the extracted netlist that the runs
 saw, the settings, one row of figures per corner, and the 200 bits and held inputs of each corner. The record
 belongs to one netlist, and the bench's post-processor fails when the netlist differs, so every change of the layout
-or of the extraction needs a new reference. The three corners ran at once on the 8-core machine and took 405, 429
-and 400 s of cpu at tt, ss_cold and ff_hot.
+or of the extraction needs a new reference. The present record is of the netlist with the poly dummies of the
+matched pairs (sha256 beginning 21b5ff68, ``doc/layout.rst``), made from ``build/energy_base2``. Its three corners
+ran at once on the 8-core machine beside other simulations and took 474, 494 and 480 s of cpu at tt, ss_cold and
+ff_hot. The first record, of the netlist before the dummies (e736e88b), is the one the settings below were chosen
+against.
 
 .. list-table::
    :header-rows: 1
@@ -38,32 +41,32 @@ and 400 s of cpu at tt, ss_cold and ff_hot.
      - ss_cold
      - ff_hot
    * - balance (mV)
-     - -0.10162
-     - -0.06744
-     - -0.19867
+     - -0.24750
+     - -0.16144
+     - -0.41473
    * - energy from vdd (pJ)
-     - 0.14822
-     - 0.09930
-     - 0.22518
+     - 0.14851
+     - 0.09951
+     - 0.22559
    * - positive part of the clock current, times vdd (pJ)
-     - 0.02857
-     - 0.02257
-     - 0.03516
+     - 0.02858
+     - 0.02262
+     - 0.03509
    * - net clock charge in the half period around each rising edge, times vdd (pJ)
      - 0.02351
      - 0.01838
      - 0.02941
    * - energy per bit held to (pJ)
-     - 0.17173
-     - 0.11768
-     - 0.25459
+     - 0.17202
+     - 0.11789
+     - 0.25500
    * - ones of 200
      - 102
      - 102
      - 102
 
 The trapezoidal rule rings on the current of a source that drives a capacitance directly, and at 2 ps it still adds
-14 to 22% to the positive part of the clock current. The reference's clock part is therefore the net charge drawn in
+19 to 23% to the positive part of the clock current. The reference's clock part is therefore the net charge drawn in
 the half period centred on each rising edge, which the ringing leaves alone. A CMOS driver pays for the charge that
 flows in while its pull-up is on and gets back what flows out in that time, so at a small step this is the charge
 that the positive-part rule should count. ``tests/test_energy.py`` holds the record to this reading.
@@ -98,8 +101,8 @@ must fail.
 Settings
 --------
 
-Each candidate ran the deck of ``build/energy_base`` at the three corners with only its transient settings changed,
-one ngspice thread per run:
+Each candidate ran the deck of ``build/energy_base`` (netlist e736e88b) at the three corners with only its transient
+settings changed, one ngspice thread per run, and was compared with the first record:
 
 .. code-block:: sh
 
@@ -166,9 +169,9 @@ balance that the measured bits are judged against.
 Energy per bit
 --------------
 
-With the chosen settings the bench reads the figures below (``signoff sim signoff/trng.toml energy --corner
-tt,ss_cold,ff_hot -j 3 --out build/energy_run`` on the commit "Energy bench at Gear with a 5 ps step ...", which
-took about 4 min of wall time with the three corners at once).
+With the chosen settings the bench reads the figures below on the cell with the dummies (``signoff sim
+signoff/trng.toml energy --corner tt,ss_cold,ff_hot -j 3 --out build/energy_after`` against the present record).
+The cell before the dummies read 0.1712, 0.1176 and 0.2533 pJ against the first record (``build/energy_run``).
 
 .. list-table::
    :header-rows: 1
@@ -178,21 +181,21 @@ took about 4 min of wall time with the three corners at once).
      - ss_cold
      - ff_hot
    * - energy per bit (pJ)
-     - 0.1712
-     - 0.1176
-     - 0.2533
+     - 0.1715
+     - 0.1179
+     - 0.2538
    * - against the reference (%)
-     - 0.283
-     - 0.031
-     - 0.489
+     - 0.279
+     - 0.026
+     - 0.484
    * - bits that decide otherwise
      - 0
      - 0
      - 0
    * - clock part against the reference's net charge (%)
-     - 0.143
-     - 0.027
-     - 0.237
+     - 0.125
+     - 0.046
+     - 0.217
 
 The specification's row of 0.5 pJ holds with half of it to spare. The own budget of 0.25 pJ is missed at ff_hot.
 At 1.32 V the switched charge costs 21% more than at 1.2 V, and the fast devices carry more current through both

@@ -23,12 +23,13 @@ writes ``tests/cases/numerics/reference.txt``: the sha256 of the netlist without
 and the 2000 bits. HEADER and NETLIST are the ``header.spice`` and ``cells.spice`` that ``signoff sim
 signoff/trng.toml numerics --corner tt`` leaves in its run folder, which is the netlist that the bench sees in CI.
 The file belongs to one netlist, so every change of the layout or of the extraction needs a new reference. The
-present one took 2675 s of cpu for its 16 chunks and 40 s for the bisection, six chunks at a time on the 8-core
-machine (10 minutes of wall time). The one before it, of the same cell on a busier machine, took 6031 s and 85 s.
+present one took 3757 s of cpu for its 16 chunks and 50 s for the bisection, five chunks at a time on the 8-core
+machine while other simulations used the rest of it (16 minutes of wall time).
 
-The present netlist (sha256 beginning e736e88b) differs from the one before only in the name of the tail net, which
-is now labelled in the layout, and in the order of the capacitors. Its reference has the same balance, -0.10162 mV,
-and the same 2000 bits: p 0.4995 (999 ones) and a lag-1 error of 0.0099.
+The present netlist (sha256 beginning 21b5ff68) is the cell with the poly dummies of the matched pairs
+(``doc/layout.rst``). Its reference balance is -0.24750 mV, against -0.10162 mV on the netlist before it (e736e88b),
+and its 2000 bits again give p 0.4995 (999 ones) and a lag-1 error of 0.0099. The e736e88b reference took 2675 s
+and 40 s, six chunks at a time.
 
 Checks
 ------
@@ -65,10 +66,9 @@ nodes hide, in front of the error control. The breakpoints are the two corners o
 noiseless runs carry too, from a source that holds zero.
 
 The study ran every candidate on the present netlist with ``python3 study/numerics.py settings HEADER NETLIST drawn
-loose probe_only probe probe_2e-3 probe_free_clock --jobs 6``, six runs side by side on an 8-core machine that also
-ran other simulations, and then once more for ``loose`` and ``probe_2e-3``, whose figures the first pass lost because it had
-imported an older installed copy of ``morsel_latch``. ``python3 study/numerics.py record NETLIST NAME...`` wrote
-``tests/cases/numerics/settings.txt`` from the six results. Each setting runs check (a), then (b), then (c), and a
+loose probe_only probe probe_2e-3 probe_free_clock --jobs 4``, four runs side by side on the 8-core machine while the
+reference noise bench and the energy benches used the other cores, which wrote ``tests/cases/numerics/settings.txt``
+from the six results. Each setting runs check (a), then (b), then (c), and a
 run that stops ends the setting and fails its check. T_2000 is the cpu time of the 2000-cycle run of check (c).
 
 .. list-table:: Settings against the reference (extracted cell, tt)
@@ -83,59 +83,60 @@ run that stops ends the setting and fails its check. T_2000 is the cpu time of t
      - Fails
    * - ``drawn``, the bench as drawn
      - 1e-3, 10 ps, 50 ps, no probe, no breakpoints
-     - 0.0067
+     - 0.0140
      - 0
-     - 2, 0.0010, 0.0005
-     - 132
+     - 9, 0.0045, 0.0005
+     - 168
      - none
    * - ``loose``
      - 5e-3, 1 ns, none, no probe, no breakpoints
-     - 0.245
-     - 64
-     - stopped at 10.5 us: "timestep too small" at ``xdut.q``
+     - 0.815
+     - 188
+     - stopped at 13.7 us: "timestep too small" at ``xdut.q``
      -
      - (a), (b), (c)
    * - ``probe_only``
      - 1e-3, 1 ns, 1 ns, probe, no breakpoints
-     - 0.129
+     - 0.132
      - 100
-     - 0, 0, 0
-     - 69
+     - 1, 0.0005, 0
+     - 86
      - (a), (b)
    * - ``probe`` (chosen)
      - 1e-3, 1 ns, 1 ns, probe and breakpoints
-     - 0.0006
+     - 0.0018
      - 0
      - 0, 0, 0
-     - 64
+     - 86
      - none
    * - ``probe_2e-3``
      - 2e-3, 1 ns, 1 ns, probe and breakpoints
-     - 0.063
-     - 45
-     - stopped at 655 ns: "timestep too small" at ``xdut.q``
+     - 0.106
+     - 41
+     - stopped at 2.53 us: "timestep too small" at ``xdut.q``
      -
      - (a), (b), (c)
    * - ``probe_free_clock``
      - 1e-3, 1 ns, 1 ns, probe and breakpoints, no capacitor on ``clk``
-     - 0.0006
+     - 0.0018
      - 0
      - 0, 0, 0
-     - 64
+     - 77
      - none
 
 ``loose`` and ``probe_2e-3`` fail all three checks and ``probe_only`` the first two, and ``tests/test_numerics.py``
 keeps them as the documented misses of the record: the test reads the record, finds each check failed by at least
-one setting, and holds the chosen one to all three. On the netlist before this one, whose capacitors came in another
-order, ``loose`` finished its 2000 cycles with 961 bits different from the reference and a lag-1 difference of 0.076,
+one setting, and holds the chosen one to all three. On the netlist before e736e88b, whose capacitors came in
+another order, ``loose`` finished its 2000 cycles with 961 bits different from the reference and a lag-1 difference of 0.076,
 so which of its runs stops depends on details as small as the order of the elements. The bench as drawn fails no
 check on this cell, where it failed check (c) on the first layout, but it needs twice the time. ``probe_only``
-matches the reference bit for bit in check (c), because that run sits at the reference's balance and its noise of
-1 mV sigma carries every bit far past the error of the balance, while the noiseless checks (a) and (b) look at the
-balance itself. Its 100 wrong bits of check (b) are the 200 cycles below its balance, which alternate. The capacitor
+differs from the reference in one bit of check (c), because that run sits at the reference's balance and its noise
+of 1 mV sigma carries nearly every bit far past the error of the balance, while the noiseless checks (a) and (b) look
+at the balance itself. Its 100 wrong bits of check (b) are the 200 cycles below its balance, which alternate. The capacitor
 on ``clk`` changed nothing here, and it stays because the review's runs of the first layout used it. Doubling reltol
-to 2e-3 moved the balance by 0.063 mV and stopped the 2000-cycle run, so the chosen reltol has less than a factor of
-2 in hand.
+to 2e-3 moved the balance by 0.106 mV and stopped the 2000-cycle run, so the chosen reltol has less than a factor of
+2 in hand. The T_2000 figures of this table ran four at a time beside other simulations, so they compare with each
+other and not with the t2000 bench.
 
 The probe alone was not enough. Without the breakpoints the noiseless balance of the first extraction of the
 resized cell landed 0.15 mV from the reference's, and with a reset-phase grid of breakpoints every 20 ps it landed

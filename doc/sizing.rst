@@ -156,6 +156,57 @@ sigma, which sets the number of trim steps, went from 36 to 23 at tt. The extrac
 of the time read 0.242 pJ at ff_hot, within the own 0.25 pJ budget, but with the settings that ``doc/energy.rst``
 later checked against a reference run the same cell reads 0.253 pJ, and the budget stands in ``signoff/pending``.
 
+Matched pairs and dummies
+-------------------------
+
+The input pair and both cross-coupled pairs are drawn with ``matched_pair`` and end in poly dummies on field
+(``doc/layout.rst``). No tied-off dummy device is drawn. A tied-off device is only needed where the diffusion of a
+row must continue past its last gate, and every matched row here ends on its own contacted diffusion, so poly on
+field gives the outer fingers the same poly neighbourhood without a device. Each tied-off device would cost about
+3 s of T_2000 and diffusion that Magic may write as ``as=0`` (layout review, finding L6).
+
+.. list-table:: The cell before and after the dummies (extracted)
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Devices in the extracted cell
+     - 28
+     - 28, and 8 floating dummy nets
+   * - Area (um2)
+     - 443.83
+     - 443.83
+   * - Balance input without mismatch at tt, ss_cold, ff_hot (mV)
+     - -0.110, -0.076, -0.197
+     - -0.254, -0.172, -0.412
+   * - Energy per bit at ff_hot (pJ)
+     - 0.2533
+     - 0.2538
+   * - Later-output decision at ss_cold (ns)
+     - 0.8357
+     - 0.8366
+   * - T_2000 at tt, ss_cold, ff_hot (s of one core)
+     - T2000_BEFORE
+     - T2000_AFTER
+
+The balance and decision figures come from ``signoff sim signoff/trng.toml resolve --corner tt,ss_cold,ff_hot -j 3``
+on the split commit 9070e08 (``build/resolve_before``, the GDS of the cell before the dummies) and on the commit with
+the dummies (``build/resolve_after``). The energy comes from ``build/energy_run`` and ``build/energy_after``
+(``doc/energy.rst``), and T_2000 from ``signoff sim signoff/trng.toml t2000 --corner tt,ss_cold,ff_hot -j 3`` on
+both commits at once, beside three runs of the reference noise bench (``build/t2000_before`` and
+``build/t2000_after``). The area is the outline of the substrate ring, which the dummies stay inside.
+
+The balance moved by about 2.2 times at every corner, -0.14 mV at tt. The dummies are mirror images, but the
+crossovers of ``outn``/``outp`` and ``out``/``outb`` run at two heights, so the floating dummy nets couple a few aF
+more to one latch output than to the other (15.7 aF to ``outn`` and 12.0 aF to ``outp`` on the dummy between the
+cross-coupled NMOS). With the floating nets taken out of the extracted netlist the resolve bench still read
+-0.233 mV at tt, so their own coupling is 0.02 mV of the move. The rest comes with the extraction of the nets
+around them: the dummies take 37 to 47 aF from each of ``p``, ``q``, ``outp`` and ``outn`` to the supplies, which
+changes the existing imbalance of ``outp`` and ``outn`` to vss from 14.4 to 11.2 aF. We have not split that part
+further. At 0.25 mV the balance is a sixtieth of the offset sigma, and the trim cancels it with the rest of the
+offset. The 0.9 ps on the decision is the load of the dummies on the regeneration nodes.
+
 Offset of the first sizes
 -------------------------
 

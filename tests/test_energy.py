@@ -470,7 +470,12 @@ def hand_energy(path, vdd):
                 for kind in ("nmos", "pmos")}
     capacitance = defaultdict(float, net_capacitance(path))
     channel = 0.0
-    for kind, (drain, gate, source, _), size in extracted_devices(path):
+    found = extracted_devices(path)
+    # the poly dummies of the matched pairs are nets on no device terminal, which no driver charges
+    terminals = {net for _, nets, _ in found for net in nets}
+    for net in [net for net in capacitance if net not in terminals and net != "0"]:
+        del capacitance[net]
+    for kind, (drain, gate, source, _), size in found:
         bottom, sidewall, gate_edge = junction[kind]
         capacitance[drain] += size["ad"] * bottom + size["pd"] * sidewall
         capacitance[source] += size["as"] * bottom + size["ps"] * sidewall
