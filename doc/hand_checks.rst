@@ -83,7 +83,9 @@ wiring capacitance, the junctions of the diffusions on it and the gates it drive
 of the kit's tt model cards (``toxo`` of 2.24 nm for NMOS and 1.97 nm for PMOS, so 15.4 and 17.5 fF/um2), and
 junctions use the zero-bias ``cjorbot``, ``cjorsti`` and ``cjorgat`` with the area and perimeter written for each
 device (recomputed as the kit does where Magic writes ``as=0``). The input pair's gates stay at vdd, but its channel
-charges from ``p``, ``q`` and the tail, so its gate area counts as a net that falls every cycle.
+charges from ``p``, ``q`` and the tail, so its gate area counts as a net that falls every cycle. The floating
+poly of the dummies is on no device terminal, so no driver charges it and the count leaves it out, while its coupling
+to the switched nets stays in their capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -97,9 +99,9 @@ charges from ``p``, ``q`` and the tail, so its gate area counts as a net that fa
      - 1
      - 25.9
    * - ``p`` and ``q``
-     - 11.1
+     - 11.2
      - 1
-     - 16.0
+     - 16.2
    * - tail
      - 4.9
      - 1
@@ -109,9 +111,9 @@ charges from ``p``, ``q`` and the tail, so its gate area counts as a net that fa
      - 1
      - 23.1
    * - ``outp`` and ``outn`` (one falls)
-     - 69.9
+     - 70.1
      - 0.5
-     - 50.4
+     - 50.5
    * - ``set``, ``reset``, ``sf`` and ``rf`` (one of each pair moves)
      - 25.7
      - 0.5
@@ -127,7 +129,7 @@ charges from ``p``, ``q`` and the tail, so its gate area counts as a net that fa
    * - total
      -
      -
-     - 171.3
+     - 171.6
 
 Each net in this count is an upper bound. The oxide capacitance ignores poly depletion and the inversion layer, the
 channel is charged over the full vdd rather than vdd less the threshold, and the junctions are taken at zero bias.
@@ -146,7 +148,8 @@ latch the channel of the input pair fell from 247 to 16 fF, so that margin is go
 the bench at its 50 ps step read 1.08 of the hand value. ``tests/test_energy.py`` requires the ratio between 0.5 and
 1.1, which catches a factor of two either way. The clock alone is held to the same bounds.
 
-The numbers below belong to the resized cell of ``doc/datasheet.rst`` and come from these commands:
+The numbers below belong to the resized cell with the dummies of the matched pairs (``doc/layout.rst``) and come
+from these commands:
 
 .. code-block:: sh
 
@@ -161,15 +164,15 @@ The numbers below belong to the resized cell of ``doc/datasheet.rst`` and come f
      - Hand
      - Ratio
    * - ``e_bit_pj``
-     - 0.1712
-     - 0.171
+     - 0.1715
+     - 0.172
      - 1.00
    * - ``e_clk_pj``
      - 0.0235
      - 0.026
      - 0.91
 
-``e_vdd_pj`` was 0.1478 and ``ones`` was 102 of 200 (``build/hand_energy/tt`` of the slow test). Before the resize the cell gave 0.5148 pJ against 0.653 pJ by
+``e_vdd_pj`` was 0.1481 and ``ones`` was 102 of 200 (``build/hand_energy/tt`` of the slow test). Before the resize the cell gave 0.5148 pJ against 0.653 pJ by
 hand, and the channel of its 16 / 0.5 um input pair was more than half of the hand value. The test counts every net whose name starts
 with ``xbuffer_`` as rising on half the cycles, so it keeps working when the output stage changes, and it fails on
 any other net that it has no activity for.

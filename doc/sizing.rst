@@ -187,8 +187,8 @@ field gives the outer fingers the same poly neighbourhood without a device. Each
      - 0.8357
      - 0.8366
    * - T_2000 at tt, ss_cold, ff_hot (s of one core)
-     - T2000_BEFORE
-     - T2000_AFTER
+     - 80.6, 81.1, 81.1
+     - 82.4, 84.0, 81.2
 
 The balance and decision figures come from ``signoff sim signoff/trng.toml resolve --corner tt,ss_cold,ff_hot -j 3``
 on the split commit 9070e08 (``build/resolve_before``, the GDS of the cell before the dummies) and on the commit with
@@ -205,7 +205,9 @@ cross-coupled NMOS). With the floating nets taken out of the extracted netlist t
 around them: the dummies take 37 to 47 aF from each of ``p``, ``q``, ``outp`` and ``outn`` to the supplies, which
 changes the existing imbalance of ``outp`` and ``outn`` to vss from 14.4 to 11.2 aF. We have not split that part
 further. At 0.25 mV the balance is a sixtieth of the offset sigma, and the trim cancels it with the rest of the
-offset. The 0.9 ps on the decision is the load of the dummies on the regeneration nodes.
+offset. The 0.9 ps on the decision is the load of the dummies on the regeneration nodes. T_2000 grew by
+0.1 to 2.9 s, 84.0 s at ss_cold at its worst against the own 90 s before the trim array. The dummies add no
+device, but each floating net is one more node in the matrix, with its coupling capacitors.
 
 Offset of the first sizes
 -------------------------
