@@ -47,4 +47,6 @@ transients (`study/numerics.py`, `doc/numerics.rst`). `study/numerics.py referen
 runs the static check of the noise sources with trnoise and trrandom side by side and with other transient lengths
 (`doc/noise.rst`). `study/energy.py` runs the reference and the settings study of the energy bench (`doc/energy.rst`).
 `study/energy.py reference` regenerates `tests/cases/energy/reference.txt`, which the energy bench also needs whenever
-the extracted netlist changes.
+the extracted netlist changes. `study/layout_xor.py` compares two builds of the cell layer by layer, as for a
+change of the layout code that must not move geometry (`doc/layout.rst`). `study/trim.py` measures the balance shift of
+candidate trim units added to the schematic and to the extracted cell (`doc/trim_study.rst`).
