@@ -114,16 +114,16 @@ Sizes live in ``xschem/latch.sch`` and ``xschem/buffer.sch``, and the layout gen
 Results
 -------
 
-The extracted figures come from ``signoff run signoff/trng.toml`` of the commit "Numerics rows and the
-no-breakpoints fault ...", with ``as_printed`` added to the numerics bench (run folder ``build/signoff/trng``,
-SIGNOFF OPEN with the rows of ``signoff/pending`` open). The schematic figures come from ``signoff sim
-signoff/trng.toml resolve history --schematic --corner tt,ss_cold,ff_hot --out build/sch`` and, for the energy, from
-``python3 study/resize.py u1 energy CORNER`` (``doc/sizing.rst``). The extracted energy figures come from ``signoff
-sim signoff/trng.toml energy --corner tt,ss_cold,ff_hot -j 3 --out build/energy_run`` with the settings that
-``doc/energy.rst`` chose (Gear, 5 ps maximum step); the schematic ones were run at the former 50 ps step. The Monte Carlo figures at ss_cold and ff_hot come
-from ``signoff sim signoff/trng.toml offset --corner ss_cold,ff_hot --samples 40 --out build/mc``. The 1 mV decision
-is the later of the rising output through 90% of vdd and the falling output through 10%, the worse of the two
-polarities.
+The extracted figures are of the cell with the poly dummies of its matched pairs (``doc/layout.rst``). They come
+from ``signoff run signoff/trng.toml`` of the commit "Hand check and sizing figures of the cell with dummies ..."
+(run folder ``build/signoff/trng``), which ran every row but pv, whose reference sigma for this netlist was still
+running. The Monte Carlo figures at ss_cold and ff_hot, and the schematic figures, are of the cell before the
+dummies: ``signoff sim signoff/trng.toml offset --corner ss_cold,ff_hot --samples 40 --out build/mc`` and ``signoff
+sim signoff/trng.toml resolve history --schematic --corner tt,ss_cold,ff_hot --out build/sch``, and, for the schematic
+energy, ``python3 study/resize.py u1 energy CORNER`` at the former 50 ps step (``doc/sizing.rst``). The energy bench
+runs with the settings that ``doc/energy.rst`` chose (Gear, 5 ps maximum step). T_2000 comes from ``signoff sim
+signoff/trng.toml t2000 --corner tt,ss_cold,ff_hot -j 3 --out build/t2000_after``. The 1 mV decision is the later of
+the rising output through 90% of vdd and the falling output through 10%, the worse of the two polarities.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +135,8 @@ polarities.
      - ff_hot
    * - 1 mV decision, extracted (ns)
      - at most 1, own 0.9
-     - 0.452
-     - 0.836
+     - 0.453
+     - 0.837
      - 0.361
    * - 1 mV decision, schematic (ns)
      - own 0.6
@@ -145,24 +145,24 @@ polarities.
      - 0.328
    * - Energy per bit, extracted (pJ)
      - at most 0.5, own 0.25
-     - 0.171
-     - 0.118
-     - 0.253
+     - 0.1715
+     - 0.1179
+     - 0.2538
    * - of which vdd (pJ)
      -
-     - 0.148
-     - 0.099
-     - 0.224
+     - 0.1481
+     - 0.0995
+     - 0.2244
    * - of which the clock pin, as a CMOS driver spends it (pJ)
      -
-     - 0.023
-     - 0.018
-     - 0.029
+     - 0.0235
+     - 0.0184
+     - 0.0293
    * - Energy per bit against the reference run (%)
      - at most 1
      - 0.28
      - 0.03
-     - 0.49
+     - 0.48
    * - Energy per bit, schematic (pJ)
      -
      - 0.142
@@ -170,12 +170,12 @@ polarities.
      - 0.214
    * - Balance input without mismatch (``offset_mv`` of the resolve bench), extracted (mV)
      -
-     - -0.110
-     - -0.076
-     - -0.197
+     - -0.254
+     - -0.172
+     - -0.412
    * - Flip point after a 1 against after a 0, extracted (mV)
      - at most 0.06
-     - 0.014
+     - 0.009
      - 0.018
      - 0.005
    * - Flip point after a 1 against after a 0, schematic (mV)
@@ -190,14 +190,14 @@ polarities.
      - 99.992
    * - Offset sigma, 40 samples, extracted (mV)
      - budget 7
-     - 15.97
-     - 12.5
-     - 29.5
+     - 15.93
+     - 12.5, before the dummies
+     - 29.5, before the dummies
    * - Largest offset sample, extracted (mV)
      -
-     - 31.4
-     - 28.8
-     - 73.0
+     - 31.1
+     - 28.8, before the dummies
+     - 73.0, before the dummies
    * - Offset sigma and largest of 40 samples, schematic (mV)
      -
      - 24.6, 47.0
@@ -205,9 +205,9 @@ polarities.
      - 47.7, 100.2
    * - T_2000, one core (s)
      - own 90 before the trim array
-     - 73.1
-     - 74.8
-     - 73.3
+     - 82.4
+     - 84.0
+     - 81.2
    * - Area of the cell (um2)
      - at most 600
      - 443.8
@@ -219,7 +219,7 @@ with 0.6 mV of held noise on ``inp`` (102 ones of 200 at every corner, with the 
 The clock part counts only the charge that flows into ``clk``. An ideal source gets most of it back on the falling
 edge, which a CMOS driver cannot do. The hand check of these figures is in ``doc/hand_checks.rst``.
 
-The extracted offset sigma reads lower than the schematic one (15.97 against 24.6 mV at tt), as it did on the first
+The extracted offset sigma reads lower than the schematic one (15.93 against 24.6 mV at tt), as it did on the first
 layout (11.1 against 17.2 mV). Forty samples give the sigma to about 11%, so the difference is real, and we have not
 found its cause. At ff_hot the extracted offset is more than twice that at ss_cold: sigma 29.5 against 12.5 mV,
 with samples from -50.3 to 73.0 mV. The likely reading is that at ff_hot the input pair leaves its saturation
@@ -234,10 +234,10 @@ At ss_cold the schematic reads more memory than the extracted cell (0.041 agains
 row, and we have not looked into the difference.
 
 Every row of the specification that this cell can meet without the trim array is met at every corner. The energy
-row holds with half of it to spare at ff_hot. The own 0.25 pJ budget is missed there by 3 fJ. The bench read this
+row holds with half of it to spare at ff_hot. The own 0.25 pJ budget is missed there by 4 fJ. The bench read this
 corner 4% low before its settings were checked against a reference run, and the budget stands in
 ``signoff/pending`` (``doc/energy.rst``). The own 0.9 ns row on the 1 mV
-decision holds with 64 ps to spare at ss_cold. The plan's 0.6 ns budget for the decision is missed at ss_cold on the
+decision holds with 63 ps to spare at ss_cold. The plan's 0.6 ns budget for the decision is missed at ss_cold on the
 schematic and after extraction, and the 7 mV budget for the offset is missed at every corner; ``doc/sizing.rst``
 explains both, and they stand in ``signoff/pending``.
 
@@ -245,8 +245,9 @@ Layout
 ------
 
 The layout is drawn by ``morsel_latch`` on klayout.db. Everything left of the cell axis is one cell, placed as it
-is and mirrored. The tail and the input pair straddle the axis and are symmetric by construction. The input pair is
-one active with a finger on each side of a shared source on the axis, so ``inp``, ``p``, ``inn`` and ``q`` stay on
+is and mirrored. The tail, the input pair and the cross-coupled pairs straddle the axis and are symmetric by construction, the
+pairs drawn with ``matched_pair`` and ended by poly dummies (``doc/layout.rst``). The input pair is one active with
+a finger on each side of a shared source on the axis, so ``inp``, ``p``, ``inn`` and ``q`` stay on
 their own sides. Nets that change sides (``outn``/``outp`` at the cross-coupled gates, and ``out``/``outb``) run in
 crossovers, two Metal3 runs at two heights that are mirror images of each other. The rows from the bottom are the
 tail, the input pair, the cross-coupled NMOS, the latch PMOS, an n-well tie bar, the buffer PMOS and the buffer
@@ -282,7 +283,8 @@ time of one such run without the trim array: the extracted cell with one held no
 at ``inp``, changed in a 1 ns ramp in the middle of each reset phase, at the corner's noiseless balance, with the
 settings that ``doc/numerics.rst`` chose (reltol 1e-3, trapezoidal rule, 1 ns steps, the step-control probe and
 the reset breakpoints). There is no ``.option interp``. The run is ``signoff sim signoff/trng.toml t2000 --corner
-tt,ss_cold,ff_hot -j 3 --out build/t2000`` with nothing else on the 8-core machine:
+tt,ss_cold,ff_hot -j 3 --out build/t2000``. The table below is of the cell before the dummies, with nothing else on
+the 8-core machine:
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +311,10 @@ tt,ss_cold,ff_hot -j 3 --out build/t2000`` with nothing else on the 8-core machi
      - 0.009
 
 The worst corner needs 74.8 s against the budget of 90 s before the trim array (finding R1), which leaves 75 s for
-the array within the plan's limit of 150 s. The first layout needed 289 s at tt with a 10 ps step cap and 50
+the array within the plan's limit of 150 s. The cell with the dummies read 82.4, 84.0 and 81.2 s at tt, ss_cold and
+ff_hot (``build/t2000_after``), with the cell before the dummies at 80.6, 81.1 and 81.1 s in the same minutes
+(``build/t2000_before``) while three runs of the reference noise bench shared the machine, so the dummies cost up to
+3 s at the worst corner (``doc/sizing.rst``). The first layout needed 289 s at tt with a 10 ps step cap and 50
 devices. The numerics bench of the same signoff run read 74.7 s at tt while the rest of the run shared the machine.
 
 .. list-table:: CI time
