@@ -5,7 +5,9 @@ The offset trim moves the balance point of the latch with minimum-length NMOS fi
 ``tail``, each with its gate on a trim bit. A finger that conducts discharges its node faster during evaluation, so
 the latch leans towards the other decision. A finger that is off still loads its node with its drain junction, which
 moves the balance the other way. This study measures both effects for single fingers and for the two kinds of pair
-that the banks are built from, on the schematic and on the extracted cell, before any finger is drawn.
+that the banks are built from, on the schematic and on the extracted cell, before any finger is drawn. It also
+measures the coarse pair of every width and three candidates for the fine bank, among them MOS varactors on the
+latch outputs.
 
 Unit shifts
 -----------
@@ -372,13 +374,272 @@ and ss_cold steps agree within 2%. The smaller fine step is still inside the pla
 The plan's span of the fine bank at ff_hot (about 105 mV) and its margin over the largest coarse step were derived
 from the 1.66 mV figure, so they must be checked again on the whole fine bank before it is sized.
 
+Coarse pairs
+------------
+
+Bit k of the coarse bank has the same finger on ``p`` and on ``q``, one gated at vdd and the other at vss. The unit
+``coarseNNN`` has the ``p`` finger on and ``coarseNNN_swapped`` has the ``q`` finger on, where NNN is the width in
+units of 10 nm. The step of the bit is the first less the second. The 0.15, 0.6 and 1.2 um pairs were run with the
+command below. It reuses the base folders above, so the cell is the one of commit 30415c6. Every run of this and
+the next section took 40 to 68 s of cpu, 4794 s for the 96 runs.
+
+.. code-block:: sh
+
+   python3 study/trim.py run coarse015 coarse015_swapped coarse060 coarse060_swapped coarse120 coarse120_swapped \
+       diff030_032_x2 diff030_032_x2_off var030_outp_vdd var030_outp_vss varpair030_032_vdd varpair030_032_vss \
+       varpair030_034_vdd varpair030_034_vss varpair030_038_vdd varpair030_038_vss
+
+.. list-table:: Step of a coarse pair (mV), runs in build/trim_study/UNIT/VIEW/CORNER
+   :header-rows: 1
+
+   * - Pair width
+     - Schematic tt
+     - Schematic ss_cold
+     - Schematic ff_hot
+     - Extracted tt
+     - Extracted ss_cold
+     - Extracted ff_hot
+     - Extracted over schematic
+   * - 0.15 um
+     - -24.82
+     - -14.93
+     - -37.88
+     - -25.79
+     - -15.50
+     - -38.74
+     - 1.04, 1.04, 1.02
+   * - 0.3 um
+     - -26.62
+     - -16.19
+     - -41.94
+     - -28.22
+     - -17.06
+     - -43.61
+     - 1.06, 1.05, 1.04
+   * - 0.6 um
+     - -53.88
+     - -34.49
+     - -82.65
+     - -56.87
+     - -36.09
+     - -85.93
+     - 1.06, 1.05, 1.04
+   * - 1.2 um
+     - -116.41
+     - -77.62
+     - -172.59
+     - -121.71
+     - -80.57
+     - -179.27
+     - 1.05, 1.04, 1.04
+
+The two states of every pair mirror each other exactly on the schematic and within 0.08 mV on the extracted cell
+once its base balance is taken off. Each step is 0.2 to 4.1% more than twice the on against off step of its single
+finger, the most for the 1.2 um pair. As with the single fingers, the 0.15 um pair steps almost as far as the 0.3 um
+pair.
+
+A bit moves the balance from one of its states to the mirrored one, so it adds half its step on each side of the
+middle code. The reach of the bank each way is therefore taken as half the sum of the four step sizes. This
+assumes that the bits add, which no run of a whole bank has checked.
+
+.. list-table:: Reach each way of the four coarse pairs (mV), from the steps above
+   :header-rows: 1
+
+   * - 
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Schematic
+     - 110.87
+     - 71.62
+     - 167.53
+   * - Extracted
+     - 116.30
+     - 74.61
+     - 173.78
+   * - Need of the plan
+     - 55
+     - 50
+     - 115
+
+The plan's ±110, ±70 and ±166 mV hold, and the extracted reach exceeds the need by 61, 25 and 59 mV. That margin is what
+is left for the one-sided push of the fine bank (design review, T6) before the range falls short, and ss_cold has the
+least of it. Summed code by code, the binary coarse code is monotonic on the extracted cell, with steps from 2.43, 1.56
+and 3.58 mV (code 1 to 2) up to 25.79, 15.50 and 38.74 mV (each even code to the next), so the fine span must exceed the
+latter.
+
+Fine candidates
+---------------
+
+Each candidate is measured as the difference of its two states, and its step is set against 0.4 sigma of the
+reference noise of ``doc/noise.rst`` (0.87, 0.58 and 1.74 mV at tt, ss_cold and ff_hot). That sigma was measured on
+the extracted cell, so the extracted columns are the ones to compare.
+
+.. list-table:: Fine candidates, every device an ``sg13_lv_nmos`` with l = 0.13 um and its bulk on vss
+   :header-rows: 1
+
+   * - Units
+     - Devices
+     - States
+   * - diff030_032, diff030_032_off
+     - 0.3 um finger on ``p``, 0.32 um finger on ``q``, one gate
+     - gate at vdd, at vss
+   * - diff030_032_x2, diff030_032_x2_off
+     - two of the above, four fingers on one gate
+     - gate at vdd, at vss
+   * - var030_outp_vdd, var030_outp_vss
+     - 0.3 um varactor with its gate on ``outp``
+     - drain and source at vdd, at vss
+   * - varpair030_0NN_vdd, varpair030_0NN_vss
+     - 0.3 um varactor on ``outp`` and 0.NN um varactor on ``outn`` (NN = 32, 34, 38)
+     - drain and source of both at vdd, at vss
+
+The varactor's trim net is tied straight to vdd or vss in the deck. With the gate near vdd, a channel at vdd leaves
+the device in depletion and a channel at vss puts it in inversion, which is the larger capacitance.
+
+.. list-table:: Step of a fine candidate (mV), vdd state less vss state, runs in build/trim_study/UNIT/VIEW/CORNER
+   :header-rows: 1
+
+   * - Candidate
+     - Schematic tt
+     - Schematic ss_cold
+     - Schematic ff_hot
+     - Extracted tt
+     - Extracted ss_cold
+     - Extracted ff_hot
+     - Extracted over schematic
+   * - diff030_032
+     - +0.746
+     - +0.494
+     - +1.149
+     - +0.776
+     - +0.513
+     - +1.165
+     - 1.04, 1.04, 1.01
+   * - diff030_032_x2
+     - +1.419
+     - +0.945
+     - +2.174
+     - +1.476
+     - +0.980
+     - +2.216
+     - 1.04, 1.04, 1.02
+   * - var030_outp
+     - +12.925
+     - +7.867
+     - +19.604
+     - +8.965
+     - +5.081
+     - +14.230
+     - 0.69, 0.65, 0.73
+   * - varpair030_032
+     - -0.787
+     - -0.478
+     - -1.218
+     - -0.558
+     - -0.318
+     - -0.888
+     - 0.71, 0.67, 0.73
+   * - varpair030_034
+     - -1.566
+     - -0.957
+     - -2.431
+     - -1.110
+     - -0.634
+     - -1.772
+     - 0.71, 0.66, 0.73
+   * - varpair030_038
+     - -3.113
+     - -1.900
+     - -4.832
+     - -2.216
+     - -1.263
+     - -3.529
+     - 0.71, 0.67, 0.73
+
+.. list-table:: Size of the fine step over 0.4 sigma, from the table above
+   :header-rows: 1
+
+   * - Candidate
+     - Schematic tt
+     - Schematic ss_cold
+     - Schematic ff_hot
+     - Extracted tt
+     - Extracted ss_cold
+     - Extracted ff_hot
+   * - diff030_032
+     - 0.86
+     - 0.85
+     - 0.66
+     - 0.89
+     - 0.88
+     - 0.67
+   * - diff030_032_x2
+     - 1.63
+     - 1.63
+     - 1.25
+     - 1.70
+     - 1.69
+     - 1.27
+   * - var030_outp
+     - 14.86
+     - 13.56
+     - 11.27
+     - 10.30
+     - 8.76
+     - 8.18
+   * - varpair030_032
+     - 0.91
+     - 0.82
+     - 0.70
+     - 0.64
+     - 0.55
+     - 0.51
+   * - varpair030_034
+     - 1.80
+     - 1.65
+     - 1.40
+     - 1.28
+     - 1.09
+     - 1.02
+   * - varpair030_038
+     - 3.58
+     - 3.28
+     - 2.78
+     - 2.55
+     - 2.18
+     - 2.03
+
+The varactor difference pair with dW = 0.02 um has the smallest step on the extracted cell at every corner, 0.51
+to 0.64 of 0.4 sigma, against 0.67 to 0.89 for the finger pair. Already at dW = 0.04 um a varactor pair misses 0.4
+sigma at every corner, so 0.02 um is the least difference to use. The varactor step is proportional to dW. Per um of
+difference it reads 27.92, 27.75 and 27.69 mV at tt on the extracted cell for dW of 0.02, 0.04 and 0.08 um, and the
+spread is within 1.2% at every corner and in both views. Two finger pairs on one gate step by 0.946 to 0.956 times
+twice one pair, so a conducting unit loses about 5% when a second one is added beside it. How the step of each
+unit of a longer thermometer falls off was not measured.
+
+The varactors move about 30% less on the extracted cell than on the schematic, because ``outp`` and ``outn`` there
+already carry 7.7 fF of extracted wiring capacitance each and a varactor is a smaller part of the node. A varactor step
+is a ratio to the output capacitance, so it will shrink again once the trim array adds its own load, and it must be
+measured on the cell with the whole array.
+
+Only about a third of a varactor's effect on the balance switches. The single varactor in depletion still moves the
+balance by 63 to 67% of its shift in inversion (-16.03 against -24.99 mV at tt, extracted), because its overlap, fringe
+and depletion capacitance stay. For the same reason both states of a difference pair push the balance the same way, by
++1.04 and +1.60 mV at tt on the extracted cell for dW = 0.02 um. A binary bank of six such pairs puts 1.26 um more
+varactor on ``outn`` than on ``outp``, which by proportion is a standing offset of about 83, 51 and 126 mV at its mid
+code, about 70% of the coarse reach. This is an estimate from the single pair, not a run. A varactor bank therefore
+needs a fixed device on ``outp`` to centre it, and no such device has been tried.
+
 What was not run
 ----------------
 
-Every run is nominal, with no mismatch, so the matching of the fingers that the plan relies on for the fine bank is
-not measured here. Only the widths in the units table were run. The 0.15, 0.6 and 1.2 um coarse pairs, the fine
-pairs with a larger difference, the finger that centres the fine bank, a sweep of the fine code and a whole bank
-were not. No finger was drawn, so the extracted figures are those of schematic fingers added to the extracted cell,
-not of an extracted trim array. The decks also write the waves of the 1 mV decision, but the resolve time of the
-units was not evaluated, and neither the energy per bit nor T_2000 with the fingers was measured. Noise, the
-probability bench and the trim controller are outside this study.
+Every run is nominal, with no mismatch, so the matching of the fingers and varactors that the plan relies on for
+the fine bank is not measured here. Only the units named in this document were run. Finger pairs with a larger
+difference, the finger or varactor that centres the fine bank, a thermometer of more than two units, a sweep of the
+fine code and a whole bank, coarse or fine, were not. The coarse reach is therefore a sum of single bits. No finger
+or varactor was drawn, so the extracted figures are those of schematic devices added to the extracted cell, not of
+an extracted trim array, and the varactors' trim nets are ideal supplies with no driver. The decks also write the
+waves of the 1 mV decision, but the resolve time of the units was not evaluated, and neither the energy per bit nor
+T_2000 with the added devices was measured. Noise, the probability bench and the trim controller are outside this
+study.

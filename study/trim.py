@@ -26,21 +26,58 @@ TRIM_NETS = ("p", "q", "tail")
 WINDOW_MV = 150.0
 STEPS = 16
 
-# fingers of each unit as (drain, gate, width in um), source on tail and bulk on vss
+# reference noise and the need each way from the plan, mV
+FINE_LIMIT_MV = {"tt": 0.87, "ss_cold": 0.58, "ff_hot": 1.74}
+NEED_MV = {"tt": 55.0, "ss_cold": 50.0, "ff_hot": 115.0}
+
+
+def finger(drain, gate, width):
+    return (drain, gate, "tail", width)
+
+
+def varactor(gate, trim, width):
+    return (trim, gate, trim, width)
+
+
+def difference_pair(p_width, q_width, gate):
+    return [finger("p", gate, p_width), finger("q", gate, q_width)]
+
+
+def varactor_pair(width, extra, trim):
+    return [varactor("outp", trim, width), varactor("outn", trim, width + extra)]
+
+
+# devices of each unit as (drain, gate, source, width in um), l = 0.13 um and bulk on vss
 UNITS = {
     "none": [],
-    "p015": [("p", "vdd", 0.15)],
-    "p030": [("p", "vdd", 0.3)],
-    "p060": [("p", "vdd", 0.6)],
-    "p120": [("p", "vdd", 1.2)],
-    "p015_off": [("p", "vss", 0.15)],
-    "p030_off": [("p", "vss", 0.3)],
-    "p060_off": [("p", "vss", 0.6)],
-    "p120_off": [("p", "vss", 1.2)],
-    "coarse030": [("p", "vdd", 0.3), ("q", "vss", 0.3)],
-    "coarse030_swapped": [("p", "vss", 0.3), ("q", "vdd", 0.3)],
-    "diff030_032": [("p", "vdd", 0.3), ("q", "vdd", 0.32)],
-    "diff030_032_off": [("p", "vss", 0.3), ("q", "vss", 0.32)],
+    "p015": [finger("p", "vdd", 0.15)],
+    "p030": [finger("p", "vdd", 0.3)],
+    "p060": [finger("p", "vdd", 0.6)],
+    "p120": [finger("p", "vdd", 1.2)],
+    "p015_off": [finger("p", "vss", 0.15)],
+    "p030_off": [finger("p", "vss", 0.3)],
+    "p060_off": [finger("p", "vss", 0.6)],
+    "p120_off": [finger("p", "vss", 1.2)],
+    "coarse030": [finger("p", "vdd", 0.3), finger("q", "vss", 0.3)],
+    "coarse030_swapped": [finger("p", "vss", 0.3), finger("q", "vdd", 0.3)],
+    "diff030_032": difference_pair(0.3, 0.32, "vdd"),
+    "diff030_032_off": difference_pair(0.3, 0.32, "vss"),
+    "coarse015": [finger("p", "vdd", 0.15), finger("q", "vss", 0.15)],
+    "coarse015_swapped": [finger("p", "vss", 0.15), finger("q", "vdd", 0.15)],
+    "coarse060": [finger("p", "vdd", 0.6), finger("q", "vss", 0.6)],
+    "coarse060_swapped": [finger("p", "vss", 0.6), finger("q", "vdd", 0.6)],
+    "coarse120": [finger("p", "vdd", 1.2), finger("q", "vss", 1.2)],
+    "coarse120_swapped": [finger("p", "vss", 1.2), finger("q", "vdd", 1.2)],
+    "diff030_032_x2": difference_pair(0.3, 0.32, "vdd") * 2,
+    "diff030_032_x2_off": difference_pair(0.3, 0.32, "vss") * 2,
+    "var030_outp_vdd": [varactor("outp", "vdd", 0.3)],
+    "var030_outp_vss": [varactor("outp", "vss", 0.3)],
+    "varpair030_032_vdd": varactor_pair(0.3, 0.02, "vdd"),
+    "varpair030_032_vss": varactor_pair(0.3, 0.02, "vss"),
+    "varpair030_034_vdd": varactor_pair(0.3, 0.04, "vdd"),
+    "varpair030_034_vss": varactor_pair(0.3, 0.04, "vss"),
+    "varpair030_038_vdd": varactor_pair(0.3, 0.08, "vdd"),
+    "varpair030_038_vss": varactor_pair(0.3, 0.08, "vss"),
 }
 
 # rows of the table that are differences of two units
@@ -49,18 +86,30 @@ DIFFERENCES = {
     "p030 on-off": ("p030", "p030_off"),
     "p060 on-off": ("p060", "p060_off"),
     "p120 on-off": ("p120", "p120_off"),
+    "coarse015 step": ("coarse015", "coarse015_swapped"),
     "coarse030 step": ("coarse030", "coarse030_swapped"),
+    "coarse060 step": ("coarse060", "coarse060_swapped"),
+    "coarse120 step": ("coarse120", "coarse120_swapped"),
     "diff030_032 step": ("diff030_032", "diff030_032_off"),
+    "diff030_032_x2 step": ("diff030_032_x2", "diff030_032_x2_off"),
+    "var030_outp step": ("var030_outp_vdd", "var030_outp_vss"),
+    "varpair030_032 step": ("varpair030_032_vdd", "varpair030_032_vss"),
+    "varpair030_034 step": ("varpair030_034_vdd", "varpair030_034_vss"),
+    "varpair030_038 step": ("varpair030_038_vdd", "varpair030_038_vss"),
 }
+
+COARSE_BITS = ("coarse015 step", "coarse030 step", "coarse060 step", "coarse120 step")
+FINE_CANDIDATES = ("diff030_032 step", "diff030_032_x2 step", "var030_outp step", "varpair030_032 step",
+                   "varpair030_034 step", "varpair030_038 step")
 
 
 class TrimError(Exception):
     pass
 
 
-def finger_lines(fingers):
-    return [f"Xtrim{index} {drain} {gate} tail vss sg13_lv_nmos w={width:g}u l=0.13u ng=1 m=1"
-            for index, (drain, gate, width) in enumerate(fingers)]
+def device_lines(devices):
+    return [f"Xtrim{index} {drain} {gate} {source} vss sg13_lv_nmos w={width:g}u l=0.13u ng=1 m=1"
+            for index, (drain, gate, source, width) in enumerate(devices)]
 
 
 def logical_lines(text):
@@ -107,7 +156,8 @@ def subcircuit_span(lines, name):
 
 
 def insert_devices(text, subcircuit, devices):
-    """The netlist with the device lines placed at the end of subcircuit, which must have p, q and tail."""
+    """The netlist with the device lines placed at the end of subcircuit, which must have p, q, tail and every net
+    of the devices."""
     lines = logical_lines(text)
     start, end = subcircuit_span(lines, subcircuit)
     nets = set(lines[start].split()[2:])
@@ -116,7 +166,8 @@ def insert_devices(text, subcircuit, devices):
         nets.update(element_nets(line))
         if line.split():
             names.add(line.split()[0].lower())
-    missing = [net for net in TRIM_NETS if net not in nets]
+    wanted = dict.fromkeys([*TRIM_NETS, *(net for device in devices for net in element_nets(device))])
+    missing = [net for net in wanted if net not in nets]
     if missing:
         raise TrimError(f"subcircuit {subcircuit} has no net {', '.join(missing)}")
     for device in devices:
@@ -208,7 +259,7 @@ def run_one(unit, view, corner, spiceinit):
     shutil.copytree(source, folder, ignore=shutil.ignore_patterns("*.log", "*.log.cmd", "*.txt"))
     shutil.copy(spiceinit, folder / ".spiceinit")
     netlist = folder / "cells.spice"
-    netlist.write_text(insert_devices(netlist.read_text(), VIEWS[view], finger_lines(UNITS[unit])))
+    netlist.write_text(insert_devices(netlist.read_text(), VIEWS[view], device_lines(UNITS[unit])))
 
     log = folder / "run.log"
     with open(log, "w") as output:
@@ -271,14 +322,28 @@ def run_units(names):
 
 # table
 
-def print_table(results):
-    shifts = {(row["unit"], row["view"], row["corner"]): row["shift_mv"] for row in results["rows"]}
-    seconds = {(row["unit"], row["view"], row["corner"]): row.get("cpu_s") for row in results["rows"]}
+def shift_table(rows):
+    """Shift of every unit and step of every difference row, keyed by (name, view, corner)."""
+    shifts = {(row["unit"], row["view"], row["corner"]): row["shift_mv"] for row in rows}
     for label, (first, second) in DIFFERENCES.items():
         for view in VIEWS:
             for corner in CORNERS:
                 if (first, view, corner) in shifts and (second, view, corner) in shifts:
                     shifts[(label, view, corner)] = shifts[(first, view, corner)] - shifts[(second, view, corner)]
+    return shifts
+
+
+def coarse_reach(steps):
+    """Reach each way of a bank of complementary pairs from the steps of its bits.
+
+    A bit moves the balance from one of its states to the mirrored one, so it adds half its step each way of the
+    middle. The steps are taken as adding up, which no run of a whole bank has checked."""
+    return sum(abs(step) for step in steps) / 2
+
+
+def print_table(results):
+    shifts = shift_table(results["rows"])
+    seconds = {(row["unit"], row["view"], row["corner"]): row.get("cpu_s") for row in results["rows"]}
     units = [unit for unit in [*UNITS, *DIFFERENCES] if any(key[0] == unit for key in shifts)]
 
     def cell(value, form):
@@ -304,6 +369,27 @@ def print_table(results):
                 ratios = "".join(parts)
             cpu = " ".join(cell(seconds.get((unit, view, corner)), ".0f") for corner in CORNERS)
             print(f"{unit:20} {view:10}{values}   {ratios:>30}   {cpu if unit in UNITS else ''}")
+
+    # reach of the four coarse pairs
+    print()
+    print(f"{'coarse reach, mV':20} {'view':10}{header}")
+    for view in VIEWS:
+        reaches = []
+        for corner in CORNERS:
+            steps = [shifts.get((bit, view, corner)) for bit in COARSE_BITS]
+            reaches.append(coarse_reach(steps) if None not in steps else None)
+        print(f"{'each way':20} {view:10}" + "".join(f"{cell(reach, '10.2f'):>10}" for reach in reaches))
+    print(f"{'need':20} {'':10}" + "".join(f"{NEED_MV[corner]:10.0f}" for corner in CORNERS))
+
+    # fine steps against 0.4 sigma
+    print()
+    print(f"{'step / 0.4 sigma':20} {'view':10}{header}")
+    for label in FINE_CANDIDATES:
+        for view in VIEWS:
+            steps = [shifts.get((label, view, corner)) for corner in CORNERS]
+            print(f"{label:20} {view:10}" + "".join(
+                f"{cell(None if step is None else abs(step) / FINE_LIMIT_MV[corner], '10.3f'):>10}"
+                for step, corner in zip(steps, CORNERS)))
 
 
 def main(argv):

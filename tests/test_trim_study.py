@@ -83,9 +83,26 @@ def test_subcircuit_without_q_is_refused():
 
 
 def test_unit_lines_have_the_kit_form():
-    lines = trim.finger_lines(trim.UNITS["diff030_032"])
+    lines = trim.device_lines(trim.UNITS["diff030_032"])
     assert lines == ["Xtrim0 p vdd tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1",
                      "Xtrim1 q vdd tail vss sg13_lv_nmos w=0.32u l=0.13u ng=1 m=1"]
+
+
+def test_varactor_pair_has_its_channel_on_the_trim_net():
+    lines = trim.device_lines(trim.UNITS["varpair030_034_vss"])
+    assert lines == ["Xtrim0 vss outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1",
+                     "Xtrim1 vss outn vss vss sg13_lv_nmos w=0.34u l=0.13u ng=1 m=1"]
+
+
+def test_two_states_of_a_unit_differ_only_in_their_gates_or_trim_net():
+    for first, second in trim.DIFFERENCES.values():
+        widths = [device[3] for device in trim.UNITS[first]]
+        assert widths == [device[3] for device in trim.UNITS[second]], (first, second)
+
+
+def test_varactor_needs_the_latch_outputs():
+    with pytest.raises(trim.TrimError, match="has no net outp$"):
+        trim.insert_devices(FLAT, "trng", trim.device_lines(trim.UNITS["var030_outp_vdd"]))
 
 
 # offset line
@@ -135,3 +152,22 @@ def test_bases_are_read_from_the_folder_of_their_view_and_corner(tmp_path, monke
         (folder / "run.log").write_text(f"offset_mv = {value}\n")
         expected[(view, corner)] = value
     assert trim.read_bases() == pytest.approx(expected)
+
+
+# coarse reach and steps
+
+def test_reach_is_half_the_sum_of_the_step_sizes():
+    assert trim.coarse_reach([-25.0, -26.6, -53.0, -112.0]) == pytest.approx(108.3)
+    assert trim.coarse_reach([10.0, -10.0]) == pytest.approx(10.0)
+    assert trim.coarse_reach([]) == 0
+
+
+def test_steps_are_differences_of_their_two_units_in_the_same_view_and_corner():
+    rows = [{"unit": "coarse060", "view": "schematic", "corner": "tt", "shift_mv": -26.0},
+            {"unit": "coarse060_swapped", "view": "schematic", "corner": "tt", "shift_mv": 26.5},
+            {"unit": "coarse060", "view": "extracted", "corner": "tt", "shift_mv": -28.0},
+            {"unit": "var030_outp_vdd", "view": "schematic", "corner": "tt", "shift_mv": 1.0}]
+    shifts = trim.shift_table(rows)
+    assert shifts[("coarse060 step", "schematic", "tt")] == pytest.approx(-52.5)
+    assert ("coarse060 step", "extracted", "tt") not in shifts
+    assert ("var030_outp step", "schematic", "tt") not in shifts
