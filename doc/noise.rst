@@ -272,6 +272,15 @@ offset. The hand figures are from ``study/noise_hand.py``, the pv fit from ``sig
      - 4.43 ± 0.17 (1800)
      - not completed
 
+The record now belongs to the cell with the poly dummies of its matched pairs (netlist sha256 beginning 21b5ff68,
+``doc/layout.rst``) and holds the reference way only. ``python3 study/noise_reference.py run
+build/nstat2/spec/noise_static/C --ways gated_reset`` with 720 cycles at tt and 360 at ss_cold and ff_hot (the
+folders from ``signoff sim signoff/trng.toml noise_static --corner tt,ss_cold,ff_hot -j 3 --out build/nstat2``)
+read 2.20 ± 0.15, 1.46 ± 0.16 and 4.36 ± 0.45 mV, in 8452, 1846 and 2329 s of one core. The same seed on the cell
+before the dummies gave 2.17, 1.46 and 4.36 mV. The input-referred 1/f coefficient came out at 1.31e-9, 3.12e-10 and
+1.92e-8 V2 against 5.18e-10, 3.11e-10 and 1.58e-8 V2 before. The table above and the gated figures are of the cell
+before the dummies, and the gated and stationary ways were not run again.
+
 The stationary way did not finish at any corner. At tt it was stopped after about two hours of one core at 4.6
 of the 7.2 us of its 720 cycles, about twice as slow as the gated way, since its sources inject also where no
 device conducts and so keep the step short through the whole window; at ss_cold it was stopped at 3.4 us and at
