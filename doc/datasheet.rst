@@ -368,3 +368,9 @@ on 8 cores. The fault ``pv_erf_without_sqrt2`` runs the bench again at every cor
 "Reference noise sigma at three corners, the pv bench and its row ..." on a clean clone took 20 min 10 s wall and
 52.6 core-minutes, with the trim study of the next issue running on five to six of the eight cores throughout;
 its tests took 3 min 36 s, the trng rows 405 s and the five faults 578 s.
+
+The energy bench now integrates at a 5 ps step (``doc/energy.rst``), and the cell carries the dummies of its matched
+pairs. ``.ci/run`` of the commit "Reference noise sigma of the netlist with dummies at three corners" on a clean clone
+took 24 min 50 s wall with nothing else on the 8-core machine. Its tests took 9 min 49 s, of which the slow energy,
+hand check and resolve tests are most, the trng rows 366 s and the seven faults 526 s. ``.ci/run`` of the commit
+before the dummies took about 41 min while the reference runs of the next change shared the machine.
