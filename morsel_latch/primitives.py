@@ -1,6 +1,7 @@
 """Layout primitives: each function draws one cell from its parameters."""
 
 import math
+from itertools import groupby
 
 import klayout.db as db
 
@@ -354,12 +355,13 @@ def matched_pair(layout, name, kind, w, l, fingers, pattern, gate="top", separat
                 "b_gate": b.pins["gate"], "a_sd": a.pins["sd"], "b_sd": b_sd}
     else:
         order = "".join("ab" if k % 2 == 0 else "ba" for k in range(fingers)).upper()
-        groups = [len(run) for run in _runs(order)]
+        runs = ["".join(run) for _, run in groupby(order)]
+        groups = [len(run) for run in runs]
         row = mos(layout, f"{name}_row", kind, 2 * w, l, 2 * fingers, gate=gate, groups=groups)
         placed = [canvas.place(row)]
         gates = placed[0].pins["gate"]
         strips = placed[0].pins["sd"]
-        owners = [run[0] for run in _runs(order)]
+        owners = [run[0] for run in runs]
         pins = {"sd": strips, "gate": gates,
                 "a_gate": [pin for pin, owner in zip(gates, owners) if owner == "A"],
                 "b_gate": [pin for pin, owner in zip(gates, owners) if owner == "B"],
@@ -376,18 +378,6 @@ def matched_pair(layout, name, kind, w, l, fingers, pattern, gate="top", separat
             y1, y2 = dummy_span(l, active)
             canvas.rect(tech.GATPOLY, -l / 2, y1, l / 2, y2)
     return Part(cell, pins, cell.dbbox())
-
-
-def _runs(order):
-    runs, current = [], order[0]
-    for letter in order[1:]:
-        if letter == current[-1]:
-            current += letter
-        else:
-            runs.append(current)
-            current = letter
-    runs.append(current)
-    return runs
 
 
 def _touches(order, strip, owner):

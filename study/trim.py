@@ -11,6 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from morsel_latch.sizes import logical_lines  # noqa: E402
+
 WORK = ROOT / "build" / "trim_study"
 RESULTS = WORK / "units.json"
 
@@ -110,17 +114,6 @@ class TrimError(Exception):
 def device_lines(devices):
     return [f"Xtrim{index} {drain} {gate} {source} vss sg13_lv_nmos w={width:g}u l=0.13u ng=1 m=1"
             for index, (drain, gate, source, width) in enumerate(devices)]
-
-
-def logical_lines(text):
-    """Netlist lines with their continuations joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
 
 
 def element_nets(line):

@@ -473,7 +473,7 @@ def hand_energy(path, vdd):
     found = extracted_devices(path)
     # the poly dummies of the matched pairs are nets on no device terminal, which no driver charges
     terminals = {net for _, nets, _ in found for net in nets}
-    for net in [net for net in capacitance if net not in terminals and net != "0"]:
+    for net in [net for net in capacitance if net not in terminals]:
         del capacitance[net]
     for kind, (drain, gate, source, _), size in found:
         bottom, sidewall, gate_edge = junction[kind]
