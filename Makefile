@@ -10,7 +10,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 XSCHEM = mkdir -p $(XSCHEM_HOME)/.xschem && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc
 
 SYMBOLS = $(wildcard xschem/*.sym)
-CELL_SCHEMATICS = xschem/trng.sch xschem/latch.sch xschem/buffer.sch
+CELL_SCHEMATICS = xschem/trng.sch xschem/latch.sch xschem/buffer.sch xschem/trim.sch
 BENCHES = resolve history offset energy
 PACKAGE = $(wildcard morsel_latch/*.py morsel_latch/*/*.py)
 
@@ -31,6 +31,10 @@ build/netlist/trng.spice: $(CELL_SCHEMATICS) $(SYMBOLS) xschem/xschemrc
 
 build/gds/trng.gds: build/netlist/trng.spice $(PACKAGE)
 	$(PYTHON) -m morsel_latch.build $< $@
+
+# the trim array's schematic and symbol are generated, and committed with their generator
+xschem/trim.sch xschem/trim.sym &: xschem/trim_array.py
+	$(PYTHON) xschem/trim_array.py
 
 build/bench/%.spice: xschem/tb_%.sch $(SYMBOLS) $(CELL_SCHEMATICS) xschem/xschemrc
 	mkdir -p $(@D)

@@ -10,6 +10,10 @@ from .geometry import Canvas, Part, Pin, box, snap
 
 END_DIFFUSION = tech.ACTIV_ENCLOSE_CONT + tech.CONT_SIZE + tech.CONT_SPACE_POLY
 INNER_DIFFUSION = 2 * tech.CONT_SPACE_POLY + tech.CONT_SIZE
+# a dogbone's contact pads stand Gat.d clear of the gate and still enclose their contacts by Cnt.c
+PAD_SPACE_POLY = tech.POLY_SPACE_ACTIV + tech.ACTIV_ENCLOSE_CONT
+DOGBONE_END_DIFFUSION = tech.ACTIV_ENCLOSE_CONT + tech.CONT_SIZE + PAD_SPACE_POLY
+DOGBONE_INNER_DIFFUSION = 2 * PAD_SPACE_POLY + tech.CONT_SIZE
 CONT_PITCH = tech.CONT_SIZE + tech.CONT_SPACE
 STRIP_WIDTH = tech.VIA_SIZE + 2 * tech.METAL1_ENCLOSE_VIA1
 MIN_FINGER_WIDTH = tech.CONT_SIZE + 2 * tech.ACTIV_ENCLOSE_CONT
@@ -48,7 +52,7 @@ def strip_area_fix(y1, y2, width, grow_down):
     return y1, snap(y1 + need + tech.GRID)
 
 
-def mos(layout, name, kind, w, l, ng=1, gate="top", dummies=0, groups=None):
+def mos(layout, name, kind, w, l, ng=1, gate="top", dummies=0, groups=None, dogbone=False):
     """Transistor fingers on one active, origin at the active centre bottom.
 
     Fingers run in y. Every source and drain gets a contacted Metal1 strip
@@ -57,6 +61,11 @@ def mos(layout, name, kind, w, l, ng=1, gate="top", dummies=0, groups=None):
     contacted Metal1 strip on the gate side. Dummy fingers at each end have
     gate, outer diffusion and the end diffusion joined in Metal1 on the far
     side, so each dummy is shorted onto the end diffusion's net.
+
+    dogbone=True draws fingers narrower than the contacted minimum: the active
+    is the finger width under the gates, centred on contact pads of the
+    contacted minimum, and the rest of the device is laid out as for a finger
+    of the contacted minimum.
     """
     if kind not in ("nmos", "pmos"):
         raise LayoutError(f"{name}: unknown device kind {kind!r}")
@@ -70,24 +79,45 @@ def mos(layout, name, kind, w, l, ng=1, gate="top", dummies=0, groups=None):
     finger_width = snap(w / ng)
     if abs(finger_width * ng - w) > 1e-6:
         raise LayoutError(f"{name}: w={w} does not split into {ng} fingers on the {tech.GRID} um grid")
-    if finger_width < MIN_FINGER_WIDTH - 1e-9:
-        raise LayoutError(f"{name}: finger width {finger_width} um is below the contacted minimum {MIN_FINGER_WIDTH} um")
+    if dogbone:
+        if finger_width >= MIN_FINGER_WIDTH - 1e-9:
+            raise LayoutError(f"{name}: finger width {finger_width} um is wide enough for contacts; "
+                              "draw it without dogbone")
+        if finger_width < tech.ACTIV_WIDTH - 1e-9:
+            raise LayoutError(f"{name}: finger width {finger_width} um is below the kit's minimum active width "
+                              f"{tech.ACTIV_WIDTH} um")
+    elif finger_width < MIN_FINGER_WIDTH - 1e-9:
+        raise LayoutError(f"{name}: finger width {finger_width} um is below the contacted minimum "
+                          f"{MIN_FINGER_WIDTH:g} um (dogbone=True draws it narrow)")
     if l < tech.POLY_WIDTH - 1e-9:
         raise LayoutError(f"{name}: l={l} um is below the minimum gate length")
 
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     fingers = ng + 2 * dummies
-    length = 2 * END_DIFFUSION + fingers * l + (fingers - 1) * INNER_DIFFUSION
+    end, inner = (DOGBONE_END_DIFFUSION, DOGBONE_INNER_DIFFUSION) if dogbone else (END_DIFFUSION, INNER_DIFFUSION)
+    length = 2 * end + fingers * l + (fingers - 1) * inner
     x0 = -length / 2
     if abs(snap(x0) - x0) > 1e-9:
         raise LayoutError(f"{name}: active length {length:.3f} um cannot be centred on the grid")
-    top = finger_width
-    canvas.rect(tech.ACTIV, x0, 0, -x0, top)
-
-    gate_x = [snap(x0 + END_DIFFUSION + j * (l + INNER_DIFFUSION)) for j in range(fingers)]
+    gate_x = [snap(x0 + end + j * (l + inner)) for j in range(fingers)]
     edges = [x0] + [e for g in gate_x for e in (g, g + l)] + [-x0]
     regions = [(edges[2 * i], edges[2 * i + 1]) for i in range(fingers + 1)]
+
+    if dogbone:
+        top = snap(MIN_FINGER_WIDTH)
+        neck = (top - finger_width) / 2
+        if abs(snap(neck) - neck) > 1e-9:
+            raise LayoutError(f"{name}: finger width {finger_width} um cannot be centred on its contact pads "
+                              f"on the {tech.GRID} um grid")
+        canvas.rect(tech.ACTIV, x0, neck, -x0, top - neck)
+        for i, (left, right) in enumerate(regions):
+            pad_left = left if i == 0 else left + tech.POLY_SPACE_ACTIV
+            pad_right = right if i == fingers else right - tech.POLY_SPACE_ACTIV
+            canvas.rect(tech.ACTIV, pad_left, 0, pad_right, top)
+    else:
+        top = finger_width
+        canvas.rect(tech.ACTIV, x0, 0, -x0, top)
 
     # source and drain strips
     ys = contact_row(tech.ACTIV_ENCLOSE_CONT, top - tech.ACTIV_ENCLOSE_CONT)
@@ -295,7 +325,7 @@ def dummies(layout, name, l, active, count=1, sides=("left", "right")):
     return Part(cell, {}, cell.dbbox())
 
 
-def check_pair(name, kind, w, l, fingers, pattern, kit):
+def check_pair(name, kind, w, l, fingers, pattern, kit, dogbone=False):
     if kit != KIT:
         raise LayoutError(f"{name}: kit {kit!r} is not supported; the primitives draw for {KIT}")
     if kind not in ("nmos", "pmos"):
@@ -308,13 +338,17 @@ def check_pair(name, kind, w, l, fingers, pattern, kit):
         raise LayoutError(f"{name}: fingers={fingers} is odd; the abba pattern needs an even count per device")
     if l < tech.POLY_WIDTH - 1e-9:
         raise LayoutError(f"{name}: l={l} um is below the kit's minimum gate length {tech.POLY_WIDTH} um")
-    if w / fingers < MIN_FINGER_WIDTH - 1e-9:
+    if dogbone:
+        if not MIN_FINGER_WIDTH - 1e-9 > w / fingers >= tech.ACTIV_WIDTH - 1e-9:
+            raise LayoutError(f"{name}: w={w} um over {fingers} fingers is outside the dogbone range, from "
+                              f"{tech.ACTIV_WIDTH} um up to the contacted minimum {MIN_FINGER_WIDTH:g} um")
+    elif w / fingers < MIN_FINGER_WIDTH - 1e-9:
         raise LayoutError(f"{name}: w={w} um over {fingers} fingers is below the kit's contacted minimum "
-                          f"finger width {MIN_FINGER_WIDTH} um")
+                          f"finger width {MIN_FINGER_WIDTH:g} um")
 
 
 def matched_pair(layout, name, kind, w, l, fingers, pattern, gate="top", separation=None, end_dummies=1,
-                 kit=KIT):
+                 kit=KIT, dogbone=False):
     """Devices A and B of width w each, in `fingers` fingers, as one cell centred on x = 0.
 
     pattern "mirror" draws B as the mirror image of A about x = 0. Without a separation A and B
@@ -324,8 +358,12 @@ def matched_pair(layout, name, kind, w, l, fingers, pattern, gate="top", separat
     axis.
 
     Pins: "a_gate", "b_gate", "a_sd", "b_sd", and "sd" and "gate" for every strip from left to right.
+    dogbone=True draws fingers below the contacted minimum width as mos() does, in a mirror pair with a
+    separation only.
     """
-    check_pair(name, kind, w, l, fingers, pattern, kit)
+    check_pair(name, kind, w, l, fingers, pattern, kit, dogbone)
+    if dogbone and (pattern != "mirror" or separation is None):
+        raise LayoutError(f"{name}: dogbone fingers are drawn only in a mirror pair with a separation")
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     if pattern == "mirror" and separation is None:
@@ -335,7 +373,7 @@ def matched_pair(layout, name, kind, w, l, fingers, pattern, gate="top", separat
         pins = {"sd": strips, "gate": placed[0].pins["gate"], "a_gate": placed[0].pins["gate"][:1],
                 "b_gate": placed[0].pins["gate"][1:], "a_sd": strips[:fingers + 1], "b_sd": strips[fingers:]}
     elif pattern == "mirror":
-        device = mos(layout, f"{name}_device", kind, w, l, fingers, gate=gate)
+        device = mos(layout, f"{name}_device", kind, w, l, fingers, gate=gate, dogbone=dogbone)
         half_length = device.bbox.width() / 2
         if separation < 2 * half_length + tech.ACTIV_SPACE - 1e-9:
             raise LayoutError(f"{name}: separation {separation} um is too small for two devices of "
@@ -377,6 +415,49 @@ def matched_pair(layout, name, kind, w, l, fingers, pattern, gate="top", separat
         if shared:
             y1, y2 = dummy_span(l, active)
             canvas.rect(tech.GATPOLY, -l / 2, y1, l / 2, y2)
+    return Part(cell, pins, cell.dbbox())
+
+
+def difference_pair(layout, name, kind, w, l, delta, separation, gate="bottom", kit=KIT):
+    """Device A of width w and device B of width w + delta, one finger each, as one cell centred on x = 0.
+
+    B is the mirror image of A about x = 0 but for its width. The gate sides of both lie on one line, so only
+    the shapes that the width sets differ: the active, the finger past its gate bar, and the contacts and
+    strips of source and drain. separation is the distance between the centres of the two actives.
+
+    Pins: "a_gate", "b_gate", "a_sd", "b_sd", and "differs", the shapes in which the cell is not its own
+    mirror image, on both sides.
+    """
+    check_pair(name, kind, w, l, 1, "mirror", kit)
+    check_pair(name, kind, snap(w + delta), l, 1, "mirror", kit)
+    if gate not in ("top", "bottom"):
+        raise LayoutError(f"{name}: gate side must be top or bottom, not {gate!r}")
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    device_a = mos(layout, f"{name}_a", kind, w, l, 1, gate=gate)
+    device_b = mos(layout, f"{name}_b", kind, snap(w + delta), l, 1, gate=gate)
+    length = max(device_a.bbox.width(), device_b.bbox.width())
+    if separation < length + tech.ACTIV_SPACE - 1e-9:
+        raise LayoutError(f"{name}: separation {separation} um is too small for two devices of {length:.3f} um")
+    # a gate on top sits over the active, so B drops by its extra width to keep the gate sides on one line
+    b_y = 0 if gate == "bottom" else -snap(delta)
+    a = canvas.place(device_a, -separation / 2, 0)
+    b = canvas.place(device_b, separation / 2, b_y, mirror=True)
+
+    mirror = db.Trans(db.Trans.M90)
+    differs = []
+    for spec in tech.DRAWN_LAYERS.values():
+        index = layout.find_layer(*spec)
+        if index is None:
+            continue
+        side_a = db.Region(device_a.cell.begin_shapes_rec(index)).transformed(a.trans.to_itrans(layout.dbu))
+        side_b = db.Region(device_b.cell.begin_shapes_rec(index)).transformed(b.trans.to_itrans(layout.dbu))
+        difference = (side_a ^ side_b.transformed(mirror)).merged()
+        difference += difference.transformed(mirror)
+        for piece in difference.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+            differs.append(Pin(spec, piece.bbox().to_dtype(layout.dbu)))
+    pins = {"a_gate": a.pins["gate"], "b_gate": b.pins["gate"], "a_sd": a.pins["sd"],
+            "b_sd": list(reversed(b.pins["sd"])), "differs": differs}
     return Part(cell, pins, cell.dbbox())
 
 

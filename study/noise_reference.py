@@ -1,13 +1,14 @@
 """Reference noise bench, run outside CI (doc/noise.rst).
 
-    python3 study/noise_reference.py run FOLDER... [--cycles N] [--jobs J] [--ways W,...]
+    python3 study/noise_reference.py run FOLDER... [--cycles N] [--jobs J] [--ways W,...] [--chunks K]
     python3 study/noise_reference.py record FOLDER...
 
 Each FOLDER is the run folder that ``signoff sim signoff/trng.toml noise_static --corner C`` leaves for one corner
 (build/.../spec/noise_static/C/), holding header.spice and cells.spice. For each corner the per-device sources
 are sized as the noise_static bench sizes them, the noiseless balance is found, and the cell runs N cycles
 stepping through nine input offsets, once for each way of the sources: stationary, gated by conduction, and
-gated with the precharge noise of reset. The erf fit of p(v) gives sigma. ``run`` writes each result to
+gated with the precharge noise of reset. The erf fit of p(v) gives sigma. With --chunks K the N cycles of a way
+run as K transients of N/K cycles side by side, each with its own seed, and their counts are added before the fit. ``run`` writes each result to
 build/noise_reference/CORNER_WAY/result.json, and ``record`` gathers them into tests/cases/noise/reference_sigma.txt
 with the input-referred 1/f coefficient of each corner.
 """
@@ -49,27 +50,49 @@ def prepare(folder):
     return corner, vdd, header, netlist, sizings, balance, flicker
 
 
-def run(folders, cycles, jobs, ways):
+def run(folders, cycles, jobs, ways, chunks=1):
+    if cycles % chunks or (cycles // chunks) % len(OFFSETS_MV):
+        raise SystemExit(f"--chunks {chunks}: each chunk must hold a whole number of passes through the "
+                         f"{len(OFFSETS_MV)} offsets, and {cycles} cycles do not split so")
     prepared = [prepare(Path(folder).resolve()) for folder in folders]
-    tasks = [(item, way) for item in prepared for way in ways]
+    tasks = [(item, way, chunk) for item in prepared for way in ways for chunk in range(chunks)]
 
     def one(task):
-        (corner, vdd, header, netlist, sizings, balance, flicker), way = task
+        (corner, vdd, header, netlist, sizings, balance, flicker), way, chunk = task
         folder = WORK / f"{corner}_{way}"
+        if chunks > 1:
+            folder = folder / f"chunk{chunk}"
+        # chunk 0 keeps the seed of an unsplit run
+        seed = SEED + noise.WAYS.index(way) + 1000 * chunk
         pattern, bits, seconds = noise.reference_run(folder, header, netlist, vdd, sizings, way, balance,
-                                                     OFFSETS_MV, cycles, SEED + noise.WAYS.index(way))
+                                                     OFFSETS_MV, cycles // chunks, seed)
         offsets, ones, trials = noise.count_ones(bits, pattern)
-        fit = fit_pv(offsets, ones, trials)
-        result = {"corner": corner, "way": way, "netlist_sha256": checksum(netlist), "balance_mv": balance,
-                  "offsets_mv": offsets.tolist(), "ones": ones.tolist(), "trials": trials.tolist(),
-                  "sigma_mv": fit.sigma, "sigma_error_mv": fit.sigma_error, "u_mv": fit.u,
-                  "u_error_mv": fit.u_error, "flicker_v2": flicker, "cpu_s": seconds}
-        (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
-        print(f"{corner} {way}: sigma {fit.sigma:.3f} +- {fit.sigma_error:.3f} mV, u {fit.u:.3f} +- "
-              f"{fit.u_error:.3f} mV, ones {ones.tolist()} of {trials.tolist()}, {seconds:.0f} s", flush=True)
+        return (corner, way), (netlist, balance, flicker, offsets, ones, trials, seconds)
 
     with ThreadPoolExecutor(jobs) as pool:
-        list(pool.map(one, tasks))
+        done = list(pool.map(one, tasks))
+
+    for item in prepared:
+        for way in ways:
+            parts = [part for key, part in done if key == (item[0], way)]
+            netlist, balance, flicker = parts[0][:3]
+            offsets = parts[0][3]
+            if any(not (part[3] == offsets).all() for part in parts):
+                raise SystemExit(f"{item[0]} {way}: the chunks stepped through different offsets")
+            ones = sum(part[4] for part in parts)
+            trials = sum(part[5] for part in parts)
+            seconds = sum(part[6] for part in parts)
+            fit = fit_pv(offsets, ones, trials)
+            folder = WORK / f"{item[0]}_{way}"
+            folder.mkdir(parents=True, exist_ok=True)
+            result = {"corner": item[0], "way": way, "netlist_sha256": checksum(netlist), "balance_mv": balance,
+                      "offsets_mv": offsets.tolist(), "ones": ones.tolist(), "trials": trials.tolist(),
+                      "sigma_mv": fit.sigma, "sigma_error_mv": fit.sigma_error, "u_mv": fit.u,
+                      "u_error_mv": fit.u_error, "flicker_v2": flicker, "cpu_s": seconds, "chunks": chunks}
+            (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+            print(f"{item[0]} {way}: sigma {fit.sigma:.3f} +- {fit.sigma_error:.3f} mV, u {fit.u:.3f} +- "
+                  f"{fit.u_error:.3f} mV, ones {ones.tolist()} of {trials.tolist()}, {seconds:.0f} s "
+                  f"in {chunks} chunks", flush=True)
 
 
 def record(folders):
@@ -97,13 +120,14 @@ def main(argv):
     parser.add_argument("--cycles", type=int, default=720)
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--ways", default=",".join(noise.WAYS), help="ways to run, with commas between them")
+    parser.add_argument("--chunks", type=int, default=1, help="transients each way's cycles are split into")
     args = parser.parse_args(argv)
     if args.what == "run":
         ways = args.ways.split(",")
         unknown = [way for way in ways if way not in noise.WAYS]
         if unknown:
             raise SystemExit(f"--ways: {', '.join(unknown)} unknown; the ways are {', '.join(noise.WAYS)}")
-        run(args.folders, args.cycles, args.jobs, ways)
+        run(args.folders, args.cycles, args.jobs, ways, args.chunks)
     else:
         record(args.folders)
 

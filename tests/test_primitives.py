@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from morsel_latch import tech
-from morsel_latch.primitives import LayoutError, dummies, matched_pair
+from morsel_latch.primitives import MIN_FINGER_WIDTH, LayoutError, difference_pair, dummies, matched_pair, mos
 from morsel_latch.extracted import devices
 from tests.layout_helpers import ROOT
 
@@ -26,6 +26,25 @@ def region(layout, cell, spec):
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def extracted_sizes(layout, cell):
+    """(w, l) in um of every transistor that KLayout's generic MOS extractor finds in the cell."""
+    flat = db.Layout()
+    flat.dbu = layout.dbu
+    top = flat.create_cell("flat")
+    top.copy_tree(cell)
+    top.flatten(True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, top, []))
+    active = l2n.make_layer(flat.layer(*tech.ACTIV), "active")
+    poly = l2n.make_layer(flat.layer(*tech.GATPOLY), "poly")
+    diffusion, gate = active - poly, active & poly
+    l2n.register(diffusion, "diffusion")
+    l2n.register(gate, "gate")
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"), {"SD": diffusion, "G": gate, "P": poly})
+    l2n.extract_netlist()
+    return sorted((round(device.parameter("W"), 3), round(device.parameter("L"), 3))
+                  for circuit in l2n.netlist().each_circuit() for device in circuit.each_device())
 
 
 # mirror and abba
@@ -89,6 +108,96 @@ def test_dummies_keep_the_poly_area_on_a_short_row():
         assert polygon.area() * tech.DBU ** 2 >= tech.POLY_AREA - 1e-9
 
 
+# dogbone fingers
+
+@pytest.mark.parametrize("w, ng", [(0.15, 1), (0.3, 2), (0.2, 1)])
+def test_dogbone_fingers_extract_to_their_width(w, ng):
+    layout = fresh()
+    part = mos(layout, "narrow", "nmos", w, 0.13, ng, dogbone=True)
+    assert extracted_sizes(layout, part.cell) == [(round(w / ng, 3), 0.13)] * ng
+
+
+def test_dogbone_pads_take_contacts_clear_of_the_gate():
+    layout = fresh()
+    part = mos(layout, "narrow", "nmos", 0.15, 0.13, 1, dogbone=True)
+    active = region(layout, part.cell, tech.ACTIV)
+    poly = region(layout, part.cell, tech.GATPOLY)
+    contacts = region(layout, part.cell, tech.CONT).interacting(active)
+    grid = 1
+    # only the neck lies within Gat.d of the poly
+    near_poly = active & poly.sized(round(tech.POLY_SPACE_ACTIV / tech.DBU) - grid)
+    assert {round(p.bbox().height() * tech.DBU, 3) for p in near_poly.each()} == {0.15}
+    assert (contacts.sized(round(tech.ACTIV_ENCLOSE_CONT / tech.DBU)) - active).is_empty(), "Cnt.c"
+    assert (contacts.sized(round(tech.CONT_SPACE_POLY / tech.DBU) - grid) & poly).is_empty(), "Cnt.f"
+    assert round(active.bbox().height() * tech.DBU, 3) == round(MIN_FINGER_WIDTH, 3)
+
+
+def test_dogbone_mirror_pair_is_its_own_mirror_image():
+    layout = fresh()
+    pair = matched_pair(layout, "pair", "nmos", 0.15, 0.13, 1, "mirror", separation=3.0, dogbone=True)
+    for name, spec in tech.DRAWN_LAYERS.items():
+        shapes = region(layout, pair.cell, spec)
+        assert (shapes ^ shapes.transformed(MIRROR)).is_empty(), name
+    assert extracted_sizes(layout, pair.cell) == [(0.15, 0.13)] * 2
+
+
+@pytest.mark.parametrize("w, dogbone, message", [
+    (0.1, True, "finger width 0.1 um is below the kit's minimum active width 0.15 um"),
+    (0.155, True, "cannot be centred on its contact pads"),
+    (0.3, True, "is wide enough for contacts; draw it without dogbone"),
+    (0.2, False, "finger width 0.2 um is below the contacted minimum 0.3 um (dogbone=True draws it narrow)"),
+])
+def test_bad_dogbone_widths_raise_layout_error(w, dogbone, message):
+    with pytest.raises(LayoutError, match=re.escape(message)):
+        mos(fresh(), "narrow", "nmos", w, 0.13, 1, dogbone=dogbone)
+
+
+def test_dogbone_pairs_need_a_narrow_finger_and_a_separation():
+    with pytest.raises(LayoutError, match="dogbone fingers are drawn only in a mirror pair with a separation"):
+        matched_pair(fresh(), "pair", "nmos", 0.15, 0.13, 1, "mirror", dogbone=True)
+    with pytest.raises(LayoutError, match="w=0.3 um over 1 fingers is outside the dogbone range"):
+        matched_pair(fresh(), "pair", "nmos", 0.3, 0.13, 1, "mirror", separation=3.0, dogbone=True)
+
+
+# difference pairs
+
+def test_difference_pair_without_a_difference_is_a_mirror_pair():
+    layout = fresh()
+    pair = difference_pair(layout, "pair", "nmos", 0.4, 0.13, 0.0, 3.0)
+    assert pair.pins["differs"] == []
+    for name, spec in tech.DRAWN_LAYERS.items():
+        shapes = region(layout, pair.cell, spec)
+        assert (shapes ^ shapes.transformed(MIRROR)).is_empty(), name
+
+
+@pytest.mark.parametrize("delta, gate", [(0.025, "bottom"), (0.8, "bottom"), (-0.1, "bottom"), (0.4, "top")])
+def test_difference_pair_differs_only_in_the_shapes_it_reports(delta, gate):
+    layout = fresh()
+    pair = difference_pair(layout, "pair", "nmos", 0.4, 0.13, delta, 3.0, gate=gate)
+    assert pair.pins["differs"]
+    for name, spec in tech.DRAWN_LAYERS.items():
+        differs = db.Region()
+        for pin in pair.pins["differs"]:
+            if pin.layer == spec:
+                differs.insert(pin.box.to_itype(layout.dbu))
+        assert (differs ^ differs.transformed(MIRROR)).is_empty(), f"{name}: the reported shapes are not symmetric"
+        rest = region(layout, pair.cell, spec) - differs
+        assert (rest ^ rest.transformed(MIRROR)).is_empty(), f"{name}: shapes differ beyond the reported ones"
+    assert extracted_sizes(layout, pair.cell) == sorted([(0.4, 0.13), (round(0.4 + delta, 3), 0.13)])
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(delta=-0.2), "w=0.2 um over 1 fingers is below the kit's contacted minimum"),
+    (dict(separation=1.0), "separation 1.0 um is too small"),
+    (dict(gate="left"), "gate side must be top or bottom"),
+])
+def test_bad_difference_pairs_raise_layout_error(change, message):
+    arguments = dict(kind="nmos", w=0.4, l=0.13, delta=0.1, separation=3.0)
+    arguments.update(change)
+    with pytest.raises(LayoutError, match=re.escape(message)):
+        difference_pair(fresh(), "pair", **arguments)
+
+
 # bad parameters
 
 @pytest.mark.parametrize("change, message", [
@@ -126,7 +235,7 @@ def test_layout_stops_on_a_missing_or_garbled_sizes_netlist(tmp_path, netlist, m
 
 # diffusion of the matched devices after extraction
 
-PARTNERS = {"inp": "inn", "p": "q", "outp": "outn"}
+PARTNERS = {"inp": "inn", "p": "q", "outp": "outn", **{f"trim_c{k}": f"trim_cb{k}" for k in range(4)}}
 PARTNERS.update({value: key for key, value in PARTNERS.items()})
 
 
@@ -145,11 +254,14 @@ def partner_of(device):
 
 
 def matched_devices(devices):
-    """Pairs of devices whose nets swap under the latch's symmetry, each pair once."""
+    """Pairs of devices whose nets swap under the latch's symmetry, each pair once.
+
+    The fine trim pairs differ in width by design (tests/test_mirror.py checks them), so they are left out.
+    """
     pairs = []
     for index, device in enumerate(devices):
         kind, gate, diffusion = partner_of(device)
-        if gate == device[1]:
+        if gate == device[1] or any(net.startswith("trim_f") for net in diffusion):
             continue
         for other in devices[index + 1:]:
             if other[0] == kind and other[1] == gate and set(other[2]) == set(diffusion):
@@ -161,8 +273,9 @@ def test_matched_devices_have_equal_diffusion_after_extraction():
     subprocess.run(["signoff", "extract", "signoff/trng.toml", "trng"], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
     pairs = matched_devices(extracted_diffusion(EXTRACTED))
     gates = sorted(tuple(sorted((first[1], second[1]))) for first, second in pairs)
-    # the input pair and the cross-coupled nmos and pmos
-    assert gates == [("inn", "inp"), ("outn", "outp"), ("outn", "outp")], gates
+    # the input pair, the cross-coupled nmos and pmos, and the coarse trim pairs
+    coarse = [(f"trim_c{k}", f"trim_cb{k}") for k in range(4)]
+    assert gates == [("inn", "inp"), ("outn", "outp"), ("outn", "outp")] + coarse, gates
     for first, second in pairs:
         mapped = partner_of(first)[2]
         for net, (area, perimeter) in second[2].items():

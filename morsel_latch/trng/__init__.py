@@ -1,15 +1,16 @@
-"""The trng cell: latch core, output buffer, guard rings and ports.
+"""The trng cell: latch core, output buffer, offset trim array, guard rings and ports.
 
 Everything left of the axis x = 0 is drawn once into the cell trng_half, which
 the top cell places as it is and mirrored. The tail, the guard rings and the
-matched pairs (input pair, cross-coupled NMOS and PMOS) straddle the axis as
-symmetric parts of their own.
-Nets that change sides run in crossovers, the only drawn shapes the mirror test
-leaves out.
+matched pairs (input pair, cross-coupled NMOS and PMOS, coarse trim pairs)
+straddle the axis as symmetric parts of their own.
+Nets that change sides run in crossovers, and the fine trim pairs differ in
+width by design. These are the only drawn shapes the mirror test leaves out.
 
 Metal2 runs vertically and Metal3 horizontally. Rows from the bottom: tail,
 input pair, cross-coupled NMOS, latch PMOS, n-well tie, buffer PMOS,
-buffer NMOS.
+buffer NMOS. The trim array fills the space beside the tail and input pair,
+coarse bank below, fine bank above.
 """
 
 from dataclasses import dataclass
@@ -23,6 +24,7 @@ from .core import draw_core
 from .pins import PORTS, PROBED, draw_ports, write_labels
 from .rings import draw_rings
 from .sheet import Sheet
+from .trim import draw_trim
 
 __all__ = ["Cell", "PORTS", "PROBED", "build"]
 
@@ -33,6 +35,7 @@ class Cell:
     top: db.Cell
     half: db.Cell
     crossovers: list
+    width_differences: list
     latch_window: db.DBox
     labels: dict
 
@@ -43,7 +46,9 @@ def build(sizes, name="trng"):
     buffer = draw_buffer(sheet, core)
     outline = draw_rings(sheet, core, buffer)
     draw_ports(sheet, core, buffer, outline)
+    draw_trim(sheet, core, outline)
     sheet.top.place(latch(sheet.layout, f"{name}_core", sheet.half.cell, sheet.axis_pairs), 0, 0)
     write_labels(sheet)
     window = box(-outline.right, outline.bottom, outline.right, core.y_top)
-    return Cell(sheet.layout, sheet.top.cell, sheet.half.cell, sheet.crossovers, window, sheet.labels)
+    return Cell(sheet.layout, sheet.top.cell, sheet.half.cell, sheet.crossovers, sheet.width_differences, window,
+                sheet.labels)

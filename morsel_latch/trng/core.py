@@ -28,6 +28,9 @@ class LatchCore:
     left: float
     y_top: float
     pmos_row_top: float
+    p_run: tuple
+    tail_link: tuple
+    outn_strip: db.DBox
 
 
 def left_device(pair, y):
@@ -170,4 +173,6 @@ def draw_core(sheet):
                      outp_top=p_gate.center().y, outn_bottom=centre(n_drain), inp_line=inp_line,
                      clk_line=(x_clk_side, y_clk, clk_y),
                      pmos_sources=[p.pins["sd"][1], pre_out.pins["sd"][0], pre_p.pins["sd"][0]],
-                     left=pre_p.bbox.left, y_top=p.bbox.top, pmos_row_top=y_p + cross_p.w)
+                     left=pre_p.bbox.left, y_top=p.bbox.top, pmos_row_top=y_p + cross_p.w,
+                     p_run=(x_p_side, p_join_y), tail_link=(drain.x, centre(drain), centre(source)),
+                     outn_strip=n_drain.box)

@@ -1,8 +1,11 @@
 """Port lines and labels of the trng cell."""
 
 from .. import tech
+from .trim import COARSE_BITS, FINE_BITS
 
-PORTS = ("clk", "inp", "inn", "out", "outb", "vdd", "vss")
+PORTS = ("clk", "inp", "inn", *(f"trim_c{k}" for k in range(COARSE_BITS)),
+         *(f"trim_cb{k}" for k in range(COARSE_BITS)), *(f"trim_f{k}" for k in range(FINE_BITS)),
+         "out", "outb", "vdd", "vss")
 PROBED = ("p", "q", "outp", "outn")
 
 

@@ -26,6 +26,24 @@ class Crossover:
     shapes: dict = field(default_factory=dict)
 
 
+@dataclass
+class WidthDifference:
+    """A difference pair about the axis: device A on the left, and device B on the right, which is A's
+    mirror image but for its width.
+
+    origins holds the placement of A and of the mirrored B, and shapes the (layer, box) list, on both
+    sides, of everything in which the pair is not its own mirror image.
+    """
+
+    names: tuple
+    widths: tuple
+    length: float
+    kind: str
+    gate: str
+    origins: tuple
+    shapes: list = field(default_factory=list)
+
+
 class Drawing:
     """One cell with the router's helpers."""
 
@@ -66,7 +84,8 @@ class Drawing:
 
 
 class Sheet:
-    """The top cell, the left half that the top places twice, the crossovers and the labels."""
+    """The top cell, the left half that the top places twice, the crossovers, the width differences and
+    the labels."""
 
     def __init__(self, sizes, name):
         self.sizes = sizes
@@ -76,6 +95,7 @@ class Sheet:
         self.top = Drawing(self.layout, name)
         self.half = Drawing(self.layout, f"{name}_half")
         self.crossovers = []
+        self.width_differences = []
         self.labels = {}
         self.axis_pairs = []
 
