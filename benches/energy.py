@@ -1,5 +1,5 @@
-"""Post script of the energy bench: energy per bit from vdd and a CMOS clock driver, and the check of the
-bench's transient settings against the reference run of the same deck (doc/energy.rst)."""
+"""Post script of the energy bench: energy per bit from vdd and CMOS drivers on the clock and trim pins, and
+the check of the bench's transient settings against the reference run of the same deck (doc/energy.rst)."""
 
 import os
 import sys
@@ -26,11 +26,13 @@ def main():
         print(f"e_vdd_pj = {printed['e_vdd_pj']:.4f}")
         print(f"e_clk_pj = {printed['e_clk_pj']:.4f}")
         print(f"e_clk_edges_pj = {printed['e_clk_edges_pj']:.4f}")
+        print(f"e_trim_pj = {printed['e_trim_pj']:.5f}")
+        print(f"e_trim_binned_pj = {printed['e_trim_binned_pj']:.5f}")
         print(f"ones = {printed['ones']}")
 
         # the energy figures above stand on their own; the check below needs the reference of this netlist
-        stored, _, runs = read_reference(REFERENCE)
         found = checksum(folder / "cells.spice")
+        stored, _, runs = read_reference(REFERENCE)
         if found != stored:
             raise EnergyError(f"the netlist's sha256 {found[:12]} is not the {stored[:12]} of the energy reference; "
                               "run study/energy.py reference on this netlist")

@@ -1,4 +1,4 @@
-"""Energy per bit from the supply and clock currents of the energy bench, and its check against a
+"""Energy per bit from the supply, clock and trim currents of the energy bench, and its check against a
 reference run of the same deck with tight transient settings."""
 
 import math
@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import trimcode
 from .waveforms import WaveformError, column, crossing, sampled_bits
 
 WARMUP = 20
@@ -20,6 +21,11 @@ BITS_LIMIT = 0
 # the inputs of the two runs come from the same trrandom source and seed, so they agree to the digits
 # that wrdata writes
 INPUT_TOLERANCE = 1e-9
+TRIM_CURRENTS = tuple(trimcode.current_vectors())
+# Bins of the trim charge in the reference: five steps of its 2 ps, and short against the fall and
+# regeneration of p, q, outp and outn that move the trim charge. The trapezoidal rule keeps the charge of
+# every step exact while its current rings, so a bin's charge does not ring.
+TRIM_BIN = 10e-12
 
 
 class EnergyError(ValueError):
@@ -30,13 +36,14 @@ class EnergyError(ValueError):
 class Energy:
     vdd: float
     clk: float
+    trim: float
     start: float
     stop: float
     cycles: int
 
     @property
     def per_bit(self):
-        return self.vdd + self.clk
+        return self.vdd + self.clk + self.trim
 
 
 def rising_edges(waves, vdd, count):
@@ -94,21 +101,25 @@ def positive_charge(time, current, start, stop):
     return float(np.sum(area))
 
 
-def energy_per_bit(waves, vdd, warmup, cycles, supply="i(vdd)", clock="i(vclk)"):
-    """Energy per cycle from the supply and from a CMOS driver on the clock pin, in joules.
+def energy_per_bit(waves, vdd, warmup, cycles, supply="i(vdd)", clock="i(vclk)", trim=TRIM_CURRENTS):
+    """Energy per cycle from the supply and from CMOS drivers on the clock and trim pins, in joules.
 
     ngspice gives the current into the positive terminal of each source, so the charge that the
-    supply delivers and the charge that flows into the clock pin are both the negative of it.
+    supply delivers and the charge that flows into a pin are both the negative of it. Each trim pin
+    counts as the clock pin does, vdd times the positive charge drawn in through it. For a pin held low
+    this is pessimistic, since its driver's pull-down takes that charge from vss.
     """
     time = column(waves, "time")
     supply_current, clock_current = column(waves, supply), column(waves, clock)
+    trim_currents = [column(waves, name) for name in trim]
     start, stop = measured_window(waves, vdd, warmup, cycles)
     delivered = -charge(time, supply_current, start, stop)
     if delivered <= 0:
         raise WaveformError(f"the supply delivers {delivered:.4g} C over the window; {supply} has the wrong sign "
                             "or is not the supply current")
     into_clock = positive_charge(time, -clock_current, start, stop)
-    return Energy(vdd * delivered / cycles, vdd * into_clock / cycles, start, stop, cycles)
+    into_trim = sum(positive_charge(time, -current, start, stop) for current in trim_currents)
+    return Energy(vdd * delivered / cycles, vdd * into_clock / cycles, vdd * into_trim / cycles, start, stop, cycles)
 
 
 def clock_charge_near_edges(waves, vdd, warmup, cycles, clock="i(vclk)"):
@@ -125,6 +136,38 @@ def clock_charge_near_edges(waves, vdd, warmup, cycles, clock="i(vclk)"):
     total = 0.0
     for edge in edges[warmup:warmup + cycles]:
         total += charge(time, current, edge - period / 4, edge + period / 4)
+    return vdd * total / cycles
+
+
+def binned_positive_charge(time, current, start, stop, width):
+    """Sum of the positive charges that flow in each bin of `width` from start, the last bin ending at stop.
+
+    The charge up to any moment is exact for the piecewise-linear current, so a bin edge between two
+    points of the waveform costs nothing.
+    """
+    time, current = clipped(time, current, start, stop)
+    if width <= 0:
+        raise WaveformError(f"cannot bin the charge in bins of {width:g} s")
+    step = np.diff(time)
+    # wrdata can repeat a time at a breakpoint
+    slope = np.divide(np.diff(current), step, out=np.zeros_like(step), where=step > 0)
+    total = np.concatenate([[0.0], np.cumsum(step * (current[:-1] + current[1:]) / 2)])
+    edges = np.append(np.arange(start, stop, width), stop)
+    index = np.clip(np.searchsorted(time, edges, side="right") - 1, 0, len(step) - 1)
+    offset = edges - time[index]
+    moved = np.diff(total[index] + current[index] * offset + slope[index] * offset ** 2 / 2)
+    return float(np.sum(moved[moved > 0]))
+
+
+def trim_binned_energy(waves, vdd, warmup, cycles, trim=TRIM_CURRENTS, width=TRIM_BIN):
+    """Energy per cycle of the trim pins by the positive-part rule applied to the charge of each bin, in
+    joules. At a small step this is what energy_per_bit counts for them, and a ringing integration method
+    leaves it alone. The net charge near the clock edges would not do here: the winning side of the latch
+    gives back part of the trim charge within the same half period."""
+    time = column(waves, "time")
+    currents = [column(waves, name) for name in trim]
+    start, stop = measured_window(waves, vdd, warmup, cycles)
+    total = sum(binned_positive_charge(time, -current, start, stop, width) for current in currents)
     return vdd * total / cycles
 
 
@@ -165,24 +208,31 @@ def with_settings(deck, settings):
 class Figures:
     energy: Energy
     clock_edges: float
+    trim_binned: float
     bits: np.ndarray
     inputs: np.ndarray
 
     def printed(self):
         return {"e_bit_pj": self.energy.per_bit * 1e12, "e_vdd_pj": self.energy.vdd * 1e12,
                 "e_clk_pj": self.energy.clk * 1e12, "e_clk_edges_pj": self.clock_edges * 1e12,
+                "e_trim_pj": self.energy.trim * 1e12, "e_trim_binned_pj": self.trim_binned * 1e12,
                 "ones": int(self.bits.sum())}
 
 
 def bench_figures(waves, vdd, warmup=WARMUP, cycles=CYCLES):
-    """Energy, the net clock charge near the edges, and the measured bits with the input each one saw."""
+    """Energy, the net clock charge near the edges, the binned trim energy, and the measured bits with the
+    input each one saw."""
     energy = energy_per_bit(waves, vdd, warmup, cycles)
     period = (energy.stop - energy.start) / cycles
     bits, inputs = sampled_bits(waves, vdd, energy.start - period / 2, HOLD, cycles)
-    return Figures(energy, clock_charge_near_edges(waves, vdd, warmup, cycles), bits, inputs)
+    return Figures(energy, clock_charge_near_edges(waves, vdd, warmup, cycles),
+                   trim_binned_energy(waves, vdd, warmup, cycles), bits, inputs)
 
 
-RECORD_FIELDS = ("corner", "balance_mv", "e_bit_pj", "e_vdd_pj", "e_clk_pj", "e_clk_edges_pj", "ones")
+RECORD_FIELDS = ("corner", "balance_mv", "e_bit_pj", "e_vdd_pj", "e_clk_pj", "e_clk_edges_pj", "e_trim_pj",
+                 "e_trim_binned_pj", "ones")
+# the header of records written before the trim array, which hold no trim energy
+UNTRIMMED_FIELDS = ("corner", "balance_mv", "e_bit_pj", "e_vdd_pj", "e_clk_pj", "e_clk_edges_pj", "ones")
 
 
 @dataclass(frozen=True)
@@ -193,16 +243,19 @@ class ReferenceRun:
     e_vdd_pj: float
     e_clk_pj: float
     e_clk_edges_pj: float
+    e_trim_pj: float
+    e_trim_binned_pj: float
     ones: int
     bits: np.ndarray
     inputs: np.ndarray
 
     @property
     def per_bit_pj(self):
-        """The energy per bit that the bench is held to: the supply's, and the net charge drawn into the
-        clock pin near its rising edges. The reference integrates with the trapezoidal rule, which rings on
-        the clock current, so the positive part of its clock current reads high (doc/energy.rst)."""
-        return self.e_vdd_pj + self.e_clk_edges_pj
+        """The energy per bit that the bench is held to: the supply's, the net charge drawn into the clock
+        pin near its rising edges, and the binned trim energy. The reference integrates with the trapezoidal
+        rule, which rings on the current of a source that drives a capacitance directly, so the positive
+        part of such a current reads high (doc/energy.rst)."""
+        return self.e_vdd_pj + self.e_clk_edges_pj + self.e_trim_binned_pj
 
 
 def write_reference(path, netlist_sha256, settings, runs, generator):
@@ -213,7 +266,7 @@ def write_reference(path, netlist_sha256, settings, runs, generator):
              f"settings {settings.describe()}", " ".join(RECORD_FIELDS)]
     for run in runs:
         lines.append(f"{run.corner} {run.balance_mv:.6f} {run.e_bit_pj:.5f} {run.e_vdd_pj:.5f} {run.e_clk_pj:.5f} "
-                     f"{run.e_clk_edges_pj:.5f} {run.ones}")
+                     f"{run.e_clk_edges_pj:.5f} {run.e_trim_pj:.6f} {run.e_trim_binned_pj:.6f} {run.ones}")
     for run in runs:
         lines.append(f"bits {run.corner} {''.join(str(int(bit)) for bit in run.bits)}")
         lines.append(f"inputs_uv {run.corner} " + " ".join(f"{value * 1e6:.4f}" for value in run.inputs))
@@ -237,6 +290,9 @@ def read_reference(path):
             settings = " ".join(words[1:])
         elif tuple(words) == RECORD_FIELDS:
             header = words
+        elif tuple(words) == UNTRIMMED_FIELDS:
+            raise EnergyError(f"{where}: the record has no e_trim_pj column, so it was written before the trim "
+                              "array; run study/energy.py reference on this netlist")
         elif words[0] == "bits" and len(words) == 3 and re.fullmatch(r"[01]+", words[2]):
             bits[words[1]] = np.array([int(bit) for bit in words[2]])
         elif words[0] == "inputs_uv" and len(words) > 2:
@@ -253,10 +309,10 @@ def read_reference(path):
     for corner, values in rows.items():
         if corner not in bits or corner not in inputs:
             raise EnergyError(f"{path}: {corner} has no bits or no inputs line")
-        ones = values[5]
+        ones = values[-1]
         if len(bits[corner]) != len(inputs[corner]) or ones != int(bits[corner].sum()):
             raise EnergyError(f"{path}: the bits and inputs of {corner} do not agree with its row")
-        runs[corner] = ReferenceRun(corner, *values[:5], int(ones), bits[corner], inputs[corner])
+        runs[corner] = ReferenceRun(corner, *values[:-1], int(ones), bits[corner], inputs[corner])
     extra = (set(bits) | set(inputs)) - set(rows)
     if extra:
         raise EnergyError(f"{path}: bits or inputs of {', '.join(sorted(extra))}, which has no row")

@@ -15,14 +15,15 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import nnls
 
+from . import trimcode
 from .numerics import NumericsError, run_ngspice
 from .sizes import SizeError, logical_lines
 from .waveforms import WaveformError, read_wrdata
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-PORTS = ("clk", "inp", "inn", "out", "outb", "vdd", "vss")
-# nets of the latch core; a device with a terminal elsewhere belongs to the buffer
-LATCH_NETS = {"p", "q", "outp", "outn", "tail", "clk", "inp", "inn", "vdd", "vss"}
+PORTS = tuple(trimcode.CELL_PORTS)
+# nets of the latch core and the trim array; a device with a terminal elsewhere belongs to the buffer
+LATCH_NETS = {"p", "q", "outp", "outn", "tail", "clk", "inp", "inn", "vdd", "vss", *trimcode.PORTS}
 INNER = ("p", "q", "outp", "outn", "tail")
 
 # held period of the sources: at most a third of the regeneration time constant, which the hand
@@ -153,8 +154,13 @@ def flatten(text, top="trng", prefix="xdut"):
 
 
 def latch_devices(devices):
-    """The devices whose terminals all lie on latch nets; the static cases size only these."""
-    chosen = [device for device in devices if set(device.nets) <= LATCH_NETS]
+    """The devices whose terminals all lie on latch nets; the static cases size only these.
+
+    A device whose drain and source are one net (the fine trim varactors) is left out. Its channel
+    noise circulates inside it, and a source from that net to itself would inject nothing.
+    """
+    chosen = [device for device in devices
+              if set(device.nets) <= LATCH_NETS and device.nets[0] != device.nets[2]]
     if not chosen:
         raise NoiseError("no latch device found; is the tail net named tail?")
     return chosen
@@ -218,14 +224,20 @@ HEAD = """* {title}
 .include {netlist}
 """
 
-CELL = """xdut clk inp inn out outb vdd vss trng
-Vdd vdd 0 {vdd}
+SUPPLIES = """Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vinp inp 0 dc {vdd} ac 1
 Vinn inn 0 {vdd}
 Cout out vss 10f
 Coutb outb vss 10f
 """
+
+
+def cell_lines(vdd, code=trimcode.MIDDLE):
+    """The cell and its supplies, inputs, loads and trim pins, with vdd written as a number."""
+    trim = [trimcode.parameters(*code), *trimcode.sources(vdd=f"{vdd:g}")]
+    return "\n".join([trimcode.instance(), *trim]) + "\n" + SUPPLIES.format(vdd=vdd)
+
 
 CONTROL = """.control
 set num_threads=1
@@ -240,7 +252,7 @@ set wr_vecnames
 def operating_deck(header, netlist, vdd):
     """One noiseless clock edge with both inputs at vdd; the inner nodes are read just before the edge
     (reset) and where p and q have fallen to half of vdd (eval)."""
-    body = CELL.format(vdd=vdd) + f"Vclk clk 0 pulse(0 {vdd} 5n 20p 20p 4.98n 10n)\n.option reltol=1e-5\n"
+    body = cell_lines(vdd) + f"Vclk clk 0 pulse(0 {vdd} 5n 20p 20p 4.98n 10n)\n.option reltol=1e-5\n"
     probes = " ".join(f"v({node(net)})" for net in INNER)
     lines = ["tran 1p 5.2n 0 1p", f"wrdata op.txt {probes}"]
     return HEAD.format(title="operating points", header=header, netlist=netlist) + body + \
@@ -274,10 +286,11 @@ def operating_points(path, vdd):
     return {"reset": reset, "eval": evaluation}
 
 
-def bias(case, inner, vdd):
-    """Voltage of every latch net in a static case."""
+def bias(case, inner, vdd, code=trimcode.MIDDLE):
+    """Voltage of every latch net in a static case, the trim pins at the given code."""
     voltages = dict(inner)
     voltages.update({"clk": vdd if case == "eval" else 0.0, "inp": vdd, "inn": vdd, "vdd": vdd, "vss": 0.0})
+    voltages.update({pin: vdd * level for pin, level in trimcode.levels(*code).items()})
     return voltages
 
 
@@ -312,7 +325,7 @@ def read_spectrum(path, column_name="onoise_spectrum"):
 
 def hold_deck(header, netlist, inner, vdd):
     """The eval case with each inner node held by an ideal source, to read the current it needs."""
-    body = CELL.format(vdd=vdd) + f"Vclk clk 0 {vdd}\n"
+    body = cell_lines(vdd) + f"Vclk clk 0 {vdd}\n"
     body += "".join(f"Vhold_{net} {node(net)} 0 {inner[net]:.6f}\n" for net in INNER)
     lines = ["op"] + [f"print i(vhold_{net})" for net in INNER]
     return HEAD.format(title="hold currents", header=header, netlist=netlist) + body + \
@@ -354,7 +367,7 @@ def static_deck(header, netlist, case, holds, vdd, sources=None, spectrum="onois
     """The static case as a .noise run (sources None) or as a transient with the given source lines;
     holds are the Thevenin voltages of the eval case."""
     clock = vdd if case == "eval" else 0.0
-    body = CELL.format(vdd=vdd) + f"Vclk clk 0 {clock}\n" + hold_lines(case, holds)
+    body = cell_lines(vdd) + f"Vclk clk 0 {clock}\n" + hold_lines(case, holds)
     if sources is None:
         control = []
         for index, pair in enumerate(OUTPUTS[case]):

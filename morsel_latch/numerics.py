@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import trimcode
 from .waveforms import WaveformError, lag1_error, read_wrdata, sampled_bits
 
 PERIOD = 10e-9
@@ -84,7 +85,8 @@ Csense sense 0 10p
 BENCH = """* {title}
 .include {header}
 .include {netlist}
-xdut clk inp inn out outb vdd vss trng
+{instance}
+{trim}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Vclk clk 0 pulse(0 {{vdd}} 5n 20p 20p 4.98n 10n)
@@ -162,9 +164,13 @@ def held_pwl(values, ramp=True):
     return f"pwl({text})"
 
 
+def trim_lines(code=trimcode.MIDDLE):
+    return "\n".join([trimcode.parameters(*code), *trimcode.sources()])
+
+
 def bench(title, header, netlist, settings, control, noise="0"):
-    return BENCH.format(title=title, header=header, netlist=netlist, noise=noise,
-                        probe=settings.probe_lines(), options=settings.options(), control=control)
+    return BENCH.format(title=title, header=header, netlist=netlist, instance=trimcode.instance(), trim=trim_lines(),
+                        noise=noise, probe=settings.probe_lines(), options=settings.options(), control=control)
 
 
 def run_ngspice(folder, name, text):

@@ -32,6 +32,9 @@ WORK = ROOT / "build/energy_study"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
 
+# figures of a settings run that compare reads back
+KEPT = ("e_bit_pj", "e_vdd_pj", "e_clk_pj", "e_clk_edges_pj", "e_trim_pj", "e_trim_binned_pj")
+
 CANDIDATES = {
     "drawn": Transient(reltol=1e-4, method="gear", maxstep=50e-12),
     "gear_20p": Transient(reltol=1e-4, method="gear", maxstep=20e-12),
@@ -73,7 +76,8 @@ def reference(base, jobs):
         printed = figures.printed()
         print(f"{corner}: balance {balance:.5f} mV, {printed}, {seconds:.0f} s", flush=True)
         return ReferenceRun(corner, balance, printed["e_bit_pj"], printed["e_vdd_pj"], printed["e_clk_pj"],
-                            printed["e_clk_edges_pj"], printed["ones"], figures.bits, figures.inputs)
+                            printed["e_clk_edges_pj"], printed["e_trim_pj"], printed["e_trim_binned_pj"],
+                            printed["ones"], figures.bits, figures.inputs)
 
     with ThreadPoolExecutor(jobs) as pool:
         runs = list(pool.map(one, CORNERS))
@@ -118,7 +122,12 @@ def compare_study(base, names):
                 row["note"] = "not run"
             else:
                 kept = np.load(folder / "figures.npz")
-                printed = {key: float(kept[key]) for key in ("e_bit_pj", "e_vdd_pj", "e_clk_pj", "e_clk_edges_pj")}
+                missing = [key for key in KEPT if key not in kept]
+                if missing:
+                    row["note"] = f"figures.npz has no {', '.join(missing)}; run the settings study again"
+                    print(json.dumps(row), flush=True)
+                    continue
+                printed = {key: float(kept[key]) for key in KEPT}
                 figures = Kept(printed, kept["bits"], kept["inputs"])
                 row.update(printed, **compare(figures, runs[corner]), cpu_s=round(float(kept["cpu_s"]), 1),
                            balance_shift_mv=abs(float(kept["balance_mv"]) - runs[corner].balance_mv))

@@ -10,10 +10,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from morsel_latch.energy import (BITS_LIMIT, ENERGY_LIMIT_PCT, INPUT_TOLERANCE, REFERENCE, Energy, EnergyError,
-                                  Figures, ReferenceRun, Transient, bench_figures, clock_charge_near_edges, compare,
-                                  energy_per_bit, failed_checks, measured_window, positive_charge, read_reference,
-                                  with_settings, write_reference)
+from morsel_latch import trimcode
+from morsel_latch.energy import (BITS_LIMIT, ENERGY_LIMIT_PCT, INPUT_TOLERANCE, REFERENCE, TRIM_BIN, TRIM_CURRENTS,
+                                  Energy, EnergyError, Figures, ReferenceRun, Transient, bench_figures,
+                                  binned_positive_charge, clock_charge_near_edges, compare, energy_per_bit,
+                                  failed_checks, measured_window, positive_charge, read_reference,
+                                  trim_binned_energy, with_settings, write_reference)
 from morsel_latch.extracted import devices, net_capacitance
 from morsel_latch.numerics import run_ngspice
 from morsel_latch.waveforms import WaveformError, read_wrdata
@@ -55,11 +57,14 @@ def clock_points(edges):
     return points
 
 
-def synthetic(path, cycles, supply, clock_current, bits=None):
-    """A wrdata file with a 100 MHz clock of `cycles` rising edges, the first at 5 ns."""
+def synthetic(path, cycles, supply, clock_current, bits=None, trim=None, without=()):
+    """A wrdata file with a 100 MHz clock of `cycles` rising edges, the first at 5 ns. trim maps a trim
+    source current to its waveform, and the others carry none; the columns named in without are left out."""
     edges = [5e-9 + PERIOD * k for k in range(cycles)]
     stop = edges[-1] + PERIOD
     signals = {"v(clk)": clock_points(edges), "i(vdd)": supply(edges, stop), "i(vclk)": clock_current(edges)}
+    for name in TRIM_CURRENTS:
+        signals[name] = (trim or {}).get(name, no_current)(edges)
     bits = bits if bits is not None else [k % 3 == 0 for k in range(cycles)]
     out = [(0.0, 0.0)]
     for edge, bit in zip(edges, bits):
@@ -67,6 +72,8 @@ def synthetic(path, cycles, supply, clock_current, bits=None):
         out += [(edge + 0.5e-9, out[-1][1]), (edge + 0.6e-9, level)]
     signals["v(out)"] = out
     signals["v(noise)"] = [(0.0, 0.0)]
+    for name in without:
+        del signals[name]
     # every point on a whole picosecond, so that no two rows print the same time
     corners = [when for points in signals.values() for when, _ in points]
     picoseconds = np.union1d(np.rint(np.array(corners) / 1e-12), np.arange(0, round(stop / 1e-12) + 1, 500))
@@ -112,7 +119,72 @@ def test_square_clock_current(tmp_path):
                      into_clock((-0.2e-9, 1e-9, 300e-6)))
     result = energy(path)
     assert result.clk == pytest.approx(VDD * 300e-6 * 1e-9, rel=1e-9, abs=0)
+    assert result.trim == 0
     assert result.per_bit == pytest.approx(result.vdd + result.clk, rel=1e-12, abs=0)
+
+
+# trim pins
+
+def test_each_trim_pin_counts_the_charge_it_draws_in(tmp_path):
+    # 40 uA for 1 ns into trim_f0 and 10 uA for 2 ns into trim_cb3, each flowing back out half a period later
+    trim = {"i(vtrim_f0)": into_clock((0.3e-9, 1e-9, 40e-6), (PERIOD / 2 + 0.3e-9, 1e-9, -40e-6)),
+            "i(vtrim_cb3)": into_clock((0.1e-9, 2e-9, 10e-6), (PERIOD / 2 + 0.1e-9, 2e-9, -10e-6))}
+    path = synthetic(tmp_path / "w.txt", WARMUP + CYCLES + 1, constant_supply(1e-6),
+                     into_clock((-0.2e-9, 1e-9, 300e-6)), trim=trim)
+    result = energy(path)
+    expected = VDD * (40e-6 * 1e-9 + 10e-6 * 2e-9)
+    assert result.trim == pytest.approx(expected, rel=1e-6, abs=0)
+    assert result.clk == pytest.approx(VDD * 300e-6 * 1e-9, rel=1e-9, abs=0)
+    assert result.per_bit == pytest.approx(result.vdd + result.clk + expected, rel=1e-6, abs=0)
+    assert trim_binned_energy(read_wrdata(path), VDD, WARMUP, CYCLES) == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+def test_charge_that_flows_out_of_a_trim_pin_is_not_counted(tmp_path):
+    trim = {"i(vtrim_c2)": into_clock((0.3e-9, 1e-9, -40e-6))}
+    path = synthetic(tmp_path / "w.txt", WARMUP + CYCLES + 1, constant_supply(1e-6), no_current, trim=trim)
+    assert energy(path).trim == pytest.approx(0, abs=1e-24)
+
+
+def test_every_trim_pin_is_read():
+    assert TRIM_CURRENTS == tuple(f"i(vtrim_{port.removeprefix('trim_')})" for port in trimcode.PORTS)
+    assert len(TRIM_CURRENTS) == 14
+
+
+def test_binned_trim_charge_leaves_out_the_ringing_of_the_trapezoidal_rule():
+    # 40 uA for 201 ps into a capacitor, integrated as the trapezoidal rule does at 2 ps: each step's
+    # current is 2 dq / h less the step's before, so the charge of every step is exact and the current
+    # rings from each edge on
+    step = 2e-12
+    time = np.arange(0, 1e-9 + step / 2, step)
+    held = (time > 99e-12) & (time < 301e-12)
+    charge_so_far = np.cumsum(np.where(held, 40e-6 * step, 0.0)) - np.where(held, 40e-6 * step, 0.0)
+    current = np.zeros_like(time)
+    for k in range(1, len(time)):
+        current[k] = 2 * (charge_so_far[k] - charge_so_far[k - 1]) / step - current[k - 1]
+    exact = charge_so_far[-1]
+    assert exact == pytest.approx(40e-6 * 200e-12, rel=0.02)
+    assert positive_charge(time, current, 0.0, 1e-9) > 1.2 * exact
+    assert binned_positive_charge(time, current, 0.0, 1e-9, TRIM_BIN) == pytest.approx(exact, rel=0.02)
+
+
+def test_binned_charge_is_exact_between_the_points_of_the_waveform():
+    time = np.array([0.0, 3.0, 7.0, 10.0])
+    current = np.array([1.0, -2.0, 4.0, -1.0])
+    for width in (0.7, 1.0, 2.5, 10.0):
+        edges = np.append(np.arange(0.0, 10.0, width), 10.0)
+        moved = [positive_charge(time, current, a, b) - positive_charge(time, -current, a, b)
+                 for a, b in zip(edges, edges[1:])]
+        expected = sum(value for value in moved if value > 0)
+        assert binned_positive_charge(time, current, 0.0, 10.0, width) == pytest.approx(expected, rel=1e-12)
+    with pytest.raises(WaveformError, match="bins of 0"):
+        binned_positive_charge(time, current, 0.0, 10.0, 0.0)
+
+
+@pytest.mark.parametrize("missing", ["i(vtrim_c0)", "i(vtrim_f5)"])
+def test_a_missing_trim_current_fails(tmp_path, missing):
+    path = synthetic(tmp_path / "w.txt", WARMUP + CYCLES + 1, constant_supply(1e-6), no_current, without=[missing])
+    with pytest.raises(WaveformError, match=re.escape(f"no column {missing}")):
+        energy(path)
 
 
 # positive-part rule
@@ -182,6 +254,8 @@ def test_missing_file_and_column_fail(tmp_path):
         read_wrdata(tmp_path / "absent.txt")
     with pytest.raises(WaveformError, match="no column i\\(vclk\\)"):
         energy_per_bit(read_wrdata(CASES / "no_clock_current.txt"), VDD, 0, 1)
+    with pytest.raises(WaveformError, match="no column i\\(vtrim_f5\\)"):
+        energy_per_bit(read_wrdata(CASES / "no_trim_current.txt"), VDD, 0, 1)
 
 
 def test_garbled_file_fails():
@@ -204,18 +278,21 @@ def post(folder):
 
 def test_post_script_prints_the_energy_then_fails_on_a_netlist_that_is_not_the_reference(tmp_path):
     bits = [k % 3 == 0 for k in range(221)]
-    synthetic(tmp_path / "energy.txt", 221, constant_supply(30e-6), into_clock((-0.2e-9, 1e-9, 40e-6)), bits)
-    (tmp_path / "cells.spice").write_text(".subckt trng clk out outb vdd vss\n.ends\n")
+    synthetic(tmp_path / "energy.txt", 221, constant_supply(30e-6), into_clock((-0.2e-9, 1e-9, 40e-6)), bits,
+              trim={"i(vtrim_f1)": into_clock((0.3e-9, 1e-9, 5e-6))})
+    (tmp_path / "cells.spice").write_text(f".subckt trng {' '.join(trimcode.CELL_PORTS)}\n.ends\n")
     result = post(tmp_path)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     assert float(figures["e_vdd_pj"]) == pytest.approx(VDD * 30e-6 * PERIOD * 1e12, abs=1e-4)
     assert float(figures["e_clk_pj"]) == pytest.approx(VDD * 40e-6 * 1e-9 * 1e12, abs=1e-4)
-    assert float(figures["e_bit_pj"]) == pytest.approx(0.3600 + 0.0480, abs=2e-4)
+    assert float(figures["e_trim_pj"]) == pytest.approx(VDD * 5e-6 * 1e-9 * 1e12, abs=1e-5)
+    assert float(figures["e_trim_binned_pj"]) == pytest.approx(VDD * 5e-6 * 1e-9 * 1e12, abs=1e-5)
+    assert float(figures["e_bit_pj"]) == pytest.approx(0.3600 + 0.0480 + 0.0060, abs=2e-4)
     assert int(figures["ones"]) == sum(bits[20:220])
     # without the reference of this netlist the check cannot run, so the run fails and gives no check figure
     assert result.returncode == 1
     assert "energy_error_pct" not in figures and "bits_differing" not in figures
-    assert re.search("is not the .* of the energy reference", result.stderr)
+    assert re.search("is not the .* of the energy reference|written before the trim array", result.stderr)
 
 
 def test_post_script_fails_without_the_netlist(tmp_path):
@@ -230,6 +307,7 @@ def test_post_script_fails_without_the_netlist(tmp_path):
     ("absent", "no waveform file"),
     ("garbled", "cannot read"),
     ("no_clock_current", "no column i\\(vclk\\)"),
+    ("no_trim_current", "no column i\\(vtrim_f5\\)"),
     ("short", "only 220 rising clock edges"),
 ])
 def test_post_script_fails_without_a_figure(tmp_path, case, message):
@@ -241,6 +319,36 @@ def test_post_script_fails_without_a_figure(tmp_path, case, message):
     assert result.returncode != 0
     assert "_pj" not in result.stdout and "ones" not in result.stdout
     assert re.search(message, result.stderr)
+
+
+# the bench decks
+
+def deck_lines(name):
+    """The lines of a bench deck as xschem writes it, each continuation joined to its line."""
+    subprocess.run(["make", "-s", f"build/bench/{name}.spice"], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    lines = []
+    for line in (ROOT / "build" / "bench" / f"{name}.spice").read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+@pytest.mark.parametrize("name", ["resolve", "history", "offset", "energy"])
+def test_bench_deck_drives_the_trim_pins_at_the_middle_code(name):
+    lines = deck_lines(name)
+    assert [line for line in lines if line.startswith("xdut ")] == [trimcode.instance()]
+    assert [line for line in lines if line.lower().startswith("vtrim_")] == trimcode.sources()
+    assert [line for line in lines if line.startswith(".param trim_")] == [trimcode.parameters(*trimcode.MIDDLE)]
+
+
+def test_energy_deck_saves_and_writes_every_trim_current():
+    lines = deck_lines("energy")
+    for start in (".save ", "wrdata energy.txt "):
+        found = [line for line in lines if line.startswith(start)]
+        assert len(found) == 1, f"{len(found)} lines start with {start!r}"
+        assert set(TRIM_CURRENTS) <= set(found[0].split())
 
 
 # clock charge near the edges
@@ -299,13 +407,15 @@ BITS = np.array([k % 2 for k in range(8)])
 HELD_INPUTS = np.linspace(-1e-3, 1e-3, 8)
 
 
-def reference_run(corner="tt", e_bit=0.2, e_clk=0.02, e_clk_edges=0.02, bits=BITS, inputs=HELD_INPUTS):
-    return ReferenceRun(corner, -0.1, e_bit, e_bit - e_clk, e_clk, e_clk_edges, int(bits.sum()), bits, inputs)
+def reference_run(corner="tt", e_bit=0.2, e_clk=0.02, e_clk_edges=0.02, e_trim=0.0, e_trim_binned=0.0, bits=BITS,
+                  inputs=HELD_INPUTS):
+    return ReferenceRun(corner, -0.1, e_bit, e_bit - e_clk - e_trim, e_clk, e_clk_edges, e_trim, e_trim_binned,
+                        int(bits.sum()), bits, inputs)
 
 
-def figures_of(e_bit_pj, e_clk_pj=0.02, bits=BITS, inputs=HELD_INPUTS):
-    joules = e_bit_pj * 1e-12
-    return Figures(Energy(joules - e_clk_pj * 1e-12, e_clk_pj * 1e-12, 0.0, 1e-9, 8), e_clk_pj * 1e-12, bits, inputs)
+def figures_of(e_bit_pj, e_clk_pj=0.02, e_trim_pj=0.0, bits=BITS, inputs=HELD_INPUTS):
+    vdd, clk, trim = (e_bit_pj - e_clk_pj - e_trim_pj) * 1e-12, e_clk_pj * 1e-12, e_trim_pj * 1e-12
+    return Figures(Energy(vdd, clk, trim, 0.0, 1e-9, 8), clk, trim, bits, inputs)
 
 
 @pytest.mark.parametrize("ratio, failed", [
@@ -357,6 +467,15 @@ def test_a_reference_without_supply_energy_cannot_be_compared():
         compare(figures_of(0.2), reference_run(e_bit=0.02, e_clk=0.02))
 
 
+def test_energy_error_counts_the_binned_trim_energy_of_the_reference():
+    # a ringing reference: its positive trim part reads 0.01 pJ, its binned trim energy 0.008 pJ
+    reference = reference_run(e_bit=0.21, e_trim=0.01, e_trim_binned=0.008)
+    assert reference.per_bit_pj == pytest.approx(0.18 + 0.02 + 0.008, abs=1e-12)
+    assert compare(figures_of(0.208, e_trim_pj=0.008), reference)["energy_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    # a bench that left out its trim pins would read 0.2 pJ, just under 4% low
+    assert compare(figures_of(0.2), reference)["energy_error_pct"] == pytest.approx(100 * 0.008 / 0.208, rel=1e-9)
+
+
 def test_clock_error_is_against_the_net_charge_of_the_reference():
     checks = compare(figures_of(0.2, e_clk_pj=0.0204), reference_run(e_clk=0.05, e_clk_edges=0.02))
     assert checks["clock_error_pct"] == pytest.approx(2.0, rel=1e-9)
@@ -365,12 +484,16 @@ def test_clock_error_is_against_the_net_charge_of_the_reference():
 # the reference record
 
 def test_record_reads_back_what_was_written(tmp_path):
-    runs = [reference_run("tt", 0.17), reference_run("ff_hot", 0.25, bits=1 - BITS)]
+    runs = [reference_run("tt", 0.17),
+            reference_run("ff_hot", 0.25, e_trim=0.0061, e_trim_binned=0.0052, bits=1 - BITS)]
     write_reference(tmp_path / "r.txt", "ab" * 32, REFERENCE, runs, "tests")
     sha, settings, read = read_reference(tmp_path / "r.txt")
     assert sha == "ab" * 32 and settings == REFERENCE.describe()
     assert list(read) == ["tt", "ff_hot"]
     assert read["ff_hot"].e_bit_pj == pytest.approx(0.25) and read["ff_hot"].ones == 4
+    assert read["ff_hot"].e_trim_pj == pytest.approx(0.0061)
+    assert read["ff_hot"].e_trim_binned_pj == pytest.approx(0.0052)
+    assert read["ff_hot"].per_bit_pj == pytest.approx(0.25 - 0.02 - 0.0061 + 0.02 + 0.0052, abs=1e-9)
     assert np.array_equal(read["ff_hot"].bits, 1 - BITS)
     assert np.allclose(read["tt"].inputs, HELD_INPUTS, rtol=0, atol=1e-10)
 
@@ -390,12 +513,19 @@ def written(tmp_path):
     (lambda text: text + text.splitlines()[4] + "\n", "corner tt twice"),
     (lambda text: text + "bits ss_cold 01\n", "which has no row"),
     (lambda text: text + "a stray line\n", "cannot read 'a stray line'"),
+    (lambda text: text.replace(" 0.000000 0.000000 4\n", " 0.000000 4\n", 1), "cannot read 'tt"),
+    (lambda text: text.replace(" e_trim_pj e_trim_binned_pj", ""), "written before the trim array"),
 ])
 def test_garbled_record_fails(tmp_path, edit, message):
     path, text = written(tmp_path)
     path.write_text(edit(text))
     with pytest.raises(EnergyError, match=message):
         read_reference(path)
+
+
+def test_record_of_the_netlist_before_the_trim_array_fails():
+    with pytest.raises(EnergyError, match="no e_trim_pj column, so it was written before the trim array"):
+        read_reference(CASES / "untrimmed_record.txt")
 
 
 def test_missing_record_and_empty_run_list_fail(tmp_path):
@@ -420,7 +550,7 @@ def test_trapezoidal_reference_rings_on_the_clock_current(corner):
     # trapezoidal rule still adds more than a tenth to the positive part of i(vclk)
     run = read_reference(RECORD)[2][corner]
     assert run.e_clk_pj > 1.1 * run.e_clk_edges_pj
-    assert run.per_bit_pj == pytest.approx(run.e_vdd_pj + run.e_clk_edges_pj, abs=1e-12)
+    assert run.per_bit_pj == pytest.approx(run.e_vdd_pj + run.e_clk_edges_pj + run.e_trim_binned_pj, abs=1e-12)
 
 
 # hand check against the extracted cell at tt (doc/hand_checks.rst)
@@ -431,7 +561,7 @@ EPSILON_OXIDE = 3.9 * 8.854e-12
 # default diffusion of the kit's subcircuit for a device written with as=0
 DIFFUSION_LENGTH = 0.34e-6
 INPUTS = {"inp", "inn"}
-STATIC = {"vdd", "vss", *INPUTS}
+STATIC = {"vdd", "vss", *INPUTS, *trimcode.PORTS}
 # rises per cycle of each net; out and outb together toggle on half the cycles
 ACTIVITY = {"clk": 1.0, "p": 1.0, "q": 1.0, "tail": 1.0, "outp": 0.5, "outn": 0.5, "out": 0.25, "outb": 0.25}
 BUFFER_ACTIVITY = 0.5
@@ -463,8 +593,10 @@ def extracted_devices(path):
     return found
 
 
-def hand_energy(path, vdd):
-    """Switched capacitance times vdd squared, and the clock pin's share of it, in joules."""
+def hand_energy(path, vdd, code=trimcode.MIDDLE):
+    """Switched capacitance times vdd squared, and the clock pin's share of it, in joules, with the trim
+    pins at the given code."""
+    levels = trimcode.levels(*code)
     oxide = {kind: EPSILON_OXIDE / model_constant(kind, "toxo") for kind in ("nmos", "pmos")}
     junction = {kind: [model_constant(kind, name) for name in ("cjorbot", "cjorsti", "cjorgat")]
                 for kind in ("nmos", "pmos")}
@@ -481,11 +613,17 @@ def hand_energy(path, vdd):
         capacitance[source] += size["as"] * bottom + size["ps"] * sidewall
         if drain == gate == source:
             continue
+        area = oxide[kind] * size["w"] * size["l"]
+        # A fine trim varactor sits with its channel on a static pin, so the gate's driver charges both
+        # overlaps, and the oxide too while the pin is low and the channel inverts.
+        if drain == source:
+            capacitance[gate] += 2 * size["w"] * gate_edge + (area if levels.get(drain) == 0 else 0.0)
+            continue
         capacitance[drain] += size["w"] * gate_edge
         capacitance[source] += size["w"] * gate_edge
-        area = oxide[kind] * size["w"] * size["l"]
-        # the input pair's gates stay at vdd, but its channel is charged from p, q and the tail
-        if gate in INPUTS:
+        # the gates of the input pair and of the coarse trim fingers that are on stay high, but their
+        # channels are charged from p, q and the tail
+        if gate in INPUTS or levels.get(gate) == 1:
             channel += area
         elif gate not in STATIC:
             capacitance[gate] += area
@@ -499,6 +637,52 @@ def hand_energy(path, vdd):
             raise AssertionError(f"net {net} of {path} has no activity in the hand check")
         switched += ACTIVITY.get(net, BUFFER_ACTIVITY) * value
     return (switched + capacitance["clk"]) * vdd ** 2, capacitance["clk"] * vdd ** 2
+
+
+TRIM_CELL = f"""* trim devices, as Magic writes them
+.subckt trng {' '.join(trimcode.CELL_PORTS)}
+X0 trim_f0 outp trim_f0 vss sg13_lv_nmos ad=0.102p pd=1.28u as=0.102p ps=1.28u w=0.3u l=0.13u
+X1 p trim_c3 tail vss sg13_lv_nmos ad=0.408p pd=3.08u as=0.408p ps=3.08u w=1.2u l=0.13u
+X2 p trim_c0 tail vss sg13_lv_nmos ad=0.051p pd=0.98u as=0.051p ps=0.98u w=0.15u l=0.13u
+Cw0 outp vss 1e-15
+Cw1 trim_f0 vss 2e-15
+Cw2 trim_c3 p 0.5e-15
+.ends
+"""
+
+
+def without_line(text, start):
+    return "".join(line + "\n" for line in text.splitlines() if not line.startswith(start))
+
+
+@pytest.mark.parametrize("code", [trimcode.MIDDLE, (7, -1)], ids=["middle", "fine_pins_high"])
+def test_hand_check_counts_the_trim_devices(tmp_path, code):
+    """Each trim device's share of the switched capacitance, from the hand check with and without it:
+    the varactor's overlaps and, with its pin low, its oxide on outp; the channel of an on finger; the
+    overlaps and junctions of every finger on p and the tail. Coarse code 8 turns on the finger on
+    trim_c3, code 7 the one on trim_c0."""
+    oxide = EPSILON_OXIDE / model_constant("nmos", "toxo")
+    bottom, sidewall, gate_edge = (model_constant("nmos", name) for name in ("cjorbot", "cjorsti", "cjorgat"))
+    levels = trimcode.levels(*code)
+
+    def share(line):
+        whole, part = tmp_path / "whole.spice", tmp_path / "part.spice"
+        whole.write_text(TRIM_CELL)
+        part.write_text(without_line(TRIM_CELL, line))
+        return (hand_energy(whole, VDD, code)[0] - hand_energy(part, VDD, code)[0]) / VDD ** 2
+
+    def finger(width, area, perimeter, gate):
+        channel = oxide * width * 0.13e-6 if levels[gate] == 1 else 0.0
+        junctions = area * bottom + perimeter * sidewall
+        return channel + (ACTIVITY["p"] + ACTIVITY["tail"]) * (width * gate_edge + junctions)
+
+    varactor = 2 * 0.3e-6 * gate_edge + (oxide * 0.3e-6 * 0.13e-6 if levels["trim_f0"] == 0 else 0.0)
+    assert share("X0 ") == pytest.approx(ACTIVITY["outp"] * varactor, rel=1e-9)
+    assert share("X1 ") == pytest.approx(finger(1.2e-6, 0.408e-12, 3.08e-6, "trim_c3"), rel=1e-9)
+    assert share("X2 ") == pytest.approx(finger(0.15e-6, 0.051e-12, 0.98e-6, "trim_c0"), rel=1e-9)
+    # wiring on a trim pin is not switched; its coupling to p is, from the p side
+    assert share("Cw1 ") == pytest.approx(0.0, abs=1e-24)
+    assert share("Cw2 ") == pytest.approx(ACTIVITY["p"] * 0.5e-15, rel=1e-9)
 
 
 def through_energy(vdd):

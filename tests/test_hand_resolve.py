@@ -26,12 +26,15 @@ def ngspice(deck):
 
 
 def hand_time_constant():
-    words = next(l for l in ngspice("op.sp").splitlines() if l.startswith("device ")).split()[1:]
+    output = ngspice("op.sp").splitlines()
+    words = next(l for l in output if l.startswith("device ")).split()[1:]
     n_gm, p_gm, n_gds, p_gds, n_cgate, p_cgate, n_cjd, p_cjd, n_cdg, p_cdg = map(float, words)
+    array = float(next(l for l in output if l.startswith("array ")).split()[1])
     # each output carries the gates of the far inverter, its own drain junctions, and twice the
-    # gate-drain coupling of all four devices, because the two outputs move in opposite senses
+    # gate-drain coupling of all four devices, because the two outputs move in opposite senses,
+    # and the fine trim varactors
     coupling = 2 * (n_cdg + p_cdg)
-    capacitance = n_cgate + p_cgate + n_cjd + p_cjd + 2 * coupling + OTHER_LOAD
+    capacitance = n_cgate + p_cgate + n_cjd + p_cjd + 2 * coupling + OTHER_LOAD + array
     return capacitance / (n_gm + p_gm - n_gds - p_gds)
 
 
@@ -44,6 +47,10 @@ def test_hand_deck_has_the_sizes_of_the_schematic():
         line = next(l for l in deck.splitlines() if l.startswith(instance + " "))
         drawn = sizes[("latch", device)]
         assert f"w={drawn.w:g}u l={drawn.l:g}u ng={drawn.ng}" in line, f"{line} against {drawn}"
+    varactors = [device for (cell, name), device in sizes.devices.items() if cell == "trim" and device.nets[1] == "outp"]
+    assert len(varactors) == 6
+    line = next(l for l in deck.splitlines() if l.startswith("XMv "))
+    assert f"w={sum(device.w for device in varactors):g}u l=0.13u" in line, line
 
 
 @pytest.mark.slow

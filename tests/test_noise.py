@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from morsel_latch.noise import (BOLTZMANN, NT, Device, NoiseError, amplitude, band_rms, density_deck, fit_density,
-                                flatten, latch_devices, operating_points, predicted_rms, read_spectrum,
-                                proof_run, sampled_signs, size_sources, source_line, worst_error)
+from morsel_latch import trimcode
+from morsel_latch.noise import (BOLTZMANN, NT, Device, NoiseError, amplitude, band_rms, bias, cell_lines,
+                                density_deck, fit_density, flatten, latch_devices, operating_points, predicted_rms,
+                                read_spectrum, proof_run, sampled_signs, size_sources, source_line, worst_error)
 from morsel_latch.numerics import CHOSEN, SETTINGS, find_balance, run_ngspice
 from morsel_latch.waveforms import lag1_error, read_wrdata
 
@@ -104,10 +105,12 @@ def run_ngspice_case(folder, name, text):
     return run_ngspice(folder, name, text)
 
 
-NETLIST = """* two levels, as xschem writes them
-.subckt trng clk inp inn out outb vdd vss
+PORTS = " ".join(trimcode.CELL_PORTS)
+NETLIST = f"""* two levels, as xschem writes them
+.subckt trng {PORTS}
 xlatch clk inp inn tail outp outn p q vdd vss latch
 Xbuf outp outn out outb vdd vss buffer
+xtrim p q tail outp trim_c0 trim_f0 vss trim
 .ends
 .subckt latch clk inp inn tail outp outn p q vdd vss
 XMin_p p inp tail vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
@@ -119,6 +122,10 @@ XMinner outp inner vss vss sg13_lv_nmos w=1u l=0.13u
 .subckt buffer outp outn out outb vdd vss
 XMset set outn outp vdd sg13_lv_pmos w=0.6u l=0.13u
 .ends
+.subckt trim p q tail outp trim_c0 trim_f0 vss
+XMc0_p p trim_c0 tail vss sg13_lv_nmos w=0.15u l=0.13u
+XMf0_p trim_f0 outp trim_f0 vss sg13_lv_nmos w=0.3u l=0.13u
+.ends
 """
 
 
@@ -128,16 +135,20 @@ def test_flatten_names_nets_as_the_top_cell_does():
     assert devices["xdut.xlatch.xmtail"].params == "w=4u l=0.13u ng=2 m=1"
     assert devices["xdut.xlatch.xminner"].nets == ("outp", "xdut.xlatch.inner", "vss", "vss")
     assert devices["xdut.xbuf.xmset"].nets == ("xdut.xbuf.set", "outn", "outp", "vdd")
+    assert devices["xdut.xtrim.xmf0_p"].nets == ("trim_f0", "outp", "trim_f0", "vss")
+    # the coarse finger is sized like the input pair beside it; the varactor, whose drain is its source,
+    # gets no source
     chosen = {device.path for device in latch_devices(flatten(NETLIST))}
-    assert chosen == {"xdut.xlatch.xmin_p", "xdut.xlatch.xmtail", "xdut.xlatch.xmpre_p"}
+    assert chosen == {"xdut.xlatch.xmin_p", "xdut.xlatch.xmtail", "xdut.xlatch.xmpre_p", "xdut.xtrim.xmc0_p"}
     roles = {device.path: (device.role, device.case) for device in flatten(NETLIST)}
     assert roles["xdut.xlatch.xmpre_p"] == ("pmos clk p-vdd", "reset")
     assert roles["xdut.xlatch.xmin_p"] == ("nmos inp p-tail", "eval")
+    assert roles["xdut.xtrim.xmc0_p"] == ("nmos trim_c0 p-tail", "eval")
+    assert roles["xdut.xtrim.xmf0_p"] == ("nmos outp trim_f0-trim_f0", "eval")
 
 
 @pytest.mark.parametrize("text, message", [
-    (NETLIST.replace(".subckt trng clk inp inn out outb vdd vss", ".subckt trng clk inp inn out vdd vss"),
-     "has ports"),
+    (NETLIST.replace(f".subckt trng {PORTS}", ".subckt trng clk inp inn out outb vdd vss"), "has ports"),
     (NETLIST.replace("latch\nXbuf", "latchx\nXbuf"), "no .subckt latchx"),
     (NETLIST.replace("XMin_p p inp tail vss", "XMin_p p inp tail"), "four nets"),
     ("* empty\n", "no .subckt trng"),
@@ -145,6 +156,16 @@ def test_flatten_names_nets_as_the_top_cell_does():
 def test_flatten_refuses_a_netlist_it_cannot_read(text, message):
     with pytest.raises(NoiseError, match=message):
         flatten(text)
+
+
+def test_static_cases_hold_the_trim_pins_at_the_middle_code():
+    voltages = bias("eval", {"p": 0.6, "q": 0.6, "outp": 1.1, "outn": 1.1, "tail": 0.2}, 1.2)
+    levels = trimcode.levels(*trimcode.MIDDLE)
+    assert {pin: voltages[pin] for pin in trimcode.PORTS} == {pin: 1.2 * level for pin, level in levels.items()}
+    lines = cell_lines(1.2).splitlines()
+    assert lines[0] == trimcode.instance()
+    assert trimcode.parameters(*trimcode.MIDDLE) in lines
+    assert trimcode.sources(vdd="1.2") == [line for line in lines if line.startswith("Vtrim_")]
 
 
 def test_source_line_places_the_source_by_hierarchical_names():
@@ -230,6 +251,22 @@ def test_held_source_into_an_ideal_comparator_is_uncorrelated_and_trnoise_is_not
     assert abs(lag1_error(held)) < 0.01
     assert 0.4 < held.mean() < 0.6
     assert lag1_error(shared) == pytest.approx(math.asin(0.5) / (2 * math.pi), abs=0.025)
+
+
+def test_schematic_sizing_leaves_out_the_varactors_and_sizes_the_fingers_that_are_on(tmp_path):
+    """On the schematic at tt with the middle code: every latch device and coarse trim finger gets a fit,
+    a finger whose gate pin is low is off, one whose pin is high is sized, and no varactor is sized."""
+    netlist = ROOT / "build" / "netlist" / "trng.spice"
+    subprocess.run(["make", "-s", "netlist"], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    _, sizings = size_sources(tmp_path, CASES / "header_tt.spice", netlist, 1.2)
+    found = {item.device.element: item for item in sizings}
+    assert not [name for name in found if name.startswith("xmf")]
+    levels = trimcode.levels(*trimcode.MIDDLE)
+    fingers = {name: item for name, item in found.items() if name.startswith("xmc")}
+    assert len(fingers) == 8
+    for name, item in fingers.items():
+        assert item.off == (levels[item.device.nets[1]] == 0), name
+    assert not any(item.off for name, item in found.items() if name.startswith("xmin"))
 
 
 @pytest.mark.slow

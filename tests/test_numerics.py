@@ -5,9 +5,10 @@ import pytest
 
 from pathlib import Path
 
+from morsel_latch import trimcode
 from morsel_latch.numerics import (BALANCE_LIMIT_MV, CHOSEN, CLOCK_EDGE, CYCLES, LAG1_LIMIT, P_LIMIT, PERIOD,
-                                   SETTINGS, NumericsError, checksum, compare, failed_checks, held_pwl,
-                                   noise_values, read_record, read_reference, stop_time, write_record,
+                                   SETTINGS, NumericsError, bench, checksum, compare, failed_checks, held_pwl,
+                                   noise_values, read_record, read_reference, run_ngspice, stop_time, write_record,
                                    write_reference)
 
 CASES = Path(__file__).resolve().parent / "cases" / "numerics"
@@ -106,6 +107,39 @@ def test_garbled_reference_fails(tmp_path, text, message):
 def test_missing_reference_fails(tmp_path):
     with pytest.raises(NumericsError, match="no reference bits"):
         read_reference(tmp_path / "absent.txt")
+
+
+def test_bench_drives_the_trim_pins_at_the_middle_code():
+    lines = bench("t", "header.spice", "cells.spice", SETTINGS[CHOSEN], "op").splitlines()
+    assert [line for line in lines if line.startswith("xdut ")] == [trimcode.instance()]
+    assert [line for line in lines if line.startswith(".param trim_")] == [trimcode.parameters(*trimcode.MIDDLE)]
+    assert [line for line in lines if line.startswith("Vtrim_")] == trimcode.sources()
+
+
+TRIM_DECK = """* trim sources
+.param vdd=1.2
+{parameters}
+{sources}
+.control
+{steps}
+.endc
+.end
+"""
+
+
+def test_trim_sources_give_the_levels_of_each_code(tmp_path):
+    # alterparam steps the code in one run, as a trim search does
+    codes = [trimcode.MIDDLE, (0, -32), (15, 31), (5, -1), (10, 1)]
+    steps = []
+    for coarse, fine in codes:
+        steps += [f"alterparam trim_coarse = {coarse}", f"alterparam trim_fine = {fine}", "reset", "op",
+                  "print " + " ".join(f"v({port})" for port in trimcode.PORTS), "destroy all"]
+    deck = TRIM_DECK.format(parameters=trimcode.parameters(*trimcode.MIDDLE), sources="\n".join(trimcode.sources()),
+                            steps="\n".join(steps))
+    output, _ = run_ngspice(tmp_path, "trim", deck)
+    found = [float(value) for value in re.findall(r"^v\((?:trim_\w+)\) = (\S+)", output, re.M)]
+    expected = [1.2 * trimcode.levels(*code)[port] for code in codes for port in trimcode.PORTS]
+    assert found == pytest.approx(expected, abs=1e-9)
 
 
 def test_settings_as_written_in_the_deck():

@@ -19,6 +19,34 @@ N 120 10 160 10 {lab=vdd}
 C {devices/lab_pin.sym} 160 10 2 0 {name=l6 sig_type=std_logic lab=vdd}
 N 120 30 160 30 {lab=vss}
 C {devices/lab_pin.sym} 160 30 2 0 {name=l7 sig_type=std_logic lab=vss}
+N -120 30 -160 30 {lab=trim_c0}
+C {devices/lab_pin.sym} -160 30 0 0 {name=l_trim_c0 sig_type=std_logic lab=trim_c0}
+N -120 50 -160 50 {lab=trim_c1}
+C {devices/lab_pin.sym} -160 50 0 0 {name=l_trim_c1 sig_type=std_logic lab=trim_c1}
+N -120 70 -160 70 {lab=trim_c2}
+C {devices/lab_pin.sym} -160 70 0 0 {name=l_trim_c2 sig_type=std_logic lab=trim_c2}
+N -120 90 -160 90 {lab=trim_c3}
+C {devices/lab_pin.sym} -160 90 0 0 {name=l_trim_c3 sig_type=std_logic lab=trim_c3}
+N -120 110 -160 110 {lab=trim_cb0}
+C {devices/lab_pin.sym} -160 110 0 0 {name=l_trim_cb0 sig_type=std_logic lab=trim_cb0}
+N -120 130 -160 130 {lab=trim_cb1}
+C {devices/lab_pin.sym} -160 130 0 0 {name=l_trim_cb1 sig_type=std_logic lab=trim_cb1}
+N -120 150 -160 150 {lab=trim_cb2}
+C {devices/lab_pin.sym} -160 150 0 0 {name=l_trim_cb2 sig_type=std_logic lab=trim_cb2}
+N -120 170 -160 170 {lab=trim_cb3}
+C {devices/lab_pin.sym} -160 170 0 0 {name=l_trim_cb3 sig_type=std_logic lab=trim_cb3}
+N -120 190 -160 190 {lab=trim_f0}
+C {devices/lab_pin.sym} -160 190 0 0 {name=l_trim_f0 sig_type=std_logic lab=trim_f0}
+N -120 210 -160 210 {lab=trim_f1}
+C {devices/lab_pin.sym} -160 210 0 0 {name=l_trim_f1 sig_type=std_logic lab=trim_f1}
+N -120 230 -160 230 {lab=trim_f2}
+C {devices/lab_pin.sym} -160 230 0 0 {name=l_trim_f2 sig_type=std_logic lab=trim_f2}
+N -120 250 -160 250 {lab=trim_f3}
+C {devices/lab_pin.sym} -160 250 0 0 {name=l_trim_f3 sig_type=std_logic lab=trim_f3}
+N -120 270 -160 270 {lab=trim_f4}
+C {devices/lab_pin.sym} -160 270 0 0 {name=l_trim_f4 sig_type=std_logic lab=trim_f4}
+N -120 290 -160 290 {lab=trim_f5}
+C {devices/lab_pin.sym} -160 290 0 0 {name=l_trim_f5 sig_type=std_logic lab=trim_f5}
 C {devices/vsource.sym} -600 200 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
 N -600 170 -600 150 {lab=vdd}
 C {devices/lab_pin.sym} -600 150 3 0 {name=l8 sig_type=std_logic lab=vdd}
@@ -39,11 +67,11 @@ N -240 170 -240 150 {lab=inp}
 C {devices/lab_pin.sym} -240 150 3 0 {name=l14 sig_type=std_logic lab=inp}
 N -240 230 -240 250 {lab=0}
 C {devices/lab_pin.sym} -240 250 1 0 {name=l15 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -120 200 0 0 {name=Vinn value="pwl(0 \{vdd-dpre/2\} 12.5n \{vdd-dpre/2\} 12.52n \{vdd-dtest/2\})" savecurrent=false}
-N -120 170 -120 150 {lab=inn}
-C {devices/lab_pin.sym} -120 150 3 0 {name=l16 sig_type=std_logic lab=inn}
-N -120 230 -120 250 {lab=0}
-C {devices/lab_pin.sym} -120 250 1 0 {name=l17 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 360 200 0 0 {name=Vinn value="pwl(0 \{vdd-dpre/2\} 12.5n \{vdd-dpre/2\} 12.52n \{vdd-dtest/2\})" savecurrent=false}
+N 360 170 360 150 {lab=inn}
+C {devices/lab_pin.sym} 360 150 3 0 {name=l16 sig_type=std_logic lab=inn}
+N 360 230 360 250 {lab=0}
+C {devices/lab_pin.sym} 360 250 1 0 {name=l17 sig_type=std_logic lab=0}
 C {devices/capa.sym} 0 200 0 0 {name=Cout m=1 value="\{cload\}" footprint=1206 device="ceramic capacitor"}
 N 0 170 0 150 {lab=out}
 C {devices/lab_pin.sym} 0 150 3 0 {name=l18 sig_type=std_logic lab=out}
@@ -99,4 +127,78 @@ else
   echo offset_mv = $&offset
 end
 .endc
+"}
+C {devices/vsource.sym} -600 800 0 0 {name=Vtrim_c0 value="\{vdd*(floor(trim_coarse/1)-2*floor(trim_coarse/2))\}" savecurrent=false}
+N -600 770 -600 750 {lab=trim_c0}
+C {devices/lab_pin.sym} -600 750 3 0 {name=l_vtrim_c0 sig_type=std_logic lab=trim_c0}
+N -600 830 -600 850 {lab=0}
+C {devices/lab_pin.sym} -600 850 1 0 {name=l_vtrim_c0_0 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -480 800 0 0 {name=Vtrim_cb0 value="\{vdd*(1-(floor(trim_coarse/1)-2*floor(trim_coarse/2)))\}" savecurrent=false}
+N -480 770 -480 750 {lab=trim_cb0}
+C {devices/lab_pin.sym} -480 750 3 0 {name=l_vtrim_cb0 sig_type=std_logic lab=trim_cb0}
+N -480 830 -480 850 {lab=0}
+C {devices/lab_pin.sym} -480 850 1 0 {name=l_vtrim_cb0_0 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -360 800 0 0 {name=Vtrim_c1 value="\{vdd*(floor(trim_coarse/2)-2*floor(trim_coarse/4))\}" savecurrent=false}
+N -360 770 -360 750 {lab=trim_c1}
+C {devices/lab_pin.sym} -360 750 3 0 {name=l_vtrim_c1 sig_type=std_logic lab=trim_c1}
+N -360 830 -360 850 {lab=0}
+C {devices/lab_pin.sym} -360 850 1 0 {name=l_vtrim_c1_0 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -240 800 0 0 {name=Vtrim_cb1 value="\{vdd*(1-(floor(trim_coarse/2)-2*floor(trim_coarse/4)))\}" savecurrent=false}
+N -240 770 -240 750 {lab=trim_cb1}
+C {devices/lab_pin.sym} -240 750 3 0 {name=l_vtrim_cb1 sig_type=std_logic lab=trim_cb1}
+N -240 830 -240 850 {lab=0}
+C {devices/lab_pin.sym} -240 850 1 0 {name=l_vtrim_cb1_0 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -120 800 0 0 {name=Vtrim_c2 value="\{vdd*(floor(trim_coarse/4)-2*floor(trim_coarse/8))\}" savecurrent=false}
+N -120 770 -120 750 {lab=trim_c2}
+C {devices/lab_pin.sym} -120 750 3 0 {name=l_vtrim_c2 sig_type=std_logic lab=trim_c2}
+N -120 830 -120 850 {lab=0}
+C {devices/lab_pin.sym} -120 850 1 0 {name=l_vtrim_c2_0 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 0 800 0 0 {name=Vtrim_cb2 value="\{vdd*(1-(floor(trim_coarse/4)-2*floor(trim_coarse/8)))\}" savecurrent=false}
+N 0 770 0 750 {lab=trim_cb2}
+C {devices/lab_pin.sym} 0 750 3 0 {name=l_vtrim_cb2 sig_type=std_logic lab=trim_cb2}
+N 0 830 0 850 {lab=0}
+C {devices/lab_pin.sym} 0 850 1 0 {name=l_vtrim_cb2_0 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 120 800 0 0 {name=Vtrim_c3 value="\{vdd*(floor(trim_coarse/8)-2*floor(trim_coarse/16))\}" savecurrent=false}
+N 120 770 120 750 {lab=trim_c3}
+C {devices/lab_pin.sym} 120 750 3 0 {name=l_vtrim_c3 sig_type=std_logic lab=trim_c3}
+N 120 830 120 850 {lab=0}
+C {devices/lab_pin.sym} 120 850 1 0 {name=l_vtrim_c3_0 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 240 800 0 0 {name=Vtrim_cb3 value="\{vdd*(1-(floor(trim_coarse/8)-2*floor(trim_coarse/16)))\}" savecurrent=false}
+N 240 770 240 750 {lab=trim_cb3}
+C {devices/lab_pin.sym} 240 750 3 0 {name=l_vtrim_cb3 sig_type=std_logic lab=trim_cb3}
+N 240 830 240 850 {lab=0}
+C {devices/lab_pin.sym} 240 850 1 0 {name=l_vtrim_cb3_0 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 360 800 0 0 {name=Vtrim_f0 value="\{vdd*(floor((trim_fine+64*(trim_fine<0))/1)-2*floor((trim_fine+64*(trim_fine<0))/2))\}" savecurrent=false}
+N 360 770 360 750 {lab=trim_f0}
+C {devices/lab_pin.sym} 360 750 3 0 {name=l_vtrim_f0 sig_type=std_logic lab=trim_f0}
+N 360 830 360 850 {lab=0}
+C {devices/lab_pin.sym} 360 850 1 0 {name=l_vtrim_f0_0 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 480 800 0 0 {name=Vtrim_f1 value="\{vdd*(floor((trim_fine+64*(trim_fine<0))/2)-2*floor((trim_fine+64*(trim_fine<0))/4))\}" savecurrent=false}
+N 480 770 480 750 {lab=trim_f1}
+C {devices/lab_pin.sym} 480 750 3 0 {name=l_vtrim_f1 sig_type=std_logic lab=trim_f1}
+N 480 830 480 850 {lab=0}
+C {devices/lab_pin.sym} 480 850 1 0 {name=l_vtrim_f1_0 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 600 800 0 0 {name=Vtrim_f2 value="\{vdd*(floor((trim_fine+64*(trim_fine<0))/4)-2*floor((trim_fine+64*(trim_fine<0))/8))\}" savecurrent=false}
+N 600 770 600 750 {lab=trim_f2}
+C {devices/lab_pin.sym} 600 750 3 0 {name=l_vtrim_f2 sig_type=std_logic lab=trim_f2}
+N 600 830 600 850 {lab=0}
+C {devices/lab_pin.sym} 600 850 1 0 {name=l_vtrim_f2_0 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 720 800 0 0 {name=Vtrim_f3 value="\{vdd*(floor((trim_fine+64*(trim_fine<0))/8)-2*floor((trim_fine+64*(trim_fine<0))/16))\}" savecurrent=false}
+N 720 770 720 750 {lab=trim_f3}
+C {devices/lab_pin.sym} 720 750 3 0 {name=l_vtrim_f3 sig_type=std_logic lab=trim_f3}
+N 720 830 720 850 {lab=0}
+C {devices/lab_pin.sym} 720 850 1 0 {name=l_vtrim_f3_0 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 840 800 0 0 {name=Vtrim_f4 value="\{vdd*(floor((trim_fine+64*(trim_fine<0))/16)-2*floor((trim_fine+64*(trim_fine<0))/32))\}" savecurrent=false}
+N 840 770 840 750 {lab=trim_f4}
+C {devices/lab_pin.sym} 840 750 3 0 {name=l_vtrim_f4 sig_type=std_logic lab=trim_f4}
+N 840 830 840 850 {lab=0}
+C {devices/lab_pin.sym} 840 850 1 0 {name=l_vtrim_f4_0 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 960 800 0 0 {name=Vtrim_f5 value="\{vdd*(floor((trim_fine+64*(trim_fine<0))/32)-2*floor((trim_fine+64*(trim_fine<0))/64))\}" savecurrent=false}
+N 960 770 960 750 {lab=trim_f5}
+C {devices/lab_pin.sym} 960 750 3 0 {name=l_vtrim_f5 sig_type=std_logic lab=trim_f5}
+N 960 830 960 850 {lab=0}
+C {devices/lab_pin.sym} 960 850 1 0 {name=l_vtrim_f5_0 sig_type=std_logic lab=0}
+C {devices/code_shown.sym} -600 650 0 0 {name=trim only_toplevel=true value="
+* trim code of every bench that does not search it
+.param trim_coarse=8 trim_fine=0
 "}

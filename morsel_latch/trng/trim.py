@@ -15,7 +15,7 @@ FINE_BITS = 6
 
 # bits by column from the bottom, outer column first
 COARSE_COLUMNS = ((0, 3), (1, 2))
-FINE_COLUMNS = ((5, 2, 1), (4, 3, 0))
+FINE_COLUMNS = ((4, 3, 0), (5, 2, 1))
 
 MIRROR = db.Trans(db.Trans.M90)
 DMIRROR = db.DTrans(db.DTrans.M90)

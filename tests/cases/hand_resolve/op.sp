@@ -6,6 +6,10 @@ Vm m 0 0.572
 Vs s 0 0.034
 XMn m m s 0 sg13_lv_nmos w=3u l=0.25u ng=1
 XMp m m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* the fine trim varactors of one output at the middle code, every trim_f pin low: the outp devices in one,
+* on a gate of their own at the point, whose capacitance an ac run reads
+Vv v 0 dc 0.572 ac 1
+XMv 0 v 0 0 sg13_lv_nmos w=3.08u l=0.13u ng=1
 .control
 set num_threads=1
 op
@@ -23,5 +27,10 @@ echo device $&n_gm $&p_gm $&n_gds $&p_gds $&n_cgate $&p_cgate $&n_cjd $&p_cjd $&
 * the current through one inverter at the point, which the energy hand check uses
 let through = -i(Vdd)
 echo through $&through
+* the operating-point capacitances of the varactor leave out part of its gate capacitance, so take it
+* from the gate current at 1 MHz
+ac lin 1 1e6 1e6
+let array = -imag(i(vv)) / (2 * pi * 1e6)
+echo array $&array
 .endc
 .end

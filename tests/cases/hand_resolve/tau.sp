@@ -1,25 +1,67 @@
-* resolve time of the schematic at tt for inputs of 1, 10 and 100 mV
+* resolve time of the schematic at tt for inputs of 1, 10 and 100 mV past its flip point at the middle code
 .lib cornerMOSlv.lib mos_tt
 .include ../../../build/netlist/trng.spice
 .param vdd=1.2 dpre=-0.04 dtest=0.001
-xdut clk inp inn out outb vdd 0 trng
+xdut clk inp inn trim_c0 trim_c1 trim_c2 trim_c3 trim_cb0 trim_cb1 trim_cb2 trim_cb3 trim_f0 trim_f1 trim_f2 trim_f3 trim_f4 trim_f5 out outb vdd 0 trng
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 5n 20p 20p 4.98n 10n)
 Vinp inp 0 pwl(0 {vdd+dpre/2} 12.5n {vdd+dpre/2} 12.52n {vdd+dtest/2})
 Vinn inn 0 pwl(0 {vdd-dpre/2} 12.5n {vdd-dpre/2} 12.52n {vdd-dtest/2})
 Cout out 0 10f
 Coutb outb 0 10f
+.param trim_coarse=8 trim_fine=0
+Vtrim_c0 trim_c0 0 {vdd*(floor(trim_coarse/1)-2*floor(trim_coarse/2))}
+Vtrim_cb0 trim_cb0 0 {vdd*(1-(floor(trim_coarse/1)-2*floor(trim_coarse/2)))}
+Vtrim_c1 trim_c1 0 {vdd*(floor(trim_coarse/2)-2*floor(trim_coarse/4))}
+Vtrim_cb1 trim_cb1 0 {vdd*(1-(floor(trim_coarse/2)-2*floor(trim_coarse/4)))}
+Vtrim_c2 trim_c2 0 {vdd*(floor(trim_coarse/4)-2*floor(trim_coarse/8))}
+Vtrim_cb2 trim_cb2 0 {vdd*(1-(floor(trim_coarse/4)-2*floor(trim_coarse/8)))}
+Vtrim_c3 trim_c3 0 {vdd*(floor(trim_coarse/8)-2*floor(trim_coarse/16))}
+Vtrim_cb3 trim_cb3 0 {vdd*(1-(floor(trim_coarse/8)-2*floor(trim_coarse/16)))}
+Vtrim_f0 trim_f0 0 {vdd*(floor((trim_fine+64*(trim_fine<0))/1)-2*floor((trim_fine+64*(trim_fine<0))/2))}
+Vtrim_f1 trim_f1 0 {vdd*(floor((trim_fine+64*(trim_fine<0))/2)-2*floor((trim_fine+64*(trim_fine<0))/4))}
+Vtrim_f2 trim_f2 0 {vdd*(floor((trim_fine+64*(trim_fine<0))/4)-2*floor((trim_fine+64*(trim_fine<0))/8))}
+Vtrim_f3 trim_f3 0 {vdd*(floor((trim_fine+64*(trim_fine<0))/8)-2*floor((trim_fine+64*(trim_fine<0))/16))}
+Vtrim_f4 trim_f4 0 {vdd*(floor((trim_fine+64*(trim_fine<0))/16)-2*floor((trim_fine+64*(trim_fine<0))/32))}
+Vtrim_f5 trim_f5 0 {vdd*(floor((trim_fine+64*(trim_fine<0))/32)-2*floor((trim_fine+64*(trim_fine<0))/64))}
 .option reltol=1e-4
 .control
 set num_threads=1
+* flip point after a zero
+let lo = -0.05
+let hi = 0.05
+let step = 0
+while step < 16
+  let mid = (lo + hi) / 2
+  let pre = mid - 0.04
+  alterparam dtest = $&mid
+  alterparam dpre = $&pre
+  reset
+  tran 5p 20n 0 5p
+  meas tran decision find v(out) at=19.9n
+  set decision = $&decision
+  setplot const
+  if $decision > 0.6
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+let flip = (lo + hi) / 2
+echo flip $&flip
 foreach dv 1e-3 1e-2 1e-1
-  alterparam dtest = $dv
+  let input = flip + $dv
+  let pre = flip - 0.04
+  alterparam dtest = $&input
+  alterparam dpre = $&pre
   reset
   tran 2p 20n 0 2p
   meas tran tclk when v(clk)=0.6 rise=2
   meas tran tout when v(out)=1.08 rise=1 from=15n
   let d = tout - tclk
   echo resolve $dv $&d
+  setplot const
 end
 .endc
 .end
