@@ -14,6 +14,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from morsel_latch.trimcode import CELL_PORTS  # noqa: E402
 
 # per side: (w, l, ng) of the input pair, tail, cross-coupled NMOS and PMOS, and every precharge device
 CANDIDATES = {
@@ -57,7 +60,7 @@ include = "signoff/trng.limits.toml"
 name = "trng"
 layout = "build/gds/trng.gds"
 schematic = "build/resize/{name}/trng.spice"
-ports = "clk inp inn out outb vdd vss"
+ports = "{ports}"
 
 [[bench]]
 name = "resolve"
@@ -112,7 +115,7 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "trng.spice").write_text(netlist(name))
     config = folder / "trng.toml"
-    config.write_text(CONFIG.format(name=name))
+    config.write_text(CONFIG.format(name=name, ports=" ".join(CELL_PORTS)))
     out = f"build/signoff/resize-{name}-{bench}-{corner}{'-mc' if rest else ''}"
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "--schematic",
                "--out", out, *rest]
