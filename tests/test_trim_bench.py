@@ -181,3 +181,26 @@ def test_a_missing_or_garbled_need_record_fails(case, tmp_path):
     path = Path(__file__).parent / "cases" / "trim" / case
     with pytest.raises(NeedError):
         read_need(path, SHA, "tt")
+
+
+@pytest.mark.slow
+def test_the_second_decision_after_the_start_is_within_a_tenth_of_a_millivolt_of_the_first_and_third():
+    """The schematic at ff_hot, flip point judged on the first, second and third decision at the middle code.
+
+    The bench judges the second. On this cell the three lie within 0.05 mV of each other, where the review of the
+    trim direction (T7) had seen about 1 mV between the first and a later one."""
+    import os
+    from pathlib import Path
+    case = Path(__file__).parent / "cases" / "trim"
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "decisions.sp"], cwd=case, env=env, capture_output=True, text=True,
+                            timeout=1200)
+    assert result.returncode == 0, result.stdout[-2000:]
+    flips = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["decision"] and len(words) == 4 and words[2] == "flip":
+            flips[words[1]] = float(words[3])
+    assert set(flips) == {"9.9n", "19.9n", "29.9n"}, result.stdout[-2000:]
+    assert abs(flips["19.9n"] - flips["29.9n"]) < 0.1, flips
+    assert abs(flips["9.9n"] - flips["19.9n"]) < 0.1, flips
