@@ -28,10 +28,10 @@ Fine bank
 Bit k of the fine bank is an NMOS varactor difference pair. ``Mfk_p`` has its gate on ``outp`` and ``Mfk_n`` on
 ``outn``, and both have drain and source on ``trim_fk``. With ``trim_fk`` low and the gate near vdd the channel is
 inverted, and with ``trim_fk`` high the device is in depletion, which is the smaller capacitance. The two devices of
-a pair differ in width by 0.04 x 2^k um, so only that difference moves the balance. Because both states of a pair
+a pair differ in width by 0.045 x 2^k um, so only that difference moves the balance. Because both states of a pair
 push the balance the same way (about two thirds of a varactor's capacitance stays when it is switched off), bits 0
 to 4 put the wider device on ``outn`` and bit 5 puts it on ``outp``. The fine code is therefore two's complement, and
-at code 0 the bank adds 1.28 um of varactor to ``outp`` against 1.24 um to ``outn``, so it needs no centring device.
+at code 0 the bank adds 1.44 um of varactor to ``outp`` against 1.395 um to ``outn``, so it needs no centring device.
 
 .. list-table:: Devices of the array, every one an ``sg13_lv_nmos`` with l = 0.13 um
    :header-rows: 1
@@ -48,11 +48,11 @@ at code 0 the bank adds 1.28 um of varactor to ``outp`` against 1.24 um to ``out
      - ``p`` or ``q``, and ``tail``
    * - fine 0 to 4
      - 0.3
-     - 0.34, 0.38, 0.46, 0.62, 0.94
+     - 0.345, 0.39, 0.48, 0.66, 1.02
      - ``outp`` and ``outn``
      - ``trim_fk``
    * - fine 5
-     - 1.58
+     - 1.74
      - 0.3
      - ``outp`` and ``outn``
      - ``trim_f5``

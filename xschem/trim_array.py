@@ -17,7 +17,7 @@ HERE = Path(__file__).resolve().parent
 L = 0.13
 COARSE_W = (0.15, 0.3, 0.6, 1.2)
 FINE_BASE = 0.3
-FINE_DW = 0.04
+FINE_DW = 0.045
 FINE_BITS = 6
 
 

@@ -9,7 +9,7 @@ XMp m m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * the fine trim varactors of one output at the middle code, every trim_f pin low: the outp devices in one,
 * on a gate of their own at the point, whose capacitance an ac run reads
 Vv v 0 dc 0.572 ac 1
-XMv 0 v 0 0 sg13_lv_nmos w=3.08u l=0.13u ng=1
+XMv 0 v 0 0 sg13_lv_nmos w=3.24u l=0.13u ng=1
 .control
 set num_threads=1
 op
