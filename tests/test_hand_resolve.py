@@ -25,7 +25,8 @@ def ngspice(deck):
     return result.stdout
 
 
-def hand_time_constant():
+def hand_point():
+    """Capacitance of one latch output and the net transconductance of its inverter at the regeneration point."""
     output = ngspice("op.sp").splitlines()
     words = next(l for l in output if l.startswith("device ")).split()[1:]
     n_gm, p_gm, n_gds, p_gds, n_cgate, p_cgate, n_cjd, p_cjd, n_cdg, p_cdg = map(float, words)
@@ -35,7 +36,12 @@ def hand_time_constant():
     # and the fine trim varactors
     coupling = 2 * (n_cdg + p_cdg)
     capacitance = n_cgate + p_cgate + n_cjd + p_cjd + 2 * coupling + OTHER_LOAD + array
-    return capacitance / (n_gm + p_gm - n_gds - p_gds)
+    return capacitance, n_gm + p_gm - n_gds - p_gds
+
+
+def hand_time_constant():
+    capacitance, transconductance = hand_point()
+    return capacitance / transconductance
 
 
 def test_hand_deck_has_the_sizes_of_the_schematic():
