@@ -5,7 +5,7 @@ The ``trng`` cell is a clocked StrongARM latch whose two inputs are tied to vdd 
 dynamic output buffer. When clk is low the tail is off and PMOS devices precharge the integration nodes ``p``,
 ``q`` and the latch outputs ``outp``, ``outn`` to vdd. When clk rises the tail turns on, the input pair discharges
 ``p`` and ``q``, and the cross-coupled inverters regenerate until one latch output falls. With equal inputs the
-decision is set by device noise and the residual offset, which the offset trim of a later issue cancels.
+decision is set by device noise and the residual offset, which the offset trim array cancels (``doc/trim.rst``).
 
 The buffer drives ``out`` and ``outb`` together, each within two gates of the latch. Take a 1 (``outn`` falls):
 
@@ -44,16 +44,23 @@ Ports
      - Decision, both outputs valid within 1 ns of the rising clock and held until the next rising clock. The maximum load is
        10 fF on each output, set for one input of the trim controller, the column's write driver and about 50 um of
        wiring. Every bench puts this load on both outputs.
+   * - trim_c0 to trim_c3, trim_cb0 to trim_cb3
+     - input
+     - Coarse trim code (plain binary) and its complement, static CMOS levels.
+   * - trim_f0 to trim_f5
+     - input
+     - Fine trim code (two's complement), static CMOS levels. Raising either code lowers the balance.
    * - vdd, vss
      - supply
      - 1.2 V nominal, 1.08 to 1.32 V.
 
-The trim ports come with the trim array.
+Every bench that does not search the trim code runs the cell at coarse 8 and fine 0.
 
 Devices
 -------
 
-Sizes live in ``xschem/latch.sch`` and ``xschem/buffer.sch``, and the layout generator reads them from the netlist.
+Sizes live in ``xschem/latch.sch``, ``xschem/buffer.sch`` and ``xschem/trim.sch``, and the layout generator reads them
+from the netlist. The trim array's devices are listed in ``doc/trim.rst``.
 
 .. list-table::
    :header-rows: 1

@@ -7,9 +7,11 @@ for the estimate and tightly enough to catch a factor of two or a swapped sense.
 Regeneration time constant
 --------------------------
 
-``tests/test_hand_resolve.py`` runs the schematic at tt with 1, 10 and 100 mV inputs after a cycle that left out
-low (``tests/cases/hand_resolve/tau.sp``). A regenerating latch adds one time constant tau of delay for every factor
-of e less input, so tau = (t(1 mV) - t(100 mV)) / ln 100. The run gives 405, 332 and 259 ps, so tau is 31.7 ps.
+``tests/test_hand_resolve.py`` runs the schematic at tt with 1, 10 and 100 mV inputs past its flip point after a
+cycle that left out low (``tests/cases/hand_resolve/tau.sp``), with the trim at the middle code, where the flip point
+is -11.5 mV. A regenerating latch adds one time constant tau of delay for every factor of e less input, so tau =
+(t(1 mV) - t(100 mV)) / ln 100. The run gives 449, 365 and 280 ps, so tau is 36.7 ps. Before the trim array the
+inputs were taken about zero and the run gave 405, 332 and 259 ps (31.7 ps).
 
 The hand value takes the small-signal parameters of the cross-coupled devices at the regeneration point that a
 transient at the balance passes through (outputs at 0.572 V, sources at 0.034 V), from
@@ -39,9 +41,11 @@ transient at the balance passes through (outputs at 0.572 V, sources at 0.034 V)
 
 Each output carries the gates of the far inverter (5.50 fF), its own drain junctions (2.18 fF), about 3 fF of
 output stage (1.5 um of gate and two 0.6 um sources) and precharge drain, and the gate-drain coupling of all four
-devices to the other output (3.90 fF). The two outputs move in opposite senses, so that coupling counts twice, and
-the node carries 18.5 fF. With gm - gds of both devices (1.09 mS) the hand value of tau is 17.0 ps, 0.54 of the
-simulated value. The test requires the ratio to lie between 0.5 and 2 and the two decade steps to agree within a
+devices to the other output (3.90 fF). The two outputs move in opposite senses, so that coupling counts twice. The
+fine trim varactors on ``outp`` (3.24 um at the middle code, every ``trim_f`` pin low, so inverted) add 5.77 fF,
+which ``op.sp`` reads from the gate current of an ac run because the operating-point capacitances of the kit's
+varactor leave out about 70% of it. The node then carries 24.3 fF. With gm - gds of both devices (1.09 mS)
+the hand value of tau is 22.3 ps, 0.61 of the simulated value (17.0 ps and 0.54 before the array). The test requires the ratio to lie between 0.5 and 2 and the two decade steps to agree within a
 third. The first latch (6 um cross-coupled devices) gave 37.1 ps against 25.1 ps by hand, 0.68. The hand formula
 leaves out the input pair under the NMOS sources, which degenerates them, and the part of the output stage's gate
 capacitance that the first stage multiplies as it starts to switch, and both weigh more on the smaller latch.

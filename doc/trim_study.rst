@@ -631,8 +631,8 @@ varactor on ``outn`` than on ``outp``, which by proportion is a standing offset 
 code, about 70% of the coarse reach. This is an estimate from the single pair, not a run. A varactor bank therefore
 needs a fixed device on ``outp`` to centre it, and no such device has been tried.
 
-What was not run
-----------------
+What the first study did not run
+--------------------------------
 
 Every run is nominal, with no mismatch, so the matching of the fingers and varactors that the plan relies on for
 the fine bank is not measured here. Only the units named in this document were run. Finger pairs with a larger
@@ -643,3 +643,186 @@ an extracted trim array, and the varactors' trim nets are ideal supplies with no
 waves of the 1 mV decision, but the resolve time of the units was not evaluated, and neither the energy per bit nor
 T_2000 with the added devices was measured. Noise, the probability bench and the trim controller are outside this
 study.
+
+The drawn array
+---------------
+
+The array of ``doc/trim.rst`` was then drawn and extracted. Everything below is of the extracted cell with the whole
+array (netlist sha256 beginning ca9f0426) unless a run says otherwise, and the reference sigma is that of
+``tests/cases/noise/reference_sigma.txt`` for the same netlist (2.111, 1.333 and 3.383 mV at tt, ss_cold and ff_hot).
+
+Sizing the fine bank
+~~~~~~~~~~~~~~~~~~~~
+
+The first drawing used the varactor step of this study, 0.025 um a bit. On the extracted cell its fine step read only
+0.34, 0.23 and 0.61 mV at tt, ss_cold and ff_hot (``signoff sim signoff/trng.toml trim --corner tt,ss_cold,ff_hot
+-j 3 --out build/trim_ext``), about 0.45 of the same bank on the schematic. A drawn varactor adds its own wiring and
+the wiring of the whole array to ``outp`` and ``outn`` (10.8 fF each against 7.7 fF before), and every varactor is a
+smaller part of a larger node. The fine span then fell short of the largest coarse step, and at ss_cold the balance
+search ran out of fine codes between coarse codes 7 and 8. A step of 0.04 um (``build/trim_ext2`` and a first sweep)
+left a fine span of 17.8 mV at ss_cold against a largest coarse step of about 15.5 mV. That margin does not hold a
+coarse finger's mismatch, so the step is now 0.045 um. A step of 0.05 um was drawn too, but the fine step at ff_hot
+would then sit near 0.36 of sigma with little room for the sigma to shrink again.
+
+Code by code
+~~~~~~~~~~~~
+
+``python3 study/trim_sweep.py run`` ran the trim bench's sweeps at three corners: every coarse code with the fine
+code at 0, every fine code at the balance coarse code (7 at every corner), and the single fine bits. Each flip point
+is a bisection of 15 steps over ±300 mV (coarse) or 14 steps over ±120 mV (fine) after a cycle that decided 0.
+
+.. list-table:: Flip point at each coarse code, fine code 0 (mV), ``build/trim_sweep/coarse``
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0, 1, 2, 3
+     - 116.30, 90.98, 88.14, 62.94
+     - 74.26, 59.30, 57.41, 42.45
+     - 176.49, 137.17, 131.68, 92.97
+   * - 4, 5, 6, 7
+     - 58.69, 33.57, 30.75, 5.70
+     - 38.02, 23.06, 21.18, 6.20
+     - 87.22, 49.01, 43.52, 5.56
+   * - 8, 9, 10, 11
+     - -10.63, -35.75, -38.57, -63.73
+     - -9.04, -24.01, -25.92, -40.90
+     - -13.63, -51.70, -57.21, -95.63
+   * - 12, 13, 14, 15
+     - -67.98, -93.19, -96.05, -121.43
+     - -45.36, -60.36, -62.25, -77.26
+     - -101.41, -140.20, -145.87, -185.46
+
+Every step moves the balance down (T2). The even codes step by 25.1 to 25.4 mV at tt, 15.0 at ss_cold and 38.0 to 39.6
+at ff_hot, the odd codes by 2.8 to 4.3, 1.9 to 4.5 and 5.5 to 5.8 mV, and code 7 to 8 by 16.3, 15.2 and 19.2 mV. The
+largest coarse step is therefore 25.4, 15.2 and 39.6 mV.
+
+.. list-table:: Shift of each fine bit alone at coarse code 7 (mV), ``build/trim_sweep/bits``
+   :header-rows: 1
+
+   * - Bit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0 to 4 (code 0 less code 2^k)
+     - 0.60, 1.17, 2.34, 4.70, 9.42
+     - 0.32, 0.63, 1.25, 2.49, 5.01
+     - 1.03, 2.04, 4.06, 8.12, 16.29
+   * - 5 (code -32 less code 0)
+     - 18.91
+     - 10.05
+     - 32.65
+   * - Fine span, code -32 less code 31
+     - 37.1
+     - 19.8
+     - 64.2
+   * - Span over the largest coarse step
+     - 1.46
+     - 1.30
+     - 1.62
+
+The bits are binary to within 2%, and bit 5 exceeds the sum of bits 0 to 4 by 0.68, 0.35 and 1.13 mV, so the step
+from code -1 to 0 is about one least step at every corner. FINE_SWEEP_TABLE
+
+Range, need and cover
+~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench (``signoff sim signoff/trng.toml trim --corner tt,ss_cold,ff_hot -j 3 --out build/rec2/trim``) gives:
+
+.. list-table:: Trim bench on the extracted cell
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Flip point at the lowest code, coarse 0 and fine -32 (mV)
+     - +135.61
+     - +84.39
+     - +210.66
+   * - Flip point at the highest code, coarse 15 and fine 31 (mV)
+     - -140.37
+     - -87.22
+     - -218.76
+   * - Flip point at the middle code (mV)
+     - -10.63
+     - -9.05
+     - -13.64
+   * - Largest of 40 schematic samples at the middle code (mV, ``tests/cases/trim/need.txt``)
+     - 55.13
+     - 42.53
+     - 104.25
+   * - Need, the sample plus the middle code's offset (mV)
+     - 65.76
+     - 51.57
+     - 117.88
+   * - Cover, the smaller reach over the need (row ``trim_cover``, at least 1.1)
+     - 2.06
+     - 1.64
+     - 1.79
+   * - Balance code (coarse, fine)
+     - 7, 9
+     - 7, 19
+     - 7, 5
+   * - Largest fine step around it (mV)
+     - 0.639
+     - 0.357
+     - 1.078
+   * - Over sigma (row ``trim_step``, at most 0.4)
+     - 0.30
+     - 0.27
+     - 0.32
+
+The reach each way is 2 to 2.1 times the need at tt and 1.6 to 1.8 times at the other corners. The coarse bank alone
+cannot be narrower: without its 1.2 um pair it reaches 55 mV at tt and 34 mV at ss_cold, short of the need at every
+corner, and a 0.9 um top pair would step backwards by about 20 mV at code 7 to 8. The 0.15 and 0.3 um pairs step by
+nearly the same amount, which is why the reach at tt is twice the need there.
+
+Halved input device
+~~~~~~~~~~~~~~~~~~~
+
+``python3 study/trim_halved.py`` on the trim bench folders of ``build/trim_ext2`` (fine step 0.04 um) halves the input
+device on ``p`` in the extracted netlist, with its diffusion, and finds the flip point at the middle and end codes.
+The cell then sits at +162.4, +113.7 and +229.1 mV at tt, ss_cold and ff_hot, and the highest code brings it to -33.4,
+-7.8 and -69.6 mV, so the trim cancels the fault at every corner. A conducting finger is a slice of the input pair,
+and with one input device halved each finger on that side counts twice as much, so the reach grows with the fault.
+The range is not narrowed to catch it (T12). The halved-input fault of the prob bench therefore cannot rely on the
+trim saturating, and stays listed.
+
+Cost of the array
+~~~~~~~~~~~~~~~~~
+
+.. list-table:: The cell with and without the array
+   :header-rows: 1
+
+   * - Figure
+     - Without the array
+     - With the array
+   * - Devices in the extracted cell
+     - 28
+     - 48
+   * - Later-output 1 mV decision at ss_cold (ns)
+     - 0.837
+     - 0.922 (``build/rec/resolve``, fine step 0.04 um)
+   * - Energy per bit at ff_hot (pJ)
+     - 0.2538
+     - 0.3454 (``build/rec2/energy``), of which 0.0306 through the trim pins
+   * - Energy per bit at tt and ss_cold (pJ)
+     - 0.1715, 0.1179
+     - 0.2392, 0.1680
+   * - T_2000, one core, tt, ss_cold, ff_hot (s)
+     - 82.4, 84.0, 81.2
+     - T2000_ROW
+
+The array costs 92 fJ a bit at ff_hot, more than twice the 35 to 45 fJ that T11 estimated. The energy from vdd grew
+by 58 fJ, because both latch outputs now carry about 9 fF more (varactors and wiring) and both fall in every
+evaluation, and because the slower regeneration carries more current through both devices of each latch inverter.
+The clock pin costs 4 fJ more. The trim pins count 31 fJ at ff_hot by the bench's rule, vdd times the charge drawn
+into each pin. ``python3 study/trim_drivers.py`` on the energy bench folders drives every trim pin through an
+inverter of minimum devices from a supply of its own instead: that supply delivers -0.03, -0.01 and 0.77 fJ a bit at
+tt, ss_cold and ff_hot, because a static pin takes its charge back on the other half of the cycle, and the 0.77 fJ at
+ff_hot is the drivers' leakage. The bench's count of the trim pins is therefore an upper bound, and the energy of the
+array at ff_hot with real drivers is about 62 fJ. The own 0.25 pJ budget is met at tt and ss_cold and missed at ff_hot either way, and
+the 0.5 pJ row holds.

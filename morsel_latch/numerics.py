@@ -72,8 +72,12 @@ SETTINGS = {
     "probe": Settings(reltol=1e-3, tstep="1n", tmax="1n", probe=True),
     "probe_2e-3": Settings(reltol=2e-3, tstep="1n", tmax="1n", probe=True),
     "probe_free_clock": Settings(reltol=1e-3, tstep="1n", tmax="1n", probe=True, clock_load=""),
+    "probe_5e-4": Settings(reltol=5e-4, tstep="1n", tmax="1n", probe=True),
+    "probe_2e-4": Settings(reltol=2e-4, tstep="1n", tmax="1n", probe=True),
+    "probe_500p": Settings(reltol=1e-3, tstep="500p", tmax="500p", probe=True),
+    "probe_gear": Settings(reltol=1e-3, tstep="1n", tmax="1n", method="gear", probe=True),
 }
-CHOSEN = "probe"
+CHOSEN = "probe_2e-4"
 
 # The probe follows outp - outn, scaled so that 1.2 mV reads 1 V, into a capacitor. It draws no
 # current from the cell, but its charge makes the error control see the growing difference, which

@@ -158,7 +158,7 @@ def control(ends=True):
 
 # code-by-code sweeps, run outside CI: (half window in V, bisection steps)
 COARSE_SWEEP = (0.3, 15)
-FINE_SWEEP = (0.12, 15)
+FINE_SWEEP = (0.12, 14)
 # fine codes with one bit set, and zero: the balance of any fine code is their sum if the bits add
 SINGLE_BITS = (0, 1, 2, 4, 8, 16, -32)
 
