@@ -147,8 +147,19 @@ different residue, which the next evaluation reads as an input. ngspice restarts
 with a first-order step, which damps that residue. No run has confirmed this mechanism beyond the two grids above.
 A damped trapezoidal rule (xmu 0.4) also passed check (a) on that extraction, at about twice the time.
 
-The chosen settings are ``probe`` in ``morsel_latch.numerics``: tstep 1 ns, maximum step 1 ns, reltol 1e-3, the
-probe and the reset breakpoints.
+The table above is of the cell before the trim array. On the cell with the array (netlist sha256 beginning ca9f0426)
+the study ran again (``python3 study/numerics.py settings HEADER NETLIST drawn loose probe_only probe probe_2e-3
+probe_free_clock --jobs 4`` and then ``probe_5e-4 probe_2e-4 probe_500p probe_gear``, against a new reference, with
+the trim sweeps of ``doc/trim_study.rst`` on the other cores), and ``tests/cases/numerics/settings.txt`` now holds its
+ten results. ``probe`` no longer passes: its balance lands 0.064 mV from the reference's, so 98 of the 400 bits of
+check (b) fall on the wrong side, and p differs by 0.037. Halving the step (``probe_500p``) or Gear integration
+(``probe_gear``) did not help, and reltol 5e-4 brought the balance within 0.021 mV but left 100 wrong bits. Only
+reltol 2e-4 passes all three checks (0.0024 mV, no wrong bit, one bit of 2000 different), at 220 s of T_2000 in the
+study against 137 s for ``probe`` on the same loaded machine.
+
+The chosen settings are therefore ``probe_2e-4`` in ``morsel_latch.numerics``: tstep 1 ns, maximum step 1 ns,
+reltol 2e-4, the probe and the reset breakpoints. The reference noise bench, the pv bench and the t2000 bench use
+them too.
 
 In CI
 -----
@@ -157,7 +168,7 @@ The command bench ``numerics`` (``benches/numerics.py``) runs the three checks w
 extracted cell at tt and prints ``balance_shift_mv``, ``wrong_bits``, ``p_diff`` and ``lag1_diff`` for the own rows
 ``numerics_balance``, ``numerics_repeat``, ``numerics_p`` and ``numerics_lag1``. It fails, rather than skipping,
 when the sha256 of the netlist it is given differs from the reference's. The fault ``numerics_no_breakpoints``
-runs it with the probe alone and must fail ``numerics_balance``. The bench ``t2000`` (``benches/t2000.py``, outside
+runs it with the probe alone at reltol 1e-3 (``probe_only``) and must fail ``numerics_balance``. The bench ``t2000`` (``benches/t2000.py``, outside
 CI) runs the same 2000 cycles at the balance of each corner and prints T_2000, the cpu time of the 2000-cycle run
 alone.
 
