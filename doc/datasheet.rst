@@ -121,16 +121,13 @@ from the netlist. The trim array's devices are listed in ``doc/trim.rst``.
 Results
 -------
 
-The extracted figures are of the cell with the poly dummies of its matched pairs (``doc/layout.rst``). They come
-from ``signoff run signoff/trng.toml`` of the commit "Hand check and sizing figures of the cell with dummies ..."
-(run folder ``build/signoff/trng``), which ran every row but pv, whose reference sigma for this netlist was still
-running. The Monte Carlo figures at ss_cold and ff_hot, and the schematic figures, are of the cell before the
-dummies: ``signoff sim signoff/trng.toml offset --corner ss_cold,ff_hot --samples 40 --out build/mc`` and ``signoff
-sim signoff/trng.toml resolve history --schematic --corner tt,ss_cold,ff_hot --out build/sch``, and, for the schematic
-energy, ``python3 study/resize.py u1 energy CORNER`` at the former 50 ps step (``doc/sizing.rst``). The energy bench
-runs with the settings that ``doc/energy.rst`` chose (Gear, 5 ps maximum step). T_2000 comes from ``signoff sim
-signoff/trng.toml t2000 --corner tt,ss_cold,ff_hot -j 3 --out build/t2000_after``. The 1 mV decision is the later of
-the rising output through 90% of vdd and the falling output through 10%, the worse of the two polarities.
+The extracted figures are of the cell with the trim array at the middle code (coarse 8, fine 0), from ``signoff run
+signoff/trng.toml`` of the commit "Numerics fault runs probe_only against the new chosen settings ..." (run folder
+``build/signoff/trng``). T_2000 comes from ``signoff sim signoff/trng.toml t2000 --corner tt,ss_cold,ff_hot -j 3 --out
+build/rec2/t2000b``, which shared the machine with other simulations. The schematic rows and the Monte Carlo figures
+at ss_cold and ff_hot are of the cell before the trim array and its dummies (the runs are named in ``doc/sizing.rst``).
+The 1 mV decision is the later of the rising output through 90% of vdd and the falling output through 10%, the worse
+of the two polarities. The figures of the cell before the array are in ``doc/trim_study.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -142,79 +139,94 @@ the rising output through 90% of vdd and the falling output through 10%, the wor
      - ff_hot
    * - 1 mV decision, extracted (ns)
      - at most 1, own 0.9
-     - 0.453
-     - 0.837
-     - 0.361
-   * - 1 mV decision, schematic (ns)
+     - 0.514
+     - 0.926
+     - 0.415
+   * - 1 mV decision, schematic before the array (ns)
      - own 0.6
      - 0.405
      - 0.749
      - 0.328
    * - Energy per bit, extracted (pJ)
      - at most 0.5, own 0.25
-     - 0.1715
-     - 0.1179
-     - 0.2538
+     - 0.2392
+     - 0.1680
+     - 0.3454
    * - of which vdd (pJ)
      -
-     - 0.1481
-     - 0.0995
-     - 0.2244
+     - 0.1876
+     - 0.1271
+     - 0.2820
    * - of which the clock pin, as a CMOS driver spends it (pJ)
      -
-     - 0.0235
-     - 0.0184
-     - 0.0293
+     - 0.0263
+     - 0.0207
+     - 0.0328
+   * - of which the trim pins, vdd times the charge drawn in (pJ)
+     -
+     - 0.0253
+     - 0.0201
+     - 0.0306
    * - Energy per bit against the reference run (%)
      - at most 1
-     - 0.28
-     - 0.03
-     - 0.48
-   * - Energy per bit, schematic (pJ)
+     - 0.22
+     - 0.00
+     - 0.43
+   * - Balance input at the middle code, extracted (mV)
      -
-     - 0.142
-     - not run
-     - 0.214
-   * - Balance input without mismatch (``offset_mv`` of the resolve bench), extracted (mV)
-     -
-     - -0.254
-     - -0.172
-     - -0.412
+     - -10.63
+     - -9.05
+     - -13.64
    * - Flip point after a 1 against after a 0, extracted (mV)
      - at most 0.06
      - 0.009
-     - 0.018
-     - 0.005
-   * - Flip point after a 1 against after a 0, schematic (mV)
-     - at most 0.06
-     - 0.014
-     - 0.041
-     - 0.014
+     - 0.009
+     - 0.009
    * - Held level 9.9 ns after the decision, extracted (% of swing)
      - at least 90
      - 100
      - 100
      - 99.992
+   * - Trim reach each way, extracted (mV)
+     - at least 30
+     - +135.6, -140.4
+     - +84.4, -87.2
+     - +210.7, -218.8
+   * - Cover of the largest schematic sample plus the middle code's offset
+     - own 1.1
+     - 2.06
+     - 1.64
+     - 1.79
+   * - Largest fine step around the balance code over sigma
+     - own 0.4
+     - 0.32
+     - 0.26
+     - 0.33
+   * - Reference noise sigma (mV)
+     -
+     - 2.018
+     - 1.375
+     - 3.312
    * - Offset sigma, 40 samples, extracted (mV)
      - budget 7
-     - 15.93
-     - 12.5, before the dummies
-     - 29.5, before the dummies
+     - 14.53
+     - 12.5, before the array
+     - 29.5, before the array
    * - Largest offset sample, extracted (mV)
      -
-     - 31.1
-     - 28.8, before the dummies
-     - 73.0, before the dummies
-   * - Offset sigma and largest of 40 samples, schematic (mV)
+     - 46.7
+     - 28.8, before the array
+     - 73.0, before the array
+   * - Offset sigma and largest of 40 samples, schematic with the array at the middle code (mV)
      -
-     - 24.6, 47.0
-     - 17.7, 41.8
-     - 47.7, 100.2
+     - 24.2, 55.1
+     - 17.8, 42.5
+     - 42.7, 104.2
    * - T_2000, one core (s)
-     - own 90 before the trim array
-     - 82.4
-     - 84.0
-     - 81.2
+     - own target 100, limit 150
+     - 232.7
+     - 242.7
+     - 240.1
    * - Area of the cell (um2)
      - at most 600
      - 443.8
@@ -222,31 +234,21 @@ the rising output through 90% of vdd and the falling output through 10%, the wor
      -
 
 The energy bench finds the balance input by a noiseless bisection, then runs 20 warm-up and 200 measured cycles
-with 0.6 mV of held noise on ``inp`` (102 ones of 200 at every corner, with the seed fixed).
-The clock part counts only the charge that flows into ``clk``. An ideal source gets most of it back on the falling
-edge, which a CMOS driver cannot do. The hand check of these figures is in ``doc/hand_checks.rst``.
+with 0.6 mV of held noise on ``inp`` (102 ones of 200 at every corner, with the seed fixed). The clock part counts only
+the charge that flows into ``clk``, which a CMOS driver cannot take back, and the trim pins are counted the same way,
+which is an upper bound for static pins (``doc/trim_study.rst``). The hand check of these figures is in
+``doc/hand_checks.rst``.
 
-The extracted offset sigma reads lower than the schematic one (15.93 against 24.6 mV at tt), as it did on the first
-layout (11.1 against 17.2 mV). Forty samples give the sigma to about 11%, so the difference is real, and we have not
-found its cause. At ff_hot the extracted offset is more than twice that at ss_cold: sigma 29.5 against 12.5 mV,
-with samples from -50.3 to 73.0 mV. The likely reading is that at ff_hot the input pair leaves its saturation
-soonest, so its integration gain is lowest and the mismatch of the cross-coupled devices, divided by that gain,
-counts most; no run has separated the two parts yet. The schematic reads higher still: sigma 47.7 mV at ff_hot
-with one sample at -100.2 mV (``signoff sim signoff/trng.toml offset --schematic --corner ff_hot --samples 40 --out
-build/mc_sch_ff``; ss_cold from ``--corner tt,ss_cold,ff_hot --out build/mc_sch``). That sample lay outside the
-±100 mV search window of the offset bench, which reported the window's edge as the offset, so the window is now
-±200 mV and a flip point at its edge gives no figure. The trim range has to be designed for the ff_hot samples.
+Every row of the specification that the cell can meet without the prob bench is met at every corner, the trim range
+among them. The own budgets that the array misses stand in ``signoff/pending`` with their figures: the later-output
+decision at ss_cold (0.926 against 0.9 ns), the energy at ff_hot (0.3454 against 0.25 pJ), and the largest fine step
+of one Monte Carlo sample at tt (1.78 against 1 sigma). T_2000 misses the plan's limit of 150 s, because the long-run
+settings now need reltol 2e-4 (``doc/numerics.rst``). The 0.6 ns budget for the decision and the 7 mV budget for the
+offset are missed as before (``doc/sizing.rst``).
 
-At ss_cold the schematic reads more memory than the extracted cell (0.041 against 0.018 mV). Both lie within the
-row, and we have not looked into the difference.
-
-Every row of the specification that this cell can meet without the trim array is met at every corner. The energy
-row holds with half of it to spare at ff_hot. The own 0.25 pJ budget is missed there by 4 fJ. The bench read this
-corner 4% low before its settings were checked against a reference run, and the budget stands in
-``signoff/pending`` (``doc/energy.rst``). The own 0.9 ns row on the 1 mV
-decision holds with 63 ps to spare at ss_cold. The plan's 0.6 ns budget for the decision is missed at ss_cold on the
-schematic and after extraction, and the 7 mV budget for the offset is missed at every corner; ``doc/sizing.rst``
-explains both, and they stand in ``signoff/pending``.
+The extracted offset sigma reads lower than the schematic one (14.53 against 24.2 mV at tt), as it has on every
+layout so far, and we have not found its cause. At ff_hot the offset is more than twice that at ss_cold, likely
+because the input pair leaves its saturation soonest there, and the trim range is sized on the ff_hot samples.
 
 Layout
 ------
@@ -279,8 +281,8 @@ image carries ``outn`` 0.6 um away. The ``out`` and ``outb`` crossover runs lie 
 ring at the top of the cell, clear of every latch wire. In the buffer PMOS row they gave 0.069 mV of memory at tt
 through their coupling to ``outp`` and ``outn``.
 
-The cell is 16.57 um wide and 26.785 um tall (443.8 um2). The tall, narrow shape leaves room beside the input pair
-and the tail, which is where we expect the trim array to go.
+The cell is 16.57 um wide and 26.785 um tall (443.8 um2). The trim array sits in the room beside the input pair and
+the tail (``doc/trim.rst``), so the cell did not grow.
 
 Simulation time
 ---------------

@@ -61,7 +61,9 @@ First review
      - No drawable static unit reaches a few percent of sigma.
      - high
      - Fine step at most 0.4 sigma with a dithering tracking loop.
-     - *Open*: trim study and trim bench (``trng:spec:trim_range``).
+     - Row ``trim_step`` on the extracted cell: the largest of the three fine steps around the balance code is 0.32,
+       0.26 and 0.33 of the reference sigma at tt, ss_cold and ff_hot (``doc/trim.rst``, ``build/rec2/trim``). The
+       tracking loop is *open* with the trim controller and prob bench (``trng:spec:p_after_trim``).
    * - 7
      - A one-bit-per-step search at power-up ends sigma/2 to sigma from balance in silicon.
      - medium
@@ -71,8 +73,11 @@ First review
      - The probability rows and a re-simulating fault do not fit the CI time.
      - high
      - Budgets of 24 trim devices and 15 s of one core per prob run.
-     - T_2000 of the extracted cell without trim is measured (doc/datasheet.rst). The budget with the trim array is
-       *open* with the trim study.
+     - The array has 20 devices, and the extracted cell 48. T_2000 with the array is 233, 243 and 240 s of one core at tt,
+       ss_cold and ff_hot (``doc/datasheet.rst``), against the plan's target of 100 s and limit of 150 s, so the
+       limit is missed. Most of it is the reltol of 2e-4 that the numerics checks now need (``doc/numerics.rst``);
+       at 1e-3 the array cost about 50 s. The prob bench must plan its CI time on these figures. The reference noise bench and the code-by-code sweeps of
+       the trim run outside CI.
    * - 9
      - trnoise interpolates between its points and does not repeat with the seed.
      - high
@@ -145,8 +150,6 @@ Second review
 Review of the first layout
 --------------------------
 
-Findings L3 and L4 belong to the trim study and are entered there.
-
 .. list-table::
    :header-rows: 1
    :widths: 4 26 8 30 32
@@ -176,6 +179,20 @@ Findings L3 and L4 belong to the trim study and are entered there.
      - Row ``resolve_1mv`` and own row ``resolve_margin`` (0.9 ns): 0.452, 0.836 and 0.361 ns at tt, ss_cold and
        ff_hot on the resized cell. Fault ``resolve_late_output`` delays the falling ``outb`` by about one gate and must fail
        ``spec:resolve_1mv``.
+   * - L3
+     - The smallest MOS capacitor on ``p`` or ``outp`` moved the balance by 1 to 5 sigma.
+     - high
+     - Fine units are difference pairs, one varactor on each latch output switched by one pin and differing by 0.045
+       x 2^k um, so no node floats and only the difference counts.
+     - Row ``trim_step`` at every corner (0.32, 0.26 and 0.33 of sigma) and the Monte Carlo sweep of the fine codes
+       (T10). The lag-1 row with the loop running is *open* with the prob bench.
+   * - L4
+     - The planned 33 mV range was smaller than the largest Monte Carlo sample.
+     - high
+     - The range covers the largest of 40 schematic samples plus the extracted cell's offset at the middle code, with
+       10% to spare.
+     - Rows ``trim_range`` and ``trim_cover`` at every corner: the smaller reach is 135.6, 84.4 and 210.7 mV and the
+       cover 2.06, 1.64 and 1.79 at tt, ss_cold and ff_hot (``build/rec2/trim``).
    * - L5
      - T_2000 was 289 s of one core. A 10 ps tstep capped the step at 10 ps, and with the cap lifted about 250 Newton
        iterations a cycle remained on 50 devices. reltol 5e-3 moved the balance by 0.5 mV.
@@ -231,7 +248,6 @@ Findings R3 to R5 belong to the prob bench and the trim controller, and are ente
 Review of the trim direction
 ----------------------------
 
-Findings T1 to T7 and T9 to T12 belong to the trim array, its study and the prob bench, and are entered there.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +258,92 @@ Findings T1 to T7 and T9 to T12 belong to the trim array, its study and the prob
      - Severity
      - Fix
      - Test or run
+   * - T1
+     - An off finger is not neutral, so a bank drawn on one side carries an offset in both states.
+     - high
+     - Every coarse bit is a complementary pair: a finger on ``p`` gated by ``trim_ck`` and the same finger on ``q``
+       gated by ``trim_cbk``, drawn with ``matched_pair`` about the axis (``doc/trim.rst``).
+     - Mirror test over the whole cell, the fine pairs' designed width differences excepted
+       (``tests/test_mirror.py``). Trim bench end codes on the extracted cell (``signoff sim signoff/trng.toml trim
+       --corner tt,ss_cold,ff_hot -j 3 --out build/rec2/trim``): +135.6/-140.4, +84.4/-87.2 and +210.7/-218.8 mV at
+       tt, ss_cold and ff_hot. At the middle code the extracted cell sits at -10.63, -9.05 and -13.64 mV, against
+       -11.50 mV on the schematic at tt (``tests/cases/hand_resolve/tau.sp``). That is the code's own asymmetry
+       between the 1.2 um finger and the three smaller ones, and the extracted and schematic cells agree on it.
+   * - T2
+     - A long finger acts as a capacitor and moves the balance the wrong way.
+     - high
+     - Minimum-length fingers only (l = 0.13 um), weighted by width.
+     - Coarse sweep code by code on the extracted cell: every step moves the balance down (``build/trim_sweep/coarse``, ``doc/trim_study.rst``). Row
+       ``trim_monotonic`` counts the fine steps around the balance code that go the wrong way: 0 at every corner.
+   * - T3
+     - A difference pair of equal width and different length missed 0.4 sigma at ff_hot.
+     - medium
+     - Fine pairs of different width, here varactor pairs on ``outp`` and ``outn``.
+     - Row ``trim_step`` (at most 0.4 sigma) on the extracted cell: 0.639, 0.357 and 1.078 mV, that is 0.32, 0.26 and 0.33 of
+       the reference sigma at tt, ss_cold and ff_hot.
+   * - T4
+     - Uneven coarse steps make a carry with a fixed fine code step backwards.
+     - high
+     - The fine span exceeds the largest coarse step by 1.46, 1.30 and 1.62 times at tt, ss_cold and ff_hot. The carry rule belongs to the trim controller.
+     - Coarse and fine sweeps (``build/trim_sweep``, ``doc/trim_study.rst``). The RTL tests over all 15 coarse transitions are *open* with the trim
+       controller.
+   * - T5
+     - The array's devices, load and energy were not measured before it was drawn.
+     - high
+     - Measured on the drawn array (``doc/trim_study.rst``). No row of the specification moves.
+     - 48 devices. T_2000 233, 243 and 240 s against 82.4, 84.0 and 81.2 s without the array, over the
+       150 s limit (finding 8). Energy per bit at ff_hot 0.3454 against 0.2538 pJ, and the later-output decision
+       at ss_cold 0.926 against 0.837 ns (``build/rec2/energy``, ``build/rec2/resolve``). The own budgets
+       ``energy_budget`` and ``resolve_margin`` are missed and listed in ``signoff/pending``; the rows
+       ``energy`` (0.5 pJ) and ``resolve_1mv`` (1 ns) hold.
+   * - T6
+     - A fine bank whose wider devices all sit on one side pushes the balance one way only.
+     - medium
+     - Bits 0 to 4 put the wider varactor on ``outn`` and bit 5 on ``outp``, so the fine code is two's complement and
+       the bank is centred at code 0 (1.28 um of varactor on ``outp`` against 1.24 um on ``outn``) without a centring
+       device.
+     - Trim bench end codes against the need (row ``trim_cover``): 2.06, 1.64 and 1.79 at tt, ss_cold and ff_hot.
+   * - T7
+     - At ff_hot the first decision after the start was seen about 1 mV from the steady balance.
+     - medium
+     - Every flip point of the trim bench follows a cycle that decided 0, so each code is judged on the second
+       decision.
+     - ``tests/test_trim_bench.py``: the deck's judged decision is the second, and on the schematic at ff_hot at the
+       middle code the flip point judged on the first, second and third decision reads -14.251, -14.211 and -14.167
+       mV, so on this cell the first decision lies 0.04 mV from the second, not 1 mV.
+   * - T9
+     - A fine step above about 1.2 sigma fails the lag-1 row when the loop dithers across it.
+     - high
+     - Varactor difference pairs, whose capacitance difference is linear in the width difference.
+     - Every fine code of the nominal extracted cell at its balance coarse code (``build/trim_sweep/fine``): the
+       largest step is 0.36, 0.28 and 0.37 of sigma at tt, ss_cold and ff_hot. Row ``trim_step`` holds the steps around the
+       balance code at 0.4 sigma, and the lag-1 row with the loop running is *open* with the prob bench.
+   * - T10
+     - Mismatch of narrow fingers makes some Monte Carlo steps fail.
+     - high
+     - The fine bank is made of varactors, whose switched capacitance does not depend on a narrow finger's current.
+       Their threshold mismatch still moves it, and the fix is not enough.
+     - Every fine code of 40 Monte Carlo samples at each corner, from the single bits of each sample
+       (``study/trim_sweep.py``, ``tests/cases/trim/sweep.txt``): the largest reads 1.71, 1.42 and 1.83 sigma at tt,
+       ss_cold and ff_hot, and 7, 2 and 7 of 40 samples exceed 1 sigma. Own row ``trim_step_samples`` (steps around
+       the balance code of 40 samples at tt in CI) reads 1.78 sigma in one sample, so the fix does not hold yet and
+       the row stands in ``signoff/pending`` (``doc/trim_study.rst``).
+   * - T11
+     - The array's energy is about three times the estimate of T5.
+     - medium
+     - The own target stays at 0.25 pJ and is listed; the 0.5 pJ row must hold.
+     - Energy bench with the trim pins counted as vdd times the charge drawn into each: the array costs 92 fJ a bit
+       at ff_hot (0.3454 against 0.2538 pJ), of which 31 fJ through the trim pins. With every pin driven by a
+       minimum CMOS inverter (``python3 study/trim_drivers.py``) the drivers deliver -0.03, -0.01 and 0.77 fJ a bit
+       at tt, ss_cold and ff_hot, so the bench's count of the pins is an upper bound. The own budget is listed.
+   * - T12
+     - A trim that reaches the offset of a halved input device cancels the planted fault.
+     - medium
+     - The range is sized to the need and not narrowed below it.
+     - ``python3 study/trim_halved.py`` on the trim bench folders of ``build/rec2/trim``: with the device on ``p``
+       halved the extracted cell sits at +163.3, +114.2 and +230.6 mV at the middle code, and the end codes still
+       bring it to -34.8, -8.5 and -72.3 mV, so the trim cancels the fault at every corner. The fault is therefore
+       not caught by the range and stays listed (``trng:faults:halved_input*``) for the prob bench.
    * - T8
      - The primitive library had no matched pair or dummies, although the trim array places its pairs mirror-wise
        about the latch axis.

@@ -180,3 +180,47 @@ from these commands:
 hand, and the channel of its 16 / 0.5 um input pair was more than half of the hand value. The test counts every net whose name starts
 with ``xbuffer_`` as rising on half the cycles, so it keeps working when the output stage changes, and it fails on
 any other net that it has no activity for.
+
+Trim steps and reach
+--------------------
+
+A conducting coarse finger of width w is a slice of the input pair, so a complementary pair of two such fingers
+moves the balance by about 2 w / W times the I/gm of an input device (W = 4 um). ``tests/cases/trim/hand.sp`` gives
+I/gm = 0.229 V for an input device with both integration nodes held at 0.9 V and the tail where the pair and the tail
+device put it (0.30 V). ``tests/test_trim_hand.py`` compares this with the coarse sweep of the extracted cell at tt in
+``tests/cases/trim/sweep.txt`` (``study/trim_sweep.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coarse bit
+     - Finger width (um)
+     - Measured, code 0 less code 2^k (mV)
+     - Hand (mV)
+   * - 0
+     - 0.15
+     - 25.32
+     - 17.17
+   * - 1
+     - 0.3
+     - 28.16
+     - 34.34
+   * - 2
+     - 0.6
+     - 57.61
+     - 68.68
+   * - 3
+     - 1.2
+     - 126.93
+     - 137.35
+
+Half the coarse bank each way from the middle reads 118.9 mV against 128.8 mV by hand. The test holds every ratio
+between 0.5 and 2. The 0.15 um finger moves the balance by 1.47 times its share, the narrow-width effect that the trim
+study found.
+
+The fine step has no such check that works. A switched capacitance dC on one latch output should act as a current
+imbalance dC / C there, which the same I/gm refers to the input. With 0.71 fF/um switched between inversion and
+depletion at a gate of 0.9 V (``hand.sp``), 0.045 um gives 0.032 fF, on 24.3 fF of devices (the regeneration check above) and
+10.8 fF of extracted wiring, and that is 0.21 mV against the 0.60 mV measured. The test is kept as an expected failure
+and listed as a miss. The model probably leaves out that the outputs fall into moderate inversion of the varactors,
+where the switched capacitance is larger, but no run has shown it.

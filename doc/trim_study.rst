@@ -649,7 +649,7 @@ The drawn array
 
 The array of ``doc/trim.rst`` was then drawn and extracted. Everything below is of the extracted cell with the whole
 array (netlist sha256 beginning ca9f0426) unless a run says otherwise, and the reference sigma is that of
-``tests/cases/noise/reference_sigma.txt`` for the same netlist (2.111, 1.333 and 3.383 mV at tt, ss_cold and ff_hot).
+``tests/cases/noise/reference_sigma.txt`` for the same netlist (2.018, 1.375 and 3.312 mV at tt, ss_cold and ff_hot).
 
 Sizing the fine bank
 ~~~~~~~~~~~~~~~~~~~~
@@ -724,7 +724,59 @@ largest coarse step is therefore 25.4, 15.2 and 39.6 mV.
      - 1.62
 
 The bits are binary to within 2%, and bit 5 exceeds the sum of bits 0 to 4 by 0.68, 0.35 and 1.13 mV, so the step
-from code -1 to 0 is about one least step at every corner. FINE_SWEEP_TABLE
+from code -1 to 0 is about one least step at every corner.
+
+Every fine code at coarse code 7 (``build/trim_sweep/fine``) steps the balance down, by 0.42 to 0.72 mV at tt, 0.23
+to 0.38 mV at ss_cold and 0.76 to 1.23 mV at ff_hot, so the largest nominal step is 0.36, 0.28 and 0.37 of sigma, with
+no step the wrong way. The sum of the single bits differs from the searched flip point by up to 0.53, 0.28 and 0.88 mV,
+close to one least step, so the bits do not quite add.
+
+Monte Carlo samples
+~~~~~~~~~~~~~~~~~~~
+
+Searching all 64 fine codes of 120 samples would take about 40 core-hours, so each sample was run only at its balance
+coarse code, at fine code 0 and at each single bit (``signoff sim signoff/trng.toml trim_sweep_bits --samples 40
+--corner tt,ss_cold,ff_hot``, about 2 minutes of one core a sample), and its 63 steps were taken as sums of the bits.
+Because the bits of the nominal cell already miss their sum by up to one least step, these figures are an estimate
+of the spread and not a measurement of each step. ``tests/cases/trim/sweep.txt`` holds every sample.
+
+.. list-table:: Largest fine step of each sample over sigma, from the single bits (``build/trim_sweep/bits_samples``)
+   :header-rows: 1
+
+   * - Corner
+     - Median
+     - Largest
+     - Samples above 1 sigma
+     - Samples above 0.8 sigma
+   * - tt
+     - 0.69
+     - 1.71 (sample 3)
+     - 7 of 40
+     - 15
+   * - ss_cold
+     - 0.55
+     - 1.42 (sample 3)
+     - 2 of 40
+     - 7
+   * - ff_hot
+     - 0.69
+     - 1.83 (sample 3)
+     - 7 of 40
+     - 16
+
+The estimate also puts about eight steps a sample the wrong way, where a lower bit's shift exceeds the next one's.
+The trim_steps bench of CI measures the steps around each sample's balance code directly. In ``signoff run
+signoff/trng.toml`` it found sample 3 at tt with a step of 3.59 mV (1.78 sigma) from fine code -1 to 0, where bit 5
+turns off and bits 0 to 4 turn on, and 10 wrong-way steps among the 120 steps of the 40 samples. The sum of the bits
+gave 1.71 sigma for the same sample, so the two agree where they overlap.
+
+The fine bank therefore misses the 1 sigma of the plan for its largest Monte Carlo step (T10). The varactors sit in
+moderate inversion while the latch outputs fall through 0.6 to 0.9 V, so a threshold error of a device moves its
+capacitance in the state that matters, and the 0.3 um devices carry about 20 mV of threshold sigma. The carry from
+code -1 to 0 sums the errors of all twelve devices. A next bank should make its upper bits identical unit pairs
+switched as a thermometer code, so that no step depends on more than a few devices, or use longer varactors, whose
+threshold sigma is smaller, at the cost of more load on the latch outputs. The own row ``trim_step_samples`` stands in
+``signoff/pending`` with this figure.
 
 Range, need and cover
 ~~~~~~~~~~~~~~~~~~~~~
@@ -771,9 +823,9 @@ The trim bench (``signoff sim signoff/trng.toml trim --corner tt,ss_cold,ff_hot 
      - 0.357
      - 1.078
    * - Over sigma (row ``trim_step``, at most 0.4)
-     - 0.30
-     - 0.27
      - 0.32
+     - 0.26
+     - 0.33
 
 The reach each way is 2 to 2.1 times the need at tt and 1.6 to 1.8 times at the other corners. The coarse bank alone
 cannot be narrower: without its 1.2 um pair it reaches 55 mV at tt and 34 mV at ss_cold, short of the need at every
@@ -783,10 +835,10 @@ nearly the same amount, which is why the reach at tt is twice the need there.
 Halved input device
 ~~~~~~~~~~~~~~~~~~~
 
-``python3 study/trim_halved.py`` on the trim bench folders of ``build/trim_ext2`` (fine step 0.04 um) halves the input
-device on ``p`` in the extracted netlist, with its diffusion, and finds the flip point at the middle and end codes.
-The cell then sits at +162.4, +113.7 and +229.1 mV at tt, ss_cold and ff_hot, and the highest code brings it to -33.4,
--7.8 and -69.6 mV, so the trim cancels the fault at every corner. A conducting finger is a slice of the input pair,
+``python3 study/trim_halved.py`` on the trim bench folders of ``build/rec2/trim`` halves the input device on ``p`` in
+the extracted netlist, with its diffusion, and finds the flip point at the middle and end codes. The cell then sits at
++163.3, +114.2 and +230.6 mV at tt, ss_cold and ff_hot, and the highest code brings it to -34.8, -8.5 and -72.3 mV,
+so the trim cancels the fault at every corner. A conducting finger is a slice of the input pair,
 and with one input device halved each finger on that side counts twice as much, so the reach grows with the fault.
 The range is not narrowed to catch it (T12). The halved-input fault of the prob bench therefore cannot rely on the
 trim saturating, and stays listed.
@@ -805,7 +857,7 @@ Cost of the array
      - 48
    * - Later-output 1 mV decision at ss_cold (ns)
      - 0.837
-     - 0.922 (``build/rec/resolve``, fine step 0.04 um)
+     - 0.926 (``build/rec2/resolve``)
    * - Energy per bit at ff_hot (pJ)
      - 0.2538
      - 0.3454 (``build/rec2/energy``), of which 0.0306 through the trim pins
@@ -814,7 +866,8 @@ Cost of the array
      - 0.2392, 0.1680
    * - T_2000, one core, tt, ss_cold, ff_hot (s)
      - 82.4, 84.0, 81.2
-     - T2000_ROW
+     - 232.7, 242.7, 240.1 (``build/rec2/t2000b``, reltol 2e-4), and 134.3, 131.0, 134.9 at the former reltol
+       of 1e-3 (``build/rec2/t2000``)
 
 The array costs 92 fJ a bit at ff_hot, more than twice the 35 to 45 fJ that T11 estimated. The energy from vdd grew
 by 58 fJ, because both latch outputs now carry about 9 fF more (varactors and wiring) and both fall in every
@@ -826,3 +879,8 @@ tt, ss_cold and ff_hot, because a static pin takes its charge back on the other 
 ff_hot is the drivers' leakage. The bench's count of the trim pins is therefore an upper bound, and the energy of the
 array at ff_hot with real drivers is about 62 fJ. The own 0.25 pJ budget is met at tt and ss_cold and missed at ff_hot either way, and
 the 0.5 pJ row holds.
+
+T_2000 rose from about 82 s to about 134 s of one core with the array at the former settings, within the plan's
+limit of 150 s. Those settings no longer pass the numerics checks on the cell with the array, and the only setting
+tried that does (reltol 2e-4, ``doc/numerics.rst``) needs 233 to 243 s, over the limit at every corner. Both T_2000
+runs shared the machine with other simulations.
