@@ -17,11 +17,11 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from morsel_latch.benchenv import BenchError, command_run  # noqa: E402
+from morsel_latch.benchenv import command_run  # noqa: E402
 from morsel_latch.noise import count_ones, offset_pattern  # noqa: E402
 from morsel_latch.numerics import CHOSEN, SETTINGS, NumericsError, checksum, find_balance, noise_run  # noqa: E402
 from morsel_latch.pvfit import FitError, fit_pv  # noqa: E402
-from morsel_latch.reference import PLANNED, ReferenceError, production_values, read_reference_sigma  # noqa: E402
+from morsel_latch.reference import ReferenceError, planned_reference, production_values  # noqa: E402
 
 RECORD = ROOT / "tests/cases/noise/reference_sigma.txt"
 STEPS = (-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0)
@@ -32,14 +32,7 @@ SEED = 4000
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     with command_run((NumericsError, FitError, ReferenceError)) as (folder, vdd, header, netlist):
-        stored, rows = read_reference_sigma(RECORD)
-        found = checksum(netlist)
-        if found != stored:
-            raise ReferenceError(f"the netlist's sha256 {found[:12]} is not the {stored[:12]} of the reference "
-                                 "sigma; run study/noise_reference.py on this netlist")
-        if (corner, PLANNED) not in rows:
-            raise BenchError(f"the reference record has no sigma for {corner}, {PLANNED}")
-        reference = rows[(corner, PLANNED)]
+        reference = planned_reference(RECORD, checksum(netlist), corner)
         sigma = reference["sigma_mv"]
         balance, _ = find_balance(folder, header, netlist, SETTINGS[CHOSEN])
         pattern = offset_pattern(np.array(STEPS) * sigma, len(STEPS) * PER_OFFSET)

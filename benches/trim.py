@@ -14,9 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # the package of this tree, also when a faults check runs a patched copy
 sys.path.insert(0, str(ROOT))
 
-from morsel_latch.benchenv import BenchError, command_run  # noqa: E402
+from morsel_latch.benchenv import command_run  # noqa: E402
 from morsel_latch.numerics import NumericsError, checksum, run_ngspice  # noqa: E402
-from morsel_latch.reference import PLANNED, ReferenceError, read_reference_sigma  # noqa: E402
+from morsel_latch.reference import ReferenceError, planned_reference  # noqa: E402
 from morsel_latch.trim import TrimBenchError, deck, figures, parse  # noqa: E402
 from morsel_latch.trimneed import NeedError, read_need  # noqa: E402
 from morsel_latch.trimcode import MIDDLE  # noqa: E402
@@ -24,17 +24,6 @@ from morsel_latch.trimcode import MIDDLE  # noqa: E402
 SIGMA_RECORD = ROOT / "tests/cases/noise/reference_sigma.txt"
 NEED_RECORD = ROOT / "tests/cases/trim/need.txt"
 SCHEMATIC = ROOT / "build/netlist/trng.spice"
-
-
-def sigma_of(corner, netlist):
-    stored, rows = read_reference_sigma(SIGMA_RECORD)
-    found = checksum(netlist)
-    if found != stored:
-        raise ReferenceError(f"the netlist's sha256 {found[:12]} is not the {stored[:12]} of the reference sigma; "
-                             "run study/noise_reference.py on this netlist")
-    if (corner, PLANNED) not in rows:
-        raise BenchError(f"the reference record has no sigma for {corner}, {PLANNED}")
-    return rows[(corner, PLANNED)]["sigma_mv"]
 
 
 def main(argv):
@@ -80,7 +69,7 @@ def main(argv):
             need = read_need(NEED_RECORD, checksum(SCHEMATIC), corner) + abs(result.flips[MIDDLE])
             print(f"need_mv = {need:.3f}")
             print(f"cover = {found['range_mv'] / need:.3f}")
-        sigma = sigma_of(corner, netlist)
+        sigma = planned_reference(SIGMA_RECORD, checksum(netlist), corner)["sigma_mv"]
         print(f"sigma_mv = {sigma:.4f}")
         print(f"fine_step_sigma = {found['fine_step_mv'] / sigma:.4f}")
     return 0

@@ -58,6 +58,17 @@ def read_reference_sigma(path):
     return sha, rows
 
 
+def planned_reference(path, netlist_sha256, corner):
+    """The figures of the planned way at corner, from a record of this netlist."""
+    stored, rows = read_reference_sigma(path)
+    if netlist_sha256 != stored:
+        raise ReferenceError(f"the netlist's sha256 {netlist_sha256[:12]} is not the {stored[:12]} of the reference "
+                             "sigma; run study/noise_reference.py on this netlist")
+    if (corner, PLANNED) not in rows:
+        raise ReferenceError(f"the reference record has no sigma for {corner}, {PLANNED}")
+    return rows[(corner, PLANNED)]
+
+
 def octaves(cycles):
     """Hold periods, in cycles, of the held sources that make the 1/f part: 1, 2, 4, ... below cycles."""
     if cycles < 2:

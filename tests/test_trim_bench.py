@@ -204,3 +204,15 @@ def test_the_second_decision_after_the_start_is_within_a_tenth_of_a_millivolt_of
     assert set(flips) == {"9.9n", "19.9n", "29.9n"}, result.stdout[-2000:]
     assert abs(flips["19.9n"] - flips["29.9n"]) < 0.1, flips
     assert abs(flips["9.9n"] - flips["19.9n"]) < 0.1, flips
+
+
+def test_the_planned_sigma_needs_a_record_of_the_same_netlist_and_corner():
+    from pathlib import Path
+    from morsel_latch.reference import ReferenceError, planned_reference, read_reference_sigma
+    record = Path(__file__).parent / "cases" / "noise" / "reference_sigma.txt"
+    stored, rows = read_reference_sigma(record)
+    assert planned_reference(record, stored, "tt") == rows[("tt", "gated_reset")]
+    with pytest.raises(ReferenceError, match="sha256"):
+        planned_reference(record, "b" * 64, "tt")
+    with pytest.raises(ReferenceError, match="no sigma"):
+        planned_reference(record, stored, "nokit_corner")
