@@ -110,8 +110,8 @@ stable and gives the held nodes a bandwidth of a few GHz, near that of the regen
 since the precharge devices hold the nodes.
 
 The outputs are ``p`` - ``q`` and ``outp`` - ``outn`` in ``eval``, and ``p``, ``q``, ``outp`` and ``outn`` in
-``reset``. The transient runs 32000 held periods (160 ns) with a 2.5 ps step cap and reltol 1e-6, and its density
-is a Welch estimate over 8.2 ns segments. Both sides are compared as rms between 0.5 and 20 GHz: the .noise density
+``reset``. The transient runs 32000 held periods (160 ns) with a 2.5 ps step cap, reltol 1e-6, vntol 1 nV and
+abstol 1 pA, and its density is a Welch estimate over 8.2 ns segments. Both sides are compared as rms between 0.5 and 20 GHz: the .noise density
 is weighted by the shape of the held source, sinc^2(pi f NT), and integrated over the band. The band starts above the
 1/f corners, which the white sources leave out, and ends where the induced gate noise of the cross-coupled NMOS,
 which rises with f^2 and which a drain-source source does not carry, would count. The bench prints the ratio of each
@@ -169,6 +169,14 @@ two seeds. About 3% of that output is noise that the sources do not carry, and a
 spread the ratio by about as much again. We chose 160 ns with the step cap raised from 1 to 2.5 ps, which costs
 about what 80 ns at 1 ps did. The holds at 0.3 kOhm, 1 kOhm and 2 kOhm read 0.82, 0.95 and 0.96 at ``outp`` -
 ``outn`` over the whole band, so the gate noise shows most where the nodes are fast.
+
+The transient first ran with abstol 1 fA and vntol 0.1 nV. With the trim array in the cell, the eval case of the
+fault's copy stopped at ff_hot after 144 ns with "timestep too small" on the clock source, and the faults check
+counts a crash as no catch. That deck (``static_eval/tran.sp`` of the fault's folder under
+``build/signoff/trng/faults``) was rerun by hand with abstol 10 fA, with vntol 1 nV and abstol 1 pA, with reltol
+1e-5, and with trtol 1. Every one ran through, and all read the same ratios to four digits (1.4019 to 1.4020 for
+``p`` - ``q`` and 1.3555 for ``outp`` - ``outn``), so the tolerances below 1 nV and 1 pA bought nothing. The deck now
+uses vntol 1 nV and ngspice's default abstol of 1 pA.
 
 trnoise and trrandom
 --------------------

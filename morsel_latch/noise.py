@@ -376,8 +376,10 @@ def static_deck(header, netlist, case, holds, vdd, sources=None, spectrum="onois
         body += ".option reltol=1e-5\n"
     else:
         body += "\n".join(sources) + "\n"
-        # the sources draw from the seed of the header's .option seed
-        body += ".option reltol=1e-6 vntol=1e-10 abstol=1e-15\n"
+        # the sources draw from the seed of the header's .option seed; an abstol of 1e-15 A stopped the
+        # eval case at ff_hot with the sources sqrt(2) too strong (timestep too small on the clock
+        # source), and 1e-12 A with vntol 1e-9 V reads the same ratios to four digits (doc/noise.rst)
+        body += ".option reltol=1e-6 vntol=1e-9 abstol=1e-12\n"
         stop = STATIC_PERIODS * NT
         probes = " ".join(output_name(pair) for pair in OUTPUTS[case])
         control = [f"tran {STATIC_STEP:.4g} {stop:.4g} 0 {STATIC_STEP:.4g}", f"wrdata static.txt {probes}"]
