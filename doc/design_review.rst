@@ -55,8 +55,12 @@ First review
    * - 5
      - A noiseless search leaves up to a whole trim step, and a static residual fails runs.
      - high
-     - A tracking loop in the trim controller.
-     - *Open*: trim controller and prob bench (``trng:spec:p_after_trim``).
+     - A tracking loop in the trim controller (``rtl/trim_ctl.v``, ``doc/trim_controller.rst``): windows of 8 bits,
+       one fine step when 2 or fewer or 6 or more are ones.
+     - ``tests/test_trim_ctl.py`` on the latch model: 120 cases (40 offsets a corner, each with one Monte Carlo
+       sample's fine bank) read at worst 0.0165, 0.0205 and 0.019 for abs(p - 0.5) at tt, ss_cold and ff_hot
+       (``python3 study/trim_loop.py``), where the static landing of the search alone is up to 0.28 away. The
+       transistor-level run is *open* with the prob bench (``trng:spec:p_after_trim``).
    * - 6
      - No drawable static unit reaches a few percent of sigma.
      - high
@@ -67,8 +71,12 @@ First review
    * - 7
      - A one-bit-per-step search at power-up ends sigma/2 to sigma from balance in silicon.
      - medium
-     - A counting search at power-up, with the bisection used only as a simulation shortcut.
-     - *Open*: trim controller and behavioural model.
+     - A counting search at power-up, with the bisection used only as a simulation shortcut. The fine trials double
+       their window as the step halves, to 2048 bits at the least bit.
+     - ``tests/test_trim_ctl.py``: on the nominal latch at tt the counting search lands within 0.14 of p = 0.5 (one
+       fine step) for 40 offsets, and a search of one bit a step up to 0.48 away. Over the first 2000 bits of the
+       loop the one-bit search still holds 0.0265, because tracking pulls it in, and that test stays a listed miss.
+       The search runs on all 120 cases.
    * - 8
      - The probability rows and a re-simulating fault do not fit the CI time.
      - high
@@ -216,7 +224,7 @@ Review of the first layout
 Review of the changed plan
 --------------------------
 
-Findings R3 to R5 belong to the prob bench and the trim controller, and are entered there.
+Finding R3 belongs to the prob bench and is entered there.
 
 .. list-table::
    :header-rows: 1
@@ -244,6 +252,21 @@ Findings R3 to R5 belong to the prob bench and the trim controller, and are ente
        does not load the latch through the buffer's gates while the latch is near balance.
      - Resolve bench (rows ``resolve_1mv`` and ``resolve_margin``) and the history bench at every corner (row
        ``memory``, 0.005 to 0.018 mV against 0.06 mV on the resized cell).
+   * - R4
+     - A fine bank that spans more than a coarse step steps the balance back at every carry.
+     - medium
+     - On a carry the controller steps the coarse code, lowers ``ready`` and searches the fine code again.
+     - ``tests/test_trim_ctl.py``: a drift across each of the 15 coarse transitions in both directions at three
+       corners, 90 stretches of 2000 bits after the carry, every one within 0.02 of p = 0.5 (worst 0.018 at
+       ff_hot). The fault ``trim_ctl_carry_keeps_fine`` fails 61 of them.
+   * - R5
+     - The controller could not start from the bisected code, and a balance just inside an end code was read as
+       saturated.
+     - medium
+     - A ``load`` input, and saturation only at an end code whose last window asked to move further out.
+     - ``tests/test_trim_ctl.py``: after ``load`` ``ready`` is low for one window only, and with the balance 0.3 of a
+       fine step inside an end code ``ready`` is high in 94% of the cycles. p of those bits is 0.021 and 0.027 off
+       0.5 at the two ends, outside the own 0.02 (listed miss, ``doc/trim_controller.rst``).
 
 Review of the trim direction
 ----------------------------
@@ -284,9 +307,12 @@ Review of the trim direction
    * - T4
      - Uneven coarse steps make a carry with a fixed fine code step backwards.
      - high
-     - The fine span exceeds the largest coarse step by 1.46, 1.30 and 1.62 times at tt, ss_cold and ff_hot. The carry rule belongs to the trim controller.
-     - Coarse and fine sweeps (``build/trim_sweep``, ``doc/trim_study.rst``). The RTL tests over all 15 coarse transitions are *open* with the trim
-       controller.
+     - The fine span exceeds the largest coarse step by 1.46, 1.30 and 1.62 times at tt, ss_cold and ff_hot, and a
+       carry repeats the fine search.
+     - Coarse and fine sweeps (``build/trim_sweep``, ``doc/trim_study.rst``). On a carry the controller searches the
+       fine code again (finding R4), and ``tests/test_trim_ctl.py`` crosses all 15 coarse transitions in both
+       directions with a drift. The fault ``trim_ctl_carry_keeps_fine`` carries with the fine code unchanged and
+       fails 61 of the 90 stretches.
    * - T5
      - The array's devices, load and energy were not measured before it was drawn.
      - high

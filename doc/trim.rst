@@ -4,9 +4,9 @@ Offset trim array
 The trim array moves the balance point of the latch so that every Monte Carlo sample at every corner can be brought
 to balance. It has two banks, both inside the ``trng`` cell and both drawn mirror-wise about the latch axis. The
 coarse bank lets a little more current past one integration node than past the other. The fine bank puts a little
-more switched capacitance on one latch output than on the other. The trim controller of a later issue drives the
-14 trim pins. Until then every bench that does not search the code runs the cell at the middle code, coarse 8 and
-fine 0.
+more switched capacitance on one latch output than on the other. The trim controller (``doc/trim_controller.rst``)
+drives the 14 trim pins. It runs at transistor level only in the prob bench, so every other bench that does not
+search the code runs the cell at the middle code, coarse 8 and fine 0.
 
 Coarse bank
 -----------

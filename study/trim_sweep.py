@@ -5,7 +5,8 @@
 
 ``run`` leaves three signoff runs under build/trim_sweep: every coarse code with the fine code at 0, every fine
 code at the balance coarse code, and the fine code at zero and at each single bit on N samples (and the nominal
-cell). ``record`` writes tests/cases/trim/sweep.txt.
+cell). ``record`` writes tests/cases/trim/sweep.txt, with each sample's flip points at fine codes 0, 1, 2, 4, 8, 16
+and -32 (``flips_mv``), which the latch model of the trim controller reads (morsel_latch/trimloop.py).
 
 A sample's fine codes are not each searched. The flip point of fine code f is taken as the flip point at code 0
 less the shift of every bit set in f, each measured alone, which assumes that the bits add. The nominal cell has
@@ -120,7 +121,8 @@ def record():
             coarse_code, bits = single_bits(folder)
             steps = steps_of(superposed(bits))
             lines.append(f"sample {folder.name.rsplit('_', 1)[1]} coarse {coarse_code} largest_step_mv "
-                         f"{max(steps):.4f} over_sigma {max(steps) / sigma:.4f} wrong_way {sum(s < 0 for s in steps)}")
+                         f"{max(steps):.4f} over_sigma {max(steps) / sigma:.4f} wrong_way {sum(s < 0 for s in steps)} "
+                         "flips_mv " + " ".join(f"{bits[code]:.4f}" for code in SINGLE_BITS))
     if len(netlists) != 1 or netlists.pop() != sha:
         raise TrimBenchError("the sweeps and the reference sigma record are not of one netlist")
     lines.insert(1, f"netlist_sha256 {sha}")
