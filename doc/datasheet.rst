@@ -6,6 +6,9 @@ dynamic output buffer. When clk is low the tail is off and PMOS devices precharg
 ``q`` and the latch outputs ``outp``, ``outn`` to vdd. When clk rises the tail turns on, the input pair discharges
 ``p`` and ``q``, and the cross-coupled inverters regenerate until one latch output falls. With equal inputs the
 decision is set by device noise and the residual offset, which the offset trim array cancels (``doc/trim.rst``).
+The trim controller beside the cell (``rtl/trim_ctl.v``, ``doc/trim_controller.rst``) searches the trim code at
+power-up, then dithers the fine code so that the average of the bits stays at 0.5, and raises ``ready`` while the
+bits may be stored.
 
 The buffer drives ``out`` and ``outb`` together, each within two gates of the latch. Take a 1 (``outn`` falls):
 

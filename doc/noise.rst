@@ -118,7 +118,7 @@ which rises with f^2 and which a drain-source source does not carry, would count
 output and, as ``rms_error_pct``, the largest |ratio - 1| in percent, which the own row ``noise_static`` holds to
 10% at every corner.
 
-.. list-table:: rms ratio, transient over .noise, 0.5 to 20 GHz (``build/nstat``)
+.. list-table:: rms ratio, transient over .noise, 0.5 to 20 GHz, extracted cell with the trim array
    :header-rows: 1
 
    * - Case, output
@@ -126,41 +126,44 @@ output and, as ``rms_error_pct``, the largest |ratio - 1| in percent, which the 
      - ss_cold
      - ff_hot
    * - eval, ``p`` - ``q``
-     - 0.999
-     - 0.995
-     - 1.003
-   * - eval, ``outp`` - ``outn``
-     - 0.960
-     - 0.962
-     - 0.933
-   * - reset, ``p``
-     - 0.986
-     - 0.982
-     - 0.990
-   * - reset, ``q``
-     - 0.986
-     - 0.978
+     - 0.993
+     - 0.988
      - 0.991
-   * - reset, ``outp``
-     - 0.964
-     - 0.956
-     - 0.968
-   * - reset, ``outn``
-     - 0.978
+   * - eval, ``outp`` - ``outn``
      - 0.976
+     - 0.983
+     - 0.959
+   * - reset, ``p``
+     - 0.979
+     - 0.975
+     - 0.982
+   * - reset, ``q``
+     - 0.971
+     - 0.960
+     - 0.979
+   * - reset, ``outp``
+     - 0.955
+     - 0.946
+     - 0.960
+   * - reset, ``outn``
+     - 0.979
+     - 0.977
      - 0.978
    * - ``rms_error_pct``
-     - 3.97
-     - 4.44
-     - 6.69
+     - 4.51
+     - 5.40
+     - 4.14
 
-Every output reads low, by 0 to 7%. The cross-coupled pair's gate current noise, in the band, and the Welch
-estimate of 160 ns of one draw of the sources share that. The worst output is ``outp`` - ``outn`` at ff_hot, 3.3%
-inside the row.
+The table is of ``signoff sim signoff/trng.toml noise_static --corner tt,ss_cold,ff_hot -j 3 --out build/nstat2``
+with the tolerances below, and every ratio equals to four digits that of the same bench with the earlier tolerances
+in ``signoff run signoff/trng.toml`` of the trim array's commit. Every output reads low, by 1 to 5.5%. The cross-coupled pair's gate current noise, in the band, and the Welch
+estimate of 160 ns of one draw of the sources share that. The worst output is ``outp`` in reset at ss_cold, 4.6%
+inside the row. Before the trim array the worst was ``outp`` - ``outn`` at ff_hot at 6.69% (``build/nstat``).
 
 The fault ``noise_one_sided_as_two_sided`` takes the one-sided density as two-sided, NA = sqrt(W / NT), and must fail
 the row; in ``signoff run signoff/trng.toml`` of the commit that brought in the bench it read 41.3, 40.7 and 41.9%
-at tt, ss_cold and ff_hot, and the row itself 3.97, 4.44 and 6.69%.
+at tt, ss_cold and ff_hot, and the row itself 3.97, 4.44 and 6.69%. With the trim array and the tolerances below it
+reads 40.44, 39.69 and 40.19% (the same bench on a patched copy, ``build/nsf`` of that copy).
 
 The band, the length and the step came from runs of ``morsel_latch.noise`` at tt with other settings, outside the
 repository's studies: with 80 ns of transient the worst output read 0.91 at ff_hot and 0.92 at tt with the seed of
