@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import norm
 
+from . import waveforms
 from .trim import SINGLE_BITS
 from .trimcode import COARSE_CODES, FINE_BITS, FINE_CODES
 from .trimneed import NeedError, read_rows
@@ -292,11 +293,10 @@ def p_error(bits):
 
 
 def lag1_error(bits):
-    """abs(R(1) - p^2), R(1) the mean of b(k) b(k+1)."""
-    bits = np.asarray(bits, dtype=float)
-    if len(bits) < 2:
-        raise LoopError("fewer than two bits")
-    return abs(np.mean(bits[:-1] * bits[1:]) - bits.mean() ** 2)
+    try:
+        return waveforms.lag1_error(bits)
+    except waveforms.WaveformError as error:
+        raise LoopError(str(error)) from None
 
 
 def search_cycles(parameters=None):
