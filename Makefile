@@ -14,13 +14,19 @@ CELL_SCHEMATICS = xschem/trng.sch xschem/latch.sch xschem/buffer.sch xschem/trim
 BENCHES = resolve history offset energy
 PACKAGE = $(wildcard morsel_latch/*.py morsel_latch/*/*.py)
 
-.PHONY: all netlist layout bench test signoff clean
+.PHONY: all netlist layout bench check-layout test signoff clean
 
 all: netlist layout bench
 
 netlist: build/netlist/trng.spice
 
-layout: build/gds/trng.gds
+LAYOUTS = build/gds/trng.gds
+
+layout: $(LAYOUTS)
+
+# own checks of every built layout: LU.b, wide-metal spacing and the guard rings (doc/layout.rst)
+check-layout: $(LAYOUTS)
+	$(PYTHON) -m morsel_latch.layoutcheck $(LAYOUTS)
 
 bench: $(BENCHES:%=build/bench/%.spice)
 
@@ -42,7 +48,7 @@ build/bench/%.spice: xschem/tb_%.sch $(SYMBOLS) $(CELL_SCHEMATICS) xschem/xschem
 	! grep -q 'IS MISSING' $@
 
 test: all
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n 6 --dist loadfile
 
 signoff: all
 	signoff run signoff/trng.toml

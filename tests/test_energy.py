@@ -19,7 +19,7 @@ from morsel_latch.energy import (BITS_LIMIT, ENERGY_LIMIT_PCT, INPUT_TOLERANCE, 
 from morsel_latch.extracted import devices, net_capacitance
 from morsel_latch.numerics import run_ngspice
 from morsel_latch.waveforms import WaveformError, read_wrdata
-from tests.layout_helpers import ROOT
+from tests.layout_helpers import ROOT, extract
 from tests.test_hand_resolve import hand_time_constant
 from tests.test_hand_resolve import ngspice as hand_resolve_ngspice
 from tests.wrdata import write_wrdata
@@ -701,8 +701,7 @@ def through_energy(vdd):
 
 @pytest.mark.slow
 def test_energy_per_bit_against_switched_capacitance():
-    subprocess.run(["signoff", "extract", "signoff/trng.toml", "trng"], cwd=ROOT, check=True,
-                   stdout=subprocess.DEVNULL)
+    extract()
     total, clock = hand_energy(EXTRACTED, VDD)
     total += through_energy(VDD)
     result = subprocess.run(["signoff", "sim", "signoff/trng.toml", "energy", "--corner", "tt",

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from morsel_latch.extracted import ExtractionError, devices, imbalance, net_capacitance
-from tests.layout_helpers import ROOT
+from tests.layout_helpers import ROOT, extract
 
 CASES = Path(__file__).parent / "cases" / "extracted"
 LIMIT = 100e-18
@@ -42,8 +42,7 @@ def test_missing_net_fails():
 
 @pytest.fixture(scope="module")
 def extracted():
-    subprocess.run(["signoff", "extract", "signoff/trng.toml", "trng"], cwd=ROOT, check=True,
-                   stdout=subprocess.DEVNULL)
+    extract()
     return net_capacitance(EXTRACTED)
 
 

@@ -13,6 +13,7 @@ from morsel_latch.noise import (BOLTZMANN, NT, Device, NoiseError, amplitude, ba
                                 read_spectrum, proof_run, sampled_signs, size_sources, source_line, worst_error)
 from morsel_latch.numerics import CHOSEN, SETTINGS, find_balance, run_ngspice
 from morsel_latch.waveforms import lag1_error, read_wrdata
+from tests.layout_helpers import extract
 
 CASES = Path(__file__).parent / "cases" / "noise"
 ROOT = Path(__file__).resolve().parent.parent
@@ -273,8 +274,7 @@ def test_schematic_sizing_leaves_out_the_varactors_and_sizes_the_fingers_that_ar
 def test_bits_come_from_the_sources(tmp_path):
     """Noise-proof: on the extracted cell at tt, 0.05 mV above the noiseless balance, 20 cycles without
     sources give the same bit every time, and the same cycles with every sized source on do not."""
-    subprocess.run(["signoff", "extract", "signoff/trng.toml", "trng"], cwd=ROOT, check=True,
-                   stdout=subprocess.DEVNULL)
+    extract()
     header, netlist = CASES / "header_tt.spice", ROOT / "build" / "extracted" / "trng.spice"
     _, sizings = size_sources(tmp_path / "size", header, netlist, 1.2)
     balance, _ = find_balance(tmp_path / "balance", header, netlist, SETTINGS[CHOSEN])

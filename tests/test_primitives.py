@@ -8,7 +8,7 @@ import pytest
 from morsel_latch import tech
 from morsel_latch.primitives import MIN_FINGER_WIDTH, LayoutError, difference_pair, dummies, matched_pair, mos
 from morsel_latch.extracted import devices
-from tests.layout_helpers import ROOT
+from tests.layout_helpers import ROOT, extract
 
 MIRROR = db.Trans(db.Trans.M90)
 EXTRACTED = ROOT / "build" / "extracted" / "trng.spice"
@@ -270,7 +270,7 @@ def matched_devices(devices):
 
 
 def test_matched_devices_have_equal_diffusion_after_extraction():
-    subprocess.run(["signoff", "extract", "signoff/trng.toml", "trng"], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    extract()
     pairs = matched_devices(extracted_diffusion(EXTRACTED))
     gates = sorted(tuple(sorted((first[1], second[1]))) for first, second in pairs)
     # the input pair, the cross-coupled nmos and pmos, and the coarse trim pairs

@@ -12,9 +12,15 @@ Build every layout and netlist from source and run the main sign-off:
 
     make signoff
 
+Run the own layout checks (latch-up, wide-metal spacing and guard rings) on every built layout:
+
+    make check-layout
+
 Run the tests:
 
     make test
+
+`make test` runs pytest in six workers, one test file to a worker (pytest-xdist).
 
 `.ci/run` does both on a clean clone, installs the Python packages it needs and then runs `signoff run` on every
 configuration in `signoff/`.
@@ -29,7 +35,7 @@ The flow needs these tools on PATH, with the IHP SG13G2 PDK under `$PDK_ROOT` (d
 | ngspice | every simulation, with the kit's OSDI models |
 | KLayout (Python module `klayout`) | the layout generators in `morsel_latch` and the kit's DRC deck |
 | Magic and Netgen | extraction and LVS, run by signoff |
-| Icarus Verilog (iverilog, vvp) | the trim controller's testbench (`rtl/trim_ctl_tb.v`), installed by `.ci/run` if missing |
+| Icarus Verilog (iverilog, vvp) | the trim controller's testbench (`rtl/trim_ctl_tb.v`) and its co-simulation in the prob bench through ngspice's d_cosim, installed by `.ci/run` if missing |
 | Yosys | a generic synthesis of the trim controller in its tests |
 | signoff | the project's sign-off command |
 
