@@ -386,3 +386,26 @@ pairs. ``.ci/run`` of the commit "Reference noise sigma of the netlist with dumm
 took 24 min 50 s wall with nothing else on the 8-core machine. Its tests took 9 min 49 s, of which the slow energy,
 hand check and resolve tests are most, the trng rows 366 s and the seven faults 526 s. ``.ci/run`` of the commit
 before the dummies took about 41 min while the reference runs of the next change shared the machine.
+
+The trim controller and the prob bench came next (``doc/trim_controller.rst``, ``doc/prob.rst``). ``.ci/run`` of the
+commit "Noise doc: static check ratios of the cell with the trim array ..." on a clean clone took 56 min 35 s wall,
+while a prob run and the runs of the next change shared the 8-core machine. Its tests took 22 min 54 s in one
+process, the trng rows 1189 s and the eight faults 822 s. The tests now run in six workers, one file to a worker.
+
+.. list-table:: Prob bench, one run of 2000 bits with the controller in d_cosim
+   :header-rows: 1
+
+   * - Corner
+     - ``prob_cpu_s``
+     - ``p_error``
+     - ``lag1_error``
+     - Run
+   * - tt
+     - 258.5
+     - 0.0075
+     - 0.0061
+     - ``signoff sim signoff/trng.toml prob_nominal --corner tt --out build/prob_nominal``
+
+One run takes 1.7 times the plan's limit of 150 s for T_2000 at tt, and the controller adds little to the 220 s of
+the bare cell at the chosen settings. The device evaluations of the extracted cell dominate. The 120 runs of the
+specification's probability rows would take about 9 core-hours, so they are not part of the CI (``doc/prob.rst``).

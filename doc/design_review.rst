@@ -67,7 +67,10 @@ First review
      - Fine step at most 0.4 sigma with a dithering tracking loop.
      - Row ``trim_step`` on the extracted cell: the largest of the three fine steps around the balance code is 0.32,
        0.26 and 0.33 of the reference sigma at tt, ss_cold and ff_hot (``doc/trim.rst``, ``build/rec2/trim``). The
-       tracking loop is *open* with the trim controller and prob bench (``trng:spec:p_after_trim``).
+       prob bench runs the controller RTL through d_cosim on the extracted cell (``doc/prob.rst``). One run at tt
+       reads 0.0075 for abs(p - 0.5) and 0.0061 for abs(R(1) - p^2) (own rows ``p_nominal`` and ``lag1_nominal``),
+       and with the noise source at zero (fault ``dead_source``) abs(R(1) - p^2) reads 0.188, which fails. The 40
+       samples at three corners are *open* (``trng:spec:p_after_trim``).
    * - 7
      - A one-bit-per-step search at power-up ends sigma/2 to sigma from balance in silicon.
      - medium
@@ -224,7 +227,6 @@ Review of the first layout
 Review of the changed plan
 --------------------------
 
-Finding R3 belongs to the prob bench and is entered there.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +245,10 @@ Finding R3 belongs to the prob bench and is entered there.
        on the resized cell.
      - T_2000 of the resized cell per corner with the chosen settings: 73.1, 74.8 and 73.3 s at tt, ss_cold
        and ff_hot, against at most 90 s (``doc/datasheet.rst``). The whole
-       ``signoff run`` on 8 cores and under ``taskset -c 0,1`` is in the CI table there.
+       ``signoff run`` on 8 cores and under ``taskset -c 0,1`` is in the CI table there. With the trim array and
+       the tighter settings that the numerical checks now need, T_2000 is 220 to 243 s and one prob run with the
+       controller about 266 s of one core at tt, so the limit of 150 s is missed and the 120 probability runs
+       (about 9 core-hours) do not fit the CI; they stay *open* (``doc/prob.rst``).
    * - R2
      - The 152 ps lag of the later output belongs to the NOR hold stage, so no sizing of the latch brings it inside
        0.9 ns.
@@ -252,6 +257,15 @@ Finding R3 belongs to the prob bench and is entered there.
        does not load the latch through the buffer's gates while the latch is near balance.
      - Resolve bench (rows ``resolve_1mv`` and ``resolve_margin``) and the history bench at every corner (row
        ``memory``, 0.005 to 0.018 mV against 0.06 mV on the resized cell).
+   * - R3
+     - With the halved input device the code saturates, so a rule that voided a run whose code never moved would
+       catch the fault before p is judged.
+     - medium
+     - The prob bench checks that the co-simulator is alive by comparing the code that the controller prints with
+       the code on the cell's pins at every cycle, and judges p whatever the code does.
+     - ``tests/test_prob.py``: a missing or bare .vvp file, an output left off the d_cosim instance, and two trim
+       pins wired in the wrong order each fail the run. The halved-input fault itself is not planted, because the
+       trim cancels it (finding T12, ``doc/prob.rst``).
    * - R4
      - A fine bank that spans more than a coarse step steps the balance back at every carry.
      - medium
