@@ -84,3 +84,50 @@ and as long as a gate with its endcaps. The dummies add no device to the extract
 devices. Magic extracts each one as a floating net, with about 0.3 fF to the supply under it and tens of aF to the
 neighbouring nets, and signoff ties every floating net to ground through 1e15 ohm. No tied-off dummy device is drawn,
 as ``doc/sizing.rst`` explains.
+
+Own layout checks
+-----------------
+
+``make check-layout`` runs ``python3 -m morsel_latch.layoutcheck`` on every layout that make builds. It checks two
+kit rules in our own code, with their values from ``morsel_latch/tech.py``, and the guard rings of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Rule
+   * - LU.b
+     - Every part of an N+ Activ area outside NWell lies within 20 um of a contacted substrate tie
+   * - M1.e, M1.f
+     - 0.22 um beside a Metal1 line wider than 0.3 um over a parallel run above 1 um, 0.6 um where width and run
+       both pass 10 um
+   * - M2.e to M5.f
+     - 0.24 um beside a line wider than 0.39 um over a run above 1 um, 0.6 um above 10 um and 10 um
+   * - TM2.bR
+     - 5 um beside a TopMetal2 line wider than 5 um over a run above 50 um, outside IND
+   * - Guard ring
+     - Every NMOS gate lies inside a closed substrate-tie ring whose Metal1 carries ``vss``, and every PMOS gate
+       inside a closed n-well tie ring whose Metal1 carries ``vdd``
+
+"Wide" and "parallel run" follow the kit's definitions. A line is wide where it survives a shrink and regrow by half
+the width limit, and the run is the projected overlap of the two facing edges. Our LU.b is a little stricter than
+the kit's deck in two ways. It fails an N+ area of which any part is out of reach, where the kit's deck flags an
+area only when all of it is, and it counts only ties with a contact. A ring with a gap of one grid step has no hole
+and fails. The report gives the rule, the layer, the place and the measured value of every violation, and the
+command exits non-zero on any violation, on a missing or unreadable file, on a missing top cell, and on a layer
+that a check needs. An upper metal that is not drawn at all (Metal4, Metal5 and TopMetal2 in the trng cell) is
+reported as having nothing to check.
+
+``tests/test_layoutcheck.py`` draws small layouts with ``tests/cases/layout_checks/draw.py`` just inside and just
+past each limit and runs the kit's DRC deck for LU.b, M1.e, M1.f, M2.e and TM2.bR on the same layouts. Each rule
+flags the just-past layout and not the just-inside one in both, and our violation lies on the kit's marker. The
+kit has no guard-ring rule (its section 7.2.1 recommends rings), so the ring check is compared with no deck,
+only with the drawn cases: a closed labelled ring, the same ring cut by one grid step, a ring without its label,
+and a device outside the ring.
+
+On the trng cell the check finds 32 N+ areas, one contacted substrate tie (the substrate ring), no Metal1 wider than
+0.3 um (the ring is exactly 0.3 um, where M1.e does not yet apply), no wide Metal2 or Metal3, 34 NMOS gates inside
+the substrate ring on ``vss`` and 14 PMOS gates inside the n-well ring on ``vdd``, and no violation. The kit's deck
+reports none of these rules on the cell either. The fault ``missing_guard_ring`` builds the cell without its
+substrate ring. ``make check-layout`` then reports 66 violations, every NMOS gate outside a substrate guard ring and
+the N+ areas out of reach of a tie, and fails.

@@ -112,3 +112,28 @@ METALN_ENCLOSE_VIA = 0.005  # V2.c
 
 # latch-up, section 7.2
 LATCHUP_TIE_DISTANCE = 20.0  # LU.a and LU.b
+
+# upper metals, IND and block layers, section 2
+NSD_BLOCK = (7, 21)
+IND = (27, 0)
+PWELL_BLOCK = (46, 21)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL2 = (134, 0)
+
+# Metal1 wide lines, section 5.16
+METAL1_WIDE_RUN = 1.0  # M1.e, parallel run above which the wide space applies
+METAL1_HUGE = 10.0  # M1.f, width above which the huge space applies
+METAL1_HUGE_RUN = 10.0  # M1.f
+METAL1_HUGE_SPACE = 0.60  # M1.f
+
+# Metal2 to Metal5 wide lines, section 5.17
+METALN_WIDE_RUN = 1.0  # M2.e
+METALN_HUGE = 10.0  # M2.f
+METALN_HUGE_RUN = 10.0  # M2.f
+METALN_HUGE_SPACE = 0.60  # M2.f
+
+# TopMetal2 wide lines, section 5.25
+TOPMETAL2_WIDE = 5.0  # TM2.bR, not checked inside IND
+TOPMETAL2_WIDE_RUN = 50.0  # TM2.bR
+TOPMETAL2_WIDE_SPACE = 5.0  # TM2.bR
