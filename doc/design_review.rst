@@ -421,3 +421,14 @@ Check of the energy bench
        ``energy_coarse_step``, and ``test_the_bench_passes_and_a_50_ps_step_fails_the_check_at_ff_hot`` in
        ``tests/test_energy.py``. The own budget read 0.2533 pJ at ff_hot, and 0.2538 pJ with the dummies of T8, and stands in
        ``signoff/pending``.
+
+Statistics
+----------
+
+The FIPS 140-2 step of the plan runs on a behavioural model whose trim loop is compared bit for bit with the RTL
+(``tests/test_behave.py``), and the four tests and their bounds have cases just inside and outside every bound,
+compared with rngtest (``tests/test_fips.py``). The model found two weaknesses of the trim loop, which stand as
+``stats:fips140`` in ``signoff/pending``: the dither between fine codes 0.3 sigma apart fails the poker test at tt
+and ff_hot, and after a load 10 fine codes off balance ``ready`` rises before the loop has reached the balance
+(``doc/statistics.rst``).
+

@@ -353,3 +353,15 @@ def worst(results, field):
     if not results:
         raise LoopError("no case to judge")
     return max(results, key=lambda result: getattr(result, field))
+
+
+def sweep_netlist(path=SWEEP):
+    """The sha256 of the extracted netlist that the trim sweep record was made on."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"no trim sweep record at {path}")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["netlist_sha256"] and len(words) == 2:
+            return words[1]
+    raise LoopError(f"{path} names no netlist")

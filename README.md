@@ -61,4 +61,5 @@ runs the static check of the noise sources with trnoise and trrandom side by sid
 the extracted netlist changes. `study/layout_xor.py` compares two builds of the cell layer by layer, as for a
 change of the layout code that must not move geometry (`doc/layout.rst`). `study/trim.py` measures the balance shift of
 candidate trim units added to the schematic and to the extracted cell (`doc/trim_study.rst`). `study/trim_loop.py` runs the trim controller on the latch
-model for the 120 behavioural cases (`doc/trim_controller.rst`).
+model for the 120 behavioural cases (`doc/trim_controller.rst`). `study/statistics_plots.py` draws the figures of `doc/statistics.rst` from a run of
+the fips bench (it needs matplotlib, which CI does not install).
