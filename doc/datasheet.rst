@@ -408,4 +408,6 @@ process, the trng rows 1189 s and the eight faults 822 s. The tests now run in s
 
 One run takes 1.7 times the plan's limit of 150 s for T_2000 at tt, and the controller adds little to the 220 s of
 the bare cell at the chosen settings. The device evaluations of the extracted cell dominate. The 120 runs of the
-specification's probability rows would take about 9 core-hours, so they are not part of the CI (``doc/prob.rst``).
+specification's probability rows would take about 8 core-hours, so they are not part of the CI. The first 10
+samples at each corner, run outside CI, read at worst 0.0125 for ``p_error`` and 0.0156 for ``lag1_error``, both at
+tt, against 0.05 (``doc/prob.rst``, ``build/prob_samples``).

@@ -69,8 +69,9 @@ First review
        0.26 and 0.33 of the reference sigma at tt, ss_cold and ff_hot (``doc/trim.rst``, ``build/rec2/trim``). The
        prob bench runs the controller RTL through d_cosim on the extracted cell (``doc/prob.rst``). One run at tt
        reads 0.0075 for abs(p - 0.5) and 0.0061 for abs(R(1) - p^2) (own rows ``p_nominal`` and ``lag1_nominal``),
-       and with the noise source at zero (fault ``dead_source``) abs(R(1) - p^2) reads 0.188, which fails. The 40
-       samples at three corners are *open* (``trng:spec:p_after_trim``).
+       and with the noise source at zero (fault ``dead_source``) abs(R(1) - p^2) reads 0.188, which fails. The first 10
+       samples at each corner, run outside CI, read at worst 0.0125 and 0.0156; samples 11 to 40 are *open*
+       (``trng:spec:p_after_trim``).
    * - 7
      - A one-bit-per-step search at power-up ends sigma/2 to sigma from balance in silicon.
      - medium
@@ -248,7 +249,8 @@ Review of the changed plan
        ``signoff run`` on 8 cores and under ``taskset -c 0,1`` is in the CI table there. With the trim array and
        the tighter settings that the numerical checks now need, T_2000 is 220 to 243 s and one prob run with the
        controller about 266 s of one core at tt, so the limit of 150 s is missed and the 120 probability runs
-       (about 9 core-hours) do not fit the CI; they stay *open* (``doc/prob.rst``).
+       (about 8 core-hours) do not fit the CI. The first 10 samples at each corner, run outside CI, meet both rows
+       (worst 0.0125 and 0.0156 at tt); the rest stay *open* (``doc/prob.rst``).
    * - R2
      - The 152 ps lag of the later output belongs to the NOR hold stage, so no sizing of the latch brings it inside
        0.9 ns.

@@ -63,9 +63,10 @@ source to zero. The loop then moves the code once a window between two codes, th
 tracking window, and ``lag1_nominal`` must fail.
 
 The specification's rows ``p_after_trim`` and ``lag1`` take the bench by the name ``prob``, on 40 Monte Carlo samples
-at three corners. That bench name is not configured, so ``signoff run`` prints both rows as not measured and
-``signoff/pending`` lists them with the figures below. One run takes about 4.4 core-minutes at tt, so the 120 runs
-take about 9 core-hours, over an hour on the 8 cores of this machine and more than the 60 minutes of the whole CI.
+at three corners. That bench name is not configured in ``signoff/trng.toml``, so ``signoff run`` prints both rows as
+not measured and ``signoff/pending`` lists them with the figures below. One run takes 3.3 to 4.4 core-minutes, so
+the 120 runs take about 8 core-hours, over an hour on the 8 cores of this machine and more than the 60 minutes of
+the whole CI. ``study/prob.toml`` adds the bench under the name ``prob`` for runs outside CI.
 
 The halved-input fault of the specification is not planted. The trim cancels a halved input device at every corner
 (``doc/trim_study.rst``, section "Halved input device"), so a prob run would not catch it, and the layout generator
@@ -101,3 +102,35 @@ evaluations of the 48 devices of the extracted cell dominate, as in T_2000.
 With the noise source at zero (the patch of the fault ``dead_source``, run by hand at tt) the loop stepped between
 fine codes 9 and 10 in runs of 8 bits, p read exactly 0.5 and ``lag1_error`` 0.1877, the value that the latch model
 gives for a noise-free latch (0.25 - 0.5 / 8 = 0.1875, ``doc/trim_controller.rst``).
+
+.. list-table:: The first 10 of the 40 Monte Carlo samples at each corner, outside CI
+   :header-rows: 1
+
+   * - Corner
+     - ``p_error``, worst and spread
+     - ``lag1_error``, worst and spread
+     - Codes visited in 2000 cycles
+     - ``prob_cpu_s``
+   * - tt
+     - 0.0125 (sample 3), sigma 0.0037
+     - 0.0156 (sample 1), sigma 0.0049
+     - 4 to 7
+     - 207 to 257
+   * - ss_cold
+     - 0.0080 (sample 3), sigma 0.0025
+     - 0.0039, sigma 0.0010
+     - 4 to 6
+     - 223 to 265
+   * - ff_hot
+     - 0.0085 (sample 3), sigma 0.0029
+     - 0.0131, sigma 0.0046
+     - 3 to 5
+     - 195 to 237
+
+The run is ``signoff sim study/prob.toml prob --samples 10 --corner tt,ss_cold,ff_hot -j 4 --out
+build/prob_samples``, while a clean-clone CI shared the machine. Every one of the 30 runs meets both rows of the
+specification with a wide margin, and in every run ``ready`` was low only in the first window after the load, so no
+run carried or saturated. The starting codes spread from coarse 5 to 10. Sample 3 at tt, whose fine step from code
+-1 to 0 is 1.78 sigma (row ``trim_step_samples``), started at coarse 7, fine -1 and dithered across that step between
+fine codes -4 and 0, and still read 0.0125 and 0.0110. Samples 11 to 40 were not run.
+
