@@ -27,8 +27,10 @@ The run fails, with no figure, when vvp cannot load the compiled file, when ngsp
 d_cosim instance and of the Verilog module differ in number, when the controller printed fewer lines than there
 were cycles, or when the code and ``ready`` on the cell's pins at a rising edge differ from what the controller
 printed after the falling edge before. With a bare module name in place of the file, Icarus cannot open its input
-and d_cosim runs on with every output at 0, and in one try on this machine ngspice then hung. The bench therefore
-names the file by its absolute path and loads it with vvp before ngspice starts. A code that stays at an end of the
+and d_cosim runs on with every output at 0, and in one try on this machine ngspice then hung. ngspice also lowers
+the case of sim_args, so an absolute path through a folder with capitals was not found in a clean-clone CI. The
+bench therefore compiles the controller into the run folder, names it there by a lower-case name, and loads it with
+vvp before ngspice starts. A code that stays at an end of the
 range is a legal outcome, and the run goes on to judge p.
 
 ngspice lowers trtol from 7 to 1 for a whole circuit as soon as it holds any XSPICE device, and prints "Reducing

@@ -81,7 +81,12 @@ def load_word(coarse, fine):
 
 
 def cosim_lines(vvp, code):
+    """The co-simulator's lines for a deck that runs in the folder of the compiled file. ngspice lowers the case of
+    sim_args, so the file is named relative to that folder, by a lower-case name."""
     check_loads(vvp)
+    name = Path(vvp).name
+    if name != name.lower():
+        raise ProbError(f"{vvp}: ngspice lowers the case of sim_args, so the file needs a lower-case name")
     word = load_word(*code)
     bits = [(word >> k) & 1 for k in reversed(range(10))]
     nodes = [f"load_code{k}" for k in reversed(range(10))]
@@ -89,8 +94,8 @@ def cosim_lines(vvp, code):
                         enumerate(zip(nodes, bits)))
     return COSIM.format(code_sources=sources, code_nodes=" ".join(nodes),
                         code_digital=" ".join(f"d_{node}" for node in nodes),
-                        outputs_digital=" ".join(f"d_{name}" for name in OUTPUTS), outputs=" ".join(OUTPUTS),
-                        vvp=vvp)
+                        outputs_digital=" ".join(f"d_{output}" for output in OUTPUTS), outputs=" ".join(OUTPUTS),
+                        vvp=f"./{name}")
 
 
 def deck(header, netlist, settings, vvp, code, noise_mv):

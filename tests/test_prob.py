@@ -1,6 +1,7 @@
 """Post functions of the prob bench and its co-simulation checks (morsel_latch/prob.py, doc/prob.rst)."""
 
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -173,8 +174,11 @@ wrdata small.txt {probes}
 """
 
 
-def run_small(folder, text):
+def run_small(folder, text, vvp):
+    """The deck runs in the folder of its compiled controller, as the bench's does."""
     folder.mkdir(parents=True, exist_ok=True)
+    if vvp.parent != folder:
+        shutil.copy(vvp, folder / vvp.name)
     (folder / "small.sp").write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     # a hang guard only: the deck runs in about a second
@@ -185,25 +189,29 @@ def run_small(folder, text):
 
 
 def test_the_controller_runs_in_ngspice_and_drives_the_reported_code(tmp_path, vvp):
-    output = run_small(tmp_path, small_deck(vvp))
+    output = run_small(tmp_path, small_deck(vvp), vvp)
     reports = prob.check_log(output, cycles=CYCLES)
     pins = prob.pin_codes(prob.read_wrdata(tmp_path / "small.txt"), VDD, CYCLES)
     prob.compare(pins, reports)
     assert pins[1] == (8, -24, 0) and pins[2][:2] == (7, 9)
 
 
-def test_a_missing_or_bare_file_fails_before_ngspice(tmp_path):
+def test_a_missing_bare_or_upper_case_file_fails_before_ngspice(tmp_path, vvp):
     with pytest.raises(prob.ProbError):
         prob.cosim_lines(str(tmp_path / "none.vvp"), (7, 9))
     with pytest.raises(prob.ProbError):
         prob.cosim_lines("trim_ctl_cosim", (7, 9))
+    upper = tmp_path / "Trim_Ctl.vvp"
+    shutil.copy(vvp, upper)
+    with pytest.raises(prob.ProbError):
+        prob.cosim_lines(upper, (7, 9))
 
 
 def test_an_output_left_off_the_instance_fails(tmp_path, vvp):
     fewer = " ".join(f"d_{name}" for name in prob.OUTPUTS[:-1])
     text = small_deck(vvp, instance_outputs=fewer)
     text = text.replace(" d_ready] [", "] [").replace(" ready]\n", "]\n")
-    output = run_small(tmp_path, text)
+    output = run_small(tmp_path, text, vvp)
     with pytest.raises(prob.ProbError):
         prob.check_log(output, cycles=CYCLES)
 
@@ -213,7 +221,7 @@ def test_pins_wired_in_the_wrong_order_fail_the_comparison(tmp_path, vvp):
     swapped = list(prob.OUTPUTS)
     first, second = swapped.index("trim_f0"), swapped.index("trim_f3")
     swapped[first], swapped[second] = swapped[second], swapped[first]
-    output = run_small(tmp_path, small_deck(vvp, outputs=swapped))
+    output = run_small(tmp_path, small_deck(vvp, outputs=swapped), vvp)
     reports = prob.check_log(output, cycles=CYCLES)
     pins = prob.pin_codes(prob.read_wrdata(tmp_path / "small.txt"), VDD, CYCLES)
     with pytest.raises(prob.ProbError):
@@ -221,7 +229,7 @@ def test_pins_wired_in_the_wrong_order_fail_the_comparison(tmp_path, vvp):
 
 
 def test_a_pin_between_the_rails_fails(tmp_path, vvp):
-    run_small(tmp_path, small_deck(vvp))
+    run_small(tmp_path, small_deck(vvp), vvp)
     path = tmp_path / "small.txt"
     lines = path.read_text().splitlines()
     header = lines[0].split()
