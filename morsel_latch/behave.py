@@ -74,17 +74,11 @@ class Controller:
         else:
             half, dead = 2 ** self.parameters["TRACK_LOG"] // 2, self.parameters["DEAD"]
             up, down = total < half - dead, total > half + dead
-            if up and self.level == LEVELS - 1:
-                if self.coarse == 15:
+            if (up and self.level == LEVELS - 1) or (down and self.level == 0):
+                if self.coarse == (15 if up else 0):
                     self.ready = 0
                 else:
-                    self.coarse += 1
-                    self.search_fine()
-            elif down and self.level == 0:
-                if self.coarse == 0:
-                    self.ready = 0
-                else:
-                    self.coarse -= 1
+                    self.coarse += 1 if up else -1
                     self.search_fine()
             else:
                 self.level += 1 if up else -1 if down else 0

@@ -58,6 +58,7 @@ module trim_ctl #(
     wire many = {total, 1'b0} > {1'b0, window};           // more than half the window were ones
     wire track_down = total > (TRACK_LEN >> 1) + DEAD;
     wire track_up = total < (TRACK_LEN >> 1) - DEAD;
+    wire leaving = (track_up && level == 6'd63) || (track_down && level == 6'd0);   // fine code at an end
 
     always @(negedge clk) begin
         if (rst) begin
@@ -105,21 +106,11 @@ module trim_ctl #(
                     end
                 end
                 default: begin
-                    if (track_up && level == 6'd63) begin
-                        if (coarse == 4'd15) begin
-                            ready <= 1'b0;          // saturated at the top: keep the code
+                    if (leaving) begin
+                        if (track_up ? coarse == 4'd15 : coarse == 4'd0) begin
+                            ready <= 1'b0;          // saturated: keep the code
                         end else begin
-                            coarse <= coarse + 1'b1;
-                            state <= FINE;
-                            trial <= 3'd5;
-                            level <= 6'b100000;
-                            ready <= 1'b0;
-                        end
-                    end else if (track_down && level == 6'd0) begin
-                        if (coarse == 4'd0) begin
-                            ready <= 1'b0;          // saturated at the bottom: keep the code
-                        end else begin
-                            coarse <= coarse - 1'b1;
+                            coarse <= track_up ? coarse + 1'b1 : coarse - 1'b1;
                             state <= FINE;
                             trial <= 3'd5;
                             level <= 6'b100000;
