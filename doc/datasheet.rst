@@ -44,15 +44,18 @@ Ports
      - Latch inputs, both tied to vdd in entropy mode. ``out`` is 1 when inp is above inn.
    * - out, outb
      - output
-     - Decision, both outputs valid within 1 ns of the rising clock and held until the next rising clock. The maximum load is
-       10 fF on each output, set for one input of the trim controller, the column's write driver and about 50 um of
-       wiring. Every bench puts this load on both outputs.
+     - Decision, held until the next rising clock. Both outputs are valid within 1 ns of the rising clock for an
+       input of 1 mV or more from the balance. A decision on device noise alone can take longer, so the bit is taken
+       on the falling clock, as the trim controller does. The maximum load is 10 fF on each output, set for one
+       input of the trim controller, the column's write driver and about 50 um of wiring. Every bench puts this
+       load on both outputs.
    * - trim_c0 to trim_c3, trim_cb0 to trim_cb3
      - input
      - Coarse trim code (plain binary) and its complement, static CMOS levels.
    * - trim_f0 to trim_f5
      - input
-     - Fine trim code (two's complement), static CMOS levels. Raising either code lowers the balance.
+     - Fine trim code (two's complement), static CMOS levels. Raising either code lowers the balance, except that
+       the coarse steps from 3 to 4 and from 11 to 12 can be flat or slightly reversed.
    * - vdd, vss
      - supply
      - 1.2 V nominal, 1.08 to 1.32 V.
@@ -126,11 +129,13 @@ Results
 
 The extracted figures are of the cell with the trim array at the middle code (coarse 8, fine 0), from ``signoff run
 signoff/trng.toml`` of the commit "Numerics fault runs probe_only against the new chosen settings ..." (run folder
-``build/signoff/trng``). T_2000 comes from ``signoff sim signoff/trng.toml t2000 --corner tt,ss_cold,ff_hot -j 3 --out
-build/rec2/t2000b``, which shared the machine with other simulations. The schematic rows and the Monte Carlo figures
-at ss_cold and ff_hot are of the cell before the trim array and its dummies (the runs are named in ``doc/sizing.rst``).
-The 1 mV decision is the later of the rising output through 90% of vdd and the falling output through 10%, the worse
-of the two polarities. The figures of the cell before the array are in ``doc/trim_study.rst``.
+``build/signoff/trng``). The trim pins are driven by ideal sources. Pins driven by logic cells move the balance at the
+middle code and shorten the trim reach. T_2000 comes from ``signoff sim signoff/trng.toml t2000 --corner
+tt,ss_cold,ff_hot -j 3 --out build/rec2/t2000b``, which shared the machine with other simulations. The schematic rows
+and the Monte Carlo figures at ss_cold and ff_hot are of the cell before the trim array and its dummies (the runs are
+named in ``doc/sizing.rst``). The 1 mV decision is the later of the rising output through 90% of vdd and the falling
+output through 10%, the worse of the two polarities. The figures of the cell before the array are in
+``doc/trim_study.rst``.
 
 .. list-table::
    :header-rows: 1

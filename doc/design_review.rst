@@ -398,6 +398,12 @@ Review of the trim direction
        the input pair and both cross-coupled pairs equal their partners' in the extracted netlist. The fault
        ``matched_pair_long_outer_diffusion`` lengthens one outer diffusion and must fail that test. The mirror test
        of the whole cell (``tests/test_mirror.py``) still passes.
+   * - T13
+     - The datasheet claimed outputs valid 1 ns after the rising clock on noise, a lower balance at every coarse
+       step, and trim figures without naming their ideal pin sources.
+     - low
+     - Words qualified.
+     - No run; words only.
 
 Check of the energy bench
 -------------------------

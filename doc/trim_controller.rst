@@ -41,9 +41,10 @@ Ports
      - output
      - High while the bits may be stored
 
-A higher code lowers the balance point of the cell (``doc/trim.rst``), so at zero input it gives more ones. Too many
-ones in a window therefore move the code down. Inside the controller the fine code is held as an offset-binary
-level from 0 (fine code -32) to 63, and ``trim_f`` is that level with its top bit inverted.
+A higher code lowers the balance point of the cell, apart from the two coarse steps that ``doc/trim.rst`` names, so
+at zero input it gives more ones. Too many ones in a window therefore move the code down. Inside the controller the
+fine code is held as an offset-binary level from 0 (fine code -32) to 63, and ``trim_f`` is that level with its top
+bit inverted.
 
 .. list-table:: Parameters and their values in the design
    :header-rows: 1

@@ -462,11 +462,11 @@ assumes that the bits add, which no run of a whole bank has checked.
      - 50
      - 115
 
-The plan's ±110, ±70 and ±166 mV hold, and the extracted reach exceeds the need by 61, 25 and 59 mV. That margin is what
-is left for the one-sided push of the fine bank (design review, T6) before the range falls short, and ss_cold has the
-least of it. Summed code by code, the binary coarse code is monotonic on the extracted cell, with steps from 2.43, 1.56
-and 3.58 mV (code 1 to 2) up to 25.79, 15.50 and 38.74 mV (each even code to the next), so the fine span must exceed the
-latter.
+The plan's ±110, ±70 and ±166 mV hold, and the extracted reach exceeds the need by 61, 25 and 59 mV. That margin is
+what is left for the one-sided push of the fine bank (design review, T6) before the range falls short, and ss_cold has
+the least of it. Summed code by code, the binary coarse code is monotonic on the extracted cell with ideal sources on
+the trim pins, with steps from 2.43, 1.56 and 3.58 mV (code 1 to 2) up to 25.79, 15.50 and 38.74 mV (each even code to
+the next), so the fine span must exceed the latter.
 
 Fine candidates
 ---------------

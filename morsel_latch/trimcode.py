@@ -28,7 +28,8 @@ def levels(coarse, fine):
     """Logic level (0 or 1) of every trim port for a code.
 
     The coarse code is plain binary: code 0 turns on every finger on q, code 15 every finger on p. The fine
-    code is two's complement. Raising either code lowers the balance.
+    code is two's complement. Raising either code lowers the balance, apart from the two coarse steps that
+    doc/trim.rst names.
     """
     check(coarse, fine)
     pins = {}
