@@ -102,14 +102,14 @@ bench starts (review finding T7). The deck finds:
   the highest fine code at that coarse code, moving the coarse code by one where the fine code runs out,
 - the flip points at the four fine codes from one below the balance code to two above it, in a window of ±12 mV.
 
-It prints the reach each way (``range_mv``, once for each way, with ideal sources on the trim pins; pins driven by
-logic cells shorten it), the largest of the three fine steps, that step over the reference noise sigma of
-``tests/cases/noise/reference_sigma.txt``, and the count of steps that move the balance the wrong way. The cover
-divides the smaller reach by the offset that the trim must cancel: the largest of 40 schematic Monte Carlo samples
-at the same corner (``tests/cases/trim/need.txt``, written by ``study/trim_need.py``) plus the extracted cell's own
-offset at the middle code. The schematic samples already carry the offset of the middle code, so this counts it
-twice and errs on the safe side. A flip point at the edge of its window, a saturated balance code or a record of
-another netlist gives no figure.
+It prints the reach each way (``range_mv``, once for each way), the largest of the three fine steps, that step over
+the reference noise sigma of ``tests/cases/noise/reference_sigma.txt``, and the count of steps that move the balance
+the wrong way. The reach is that of ideal sources on the trim pins, and pins driven by logic cells shorten it. The
+cover divides the smaller reach by the offset that the trim must cancel: the largest of 40 schematic Monte Carlo
+samples at the same corner (``tests/cases/trim/need.txt``, written by ``study/trim_need.py``) plus the extracted
+cell's own offset at the middle code. The schematic samples already carry the offset of the middle code, so this
+counts it twice and errs on the safe side. A flip point at the edge of its window, a saturated balance code or a
+record of another netlist gives no figure.
 
 .. list-table:: Rows of the trim bench
    :header-rows: 1

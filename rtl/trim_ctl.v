@@ -8,8 +8,8 @@
 // the search ends, during a carry's search, in the first window after a load, and while the code is saturated
 // (at an end code with the last window asking to move further out); the code is then kept and tracking goes on.
 //
-// A higher code lowers the balance point of the cell (apart from two coarse steps, doc/trim.rst), so too many ones
-// move the code down. Every register acts on the falling edge of clk, in the reset phase, after out has settled.
+// A higher code lowers the balance point of the cell (two coarse steps excepted, doc/trim.rst), so too many ones
+// move the code down. Every register acts on the falling edge of clk, in the cell's reset phase, after out settles.
 
 `timescale 1ns / 1ps
 
